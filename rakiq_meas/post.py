@@ -1,0 +1,167 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rakiq_meas.data import MeasureError, read_loop, read_params, read_response, read_rows, read_table
+from rakiq_meas.oscillation import analyse_oscillation
+from rakiq_meas.response import (TEMPLATES, bandpass_peak, check_functions, count_working,
+                                 notch_depth_db, notch_frequency)
+from rakiq_meas.spectrum import dynamic_range_db, noise_rms, one_percent_amplitude, thd_pct
+from rakiq_meas.stability import phase_margin
+from rakiq_meas.worst import largest, smallest
+
+NAME = re.compile(r"[a-z0-9_]+$")
+
+
+def functions(run):
+    responses = {name: read_response(run / f"ac_{name}.txt") for name in TEMPLATES}
+    f0, _, _ = bandpass_peak(*responses["bp"])
+    results = check_functions(responses, f0)
+
+    for result in results.values():
+        if not result.passed:
+            print(f"{result.name} misses its template: {'; '.join(result.misses)}", file=sys.stderr)
+
+    figures = [("working", count_working(results)), ("f0_hz", f0)]
+    figures += [(f"{name}_pass", int(result.passed)) for name, result in results.items()]
+    return figures
+
+
+def span(run):
+    lowest, _, _ = bandpass_peak(*read_response(run / "ac_code1.txt"))
+    highest, _, _ = bandpass_peak(*read_response(run / "ac_code31.txt"))
+    return [("f0_lowest_code_hz", lowest), ("f0_highest_code_hz", highest)]
+
+
+def bandpass(run):
+    f0, q, peak_db = bandpass_peak(*read_response(run / "ac_bp.txt"))
+    return [("f0_hz", f0), ("q", q), ("peak_db", peak_db)]
+
+
+def thd(run):
+    params = read_params(run / "params.txt")
+    time, (iout,) = read_table(run / "tran_thd.txt", 2)
+    return [("thd_pct", thd_pct(time, iout, params.positive("tone_hz"), params.whole("periods")))]
+
+
+def _amplitude_records(run, params):
+    indices = sorted(int(name[4:]) for name in params.entries if re.fullmatch(r"amp_\d+", name))
+    if not indices:
+        raise MeasureError(f"{params.path}: no amp_K entries")
+    if indices != list(range(len(indices))):
+        raise MeasureError(f"{params.path}: amp_K entries must run 0, 1, 2, ... without gaps")
+    extra = run / f"tran_amp_{len(indices)}.txt"
+    if extra.exists():
+        raise MeasureError(f"{extra} has no amp_{len(indices)} in {params.path}")
+    return [(params.positive(f"amp_{k}"), run / f"tran_amp_{k}.txt") for k in indices]
+
+
+def dynamic_range(run):
+    params = read_params(run / "params.txt")
+    tone_hz, periods = params.positive("tone_hz"), params.whole("periods")
+    frequency, (density,) = read_table(run / "noise.txt", 2)
+    _, _, peak_db = bandpass_peak(*read_response(run / "ac_bp.txt"))
+
+    amplitudes, thds = [], []
+    for amplitude, path in _amplitude_records(run, params):
+        time, (iout,) = read_table(path, 2)
+        amplitudes.append(amplitude)
+        thds.append(thd_pct(time, iout, tone_hz, periods))
+        print(f"{path.name}: {amplitude:.4g} A peak, THD {thds[-1]:.4g}%", file=sys.stderr)
+
+    noise = noise_rms(frequency, density)
+    amplitude = one_percent_amplitude(amplitudes, thds)
+    return [("noise_rms_a", noise), ("thd1_amp_a", amplitude),
+            ("dr_db", dynamic_range_db(10 ** (peak_db / 20), amplitude, noise))]
+
+
+def power(run):
+    path = run / "power.txt"
+    powers = {}
+    for name, (current, vdd) in read_rows(path, 3):
+        if name not in TEMPLATES:
+            raise MeasureError(f"{path}: unknown function '{name}'")
+        if name in powers:
+            raise MeasureError(f"{path}: '{name}' given twice")
+        if current == 0 or vdd <= 0:
+            raise MeasureError(f"{path}: '{name}' has current {current:g} A at {vdd:g} V")
+        # ngspice reports a supply's current as negative when it delivers power
+        powers[name] = abs(current) * vdd * 1e6
+    missing = [name for name in TEMPLATES if name not in powers]
+    if missing:
+        raise MeasureError(f"{path}: no row for {', '.join(missing)}")
+
+    _, worst = largest(powers)
+    return [("power_uw", worst)] + [(f"power_{name}_uw", powers[name]) for name in TEMPLATES]
+
+
+def testmode(run):
+    params = read_params(run / "params.txt")
+    f0, _, _ = bandpass_peak(*read_response(run / "ac_bp.txt"))
+    time, (comparator,) = read_table(run / "tran_test.txt", 2)
+    oscillation = analyse_oscillation(time, comparator, params.positive("vdd"), params.number("t0"), f0)
+    return [("f0_hz", f0), ("osc_hz", oscillation.osc_hz), ("start_periods", oscillation.start_periods),
+            ("freq_error_pct", oscillation.freq_error_pct)]
+
+
+def loop(run):
+    params = read_params(run / "params.txt")
+    cases = params.words("cases")
+    for case in cases:
+        if not NAME.match(case):
+            raise MeasureError(f"{params.path}: case name '{case}' must be lower-case letters, digits and _")
+    if len(set(cases)) != len(cases):
+        raise MeasureError(f"{params.path}: a case is listed twice")
+
+    margins = {}
+    for case in cases:
+        _, margins[case] = phase_margin(*read_loop(run / f"loop_{case}.txt"))
+    _, worst = smallest(margins)
+    return [("phase_margin_deg", worst)] + [(f"pm_{case}_deg", margins[case]) for case in cases]
+
+
+def notch(run):
+    frequency, response = read_response(run / "ac_bs.txt")
+    f0 = notch_frequency(frequency, response)
+    return [("depth_db", notch_depth_db(frequency, response, f0))]
+
+
+BENCHES = {bench.__name__: bench for bench in
+           (functions, span, bandpass, thd, dynamic_range, power, testmode, loop, notch)}
+
+
+def format_value(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.6g}"
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m rakiq_meas.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    if not os.environ.get("SIGNOFF_DIR"):
+        print(f"post {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    try:
+        with np.errstate(divide="raise", over="raise", invalid="raise"):
+            figures = BENCHES[bench](Path(os.environ["SIGNOFF_DIR"]))
+    except (MeasureError, FloatingPointError) as error:
+        print(f"post {bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        if not np.isfinite(value):
+            print(f"post {bench}: {name} is not finite", file=sys.stderr)
+            return 1
+    print("\n".join(f"{name} = {format_value(value)}" for name, value in figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,149 @@
+* rakiq_dac binary-weighted bias current dac
+.subckt rakiq_dac vdd vss iref code0 code1 code2 code3 code4 test_en ib1 ib2 ibr ibf ibt iob
+
+* reference diode, four units
+* each nmos unit is a long bottom under a wide top on the same gate. the top holds the bottom's drain
+* near 0.14 V, so a unit copies the reference within 0.3 % for any drain above 0.2 V without a cascode bias
+xmref0 nref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, 40 um2 for f0 matching
+xmref1 nref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref2 nref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref3 nref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmreftop iref iref nref vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ four unit tops, 160 times the bottoms' W/L
+
+* bit 0, 1 unit
+xmu0_0 nbit0 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmtop0 nsw0 iref nbit0 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 unit top
+xmsw0 pg code0 nsw0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch, under 1 mV drop
+
+* bit 1, 2 units
+xmu1_0 nbit1 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmu1_1 nbit1 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtop1 nsw1 iref nbit1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2 unit tops
+xmsw1 pg code1 nsw1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, under 1 mV drop
+
+* bit 2, 4 units
+xmu2_0 nbit2 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmu2_1 nbit2 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu2_2 nbit2 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu2_3 nbit2 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtop2 nsw2 iref nbit2 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 4 unit tops
+xmsw2 pg code2 nsw2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, under 1 mV drop
+
+* bit 3, 8 units
+xmu3_0 nbit3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmu3_1 nbit3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3_2 nbit3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3_3 nbit3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3_4 nbit3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3_5 nbit3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3_6 nbit3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3_7 nbit3 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtop3 nsw3 iref nbit3 vss sky130_fd_pr__nfet_01v8_lvt w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 8 unit tops
+xmsw3 pg code3 nsw3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, under 1 mV drop
+
+* bit 4, 16 units
+xmu4_0 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xmu4_1 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_2 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_3 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_4 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_5 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_6 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_7 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_8 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_9 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_10 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_11 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_12 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_13 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_14 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu4_15 nbit4 iref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtop4 nsw4 iref nbit4 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ 16 unit tops
+xmsw4 pg code4 nsw4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, under 1 mV drop
+
+* pmos mirror, quarter units
+* the diode holds six quarters and ib1, ib2, ibf and ibt take seven, so Ib = code * 7/24 * iref, which centres f0 at
+* the 100 kHz code. ibr takes four (0.57 Ib) and iob five (0.71 Ib)
+* the same composite on the pmos side, with a short top of lower threshold, keeps every bottom at the diode's
+* drain voltage, so the outputs track within 0.4 % from 0 V to vdd - 0.4 V. long bottoms give low gm/I for iob
+xmpdio0 pdio pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 48 um2, 336 um2 for ib1 and ib2
+xmpdio1 pdio pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdio2 pdio pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdio3 pdio pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdio4 pdio pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdio5 pdio pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdiotop pg pg pdio vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ short top, 24 times the bottoms' W/L
+
+xmpib10 pib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit
+xmpib11 pib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpib12 pib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpib13 pib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpib14 pib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpib15 pib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpib16 pib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpib1top ib1 pg pib1 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ short top, 24 times the bottoms' W/L
+
+xmpib20 pib2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit
+xmpib21 pib2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpib22 pib2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpib23 pib2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpib24 pib2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpib25 pib2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpib26 pib2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpib2top ib2 pg pib2 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ short top, 24 times the bottoms' W/L
+
+xmpibf0 pibf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit
+xmpibf1 pibf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibf2 pibf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibf3 pibf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibf4 pibf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibf5 pibf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibf6 pibf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibftop ibf pg pibf vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ short top, 24 times the bottoms' W/L
+
+xmpibr0 pibr pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit
+xmpibr1 pibr pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibr2 pibr pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibr3 pibr pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibrtop ibr pg pibr vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short top, 24 times the bottoms' W/L
+
+xmpibt0 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit
+xmpibt1 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibt2 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibt3 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibt4 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibt5 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibt6 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpibttop ibtsw pg pibt vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ short top, 24 times the bottoms' W/L
+
+xmpiob0 piob pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit
+xmpiob1 piob pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpiob2 piob pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpiob3 piob pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpiob4 piob pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpiobtop iob pg piob vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short top, 24 times the bottoms' W/L
+
+xmtest ibtsw test_en ibt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ exactly zero while test_en is low
+
+* wire loads
+cw_nref nref vss 2f
+cw_nbit0 nbit0 vss 2f
+cw_nbit1 nbit1 vss 2f
+cw_nbit2 nbit2 vss 2f
+cw_nbit3 nbit3 vss 2f
+cw_nbit4 nbit4 vss 2f
+cw_nsw0 nsw0 vss 2f
+cw_nsw1 nsw1 vss 2f
+cw_nsw2 nsw2 vss 2f
+cw_nsw3 nsw3 vss 2f
+cw_nsw4 nsw4 vss 2f
+cw_pdio pdio vss 2f
+cw_pib1 pib1 vss 2f
+cw_pib2 pib2 vss 2f
+cw_pibf pibf vss 2f
+cw_pibr pibr vss 2f
+cw_pibt pibt vss 2f
+cw_piob piob vss 2f
+cw_ibtsw ibtsw vss 2f
+cw_pg pg vss 10f
+.ends rakiq_dac

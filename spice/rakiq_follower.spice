@@ -1,0 +1,205 @@
+* rakiq_follower input current follower
+.subckt rakiq_follower vdd vss iin vcm ibf fsel0 fsel1 fsel2 test_en p1 p2 p3 sense
+
+* bias
+* ibf diode, input sink and feed are made of equal 4/20 units so the feed is exactly half
+xbias_diode_a ibf ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low gm/I unit
+xbias_diode_b ibf ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low gm/I unit
+xbias_feed pbias ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 0.5 Ib into the pfet diode
+xbias_pdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ same density as the sources; the pfet cascode gates sit 0.3 V above the mirror diode
+* the gate capacitors filter pbias above about 50 kHz at code 10, which keeps the bias diode noise out of the ports
+xbias_cap_a vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate capacitor
+xbias_cap_b vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate capacitor
+xcascode_feed ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 0.25 Ib
+xcascode_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular vt gives the nfet cascodes about 0.2 V of drain room
+
+* input branch
+xsink_a iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, low gm/I for noise
+xsink_b iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, low gm/I for noise
+xcommon_gate pdiode drive iin vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small gate keeps the drive pole high
+xinput_cap iin vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF keeps 50 degrees of margin with no source capacitance
+
+* regulation amplifier
+xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=5 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ 1.5 Ib, set by the amplifier noise
+xpair_ref amp_diode vcm tail tail sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ own n-well tied to tail for headroom at ss_cold; large area for noise
+xpair_in drive sense tail tail sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ own n-well tied to tail, as the reference side
+xload_diode amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion keeps the load noise below the pair noise
+xload drive amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the load diode; its drain sits near the diode voltage
+xreference_sink amp_diode ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ balances the zero sink
+
+* zero of the amplifier
+* the diode from drive into a capacitor sets a high-frequency gain of about 9, so the source capacitance is the dominant pole
+xzero_diode drive drive zero vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, gm tracks Ib
+xzero_sink zero ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 0.07 Ib
+xzero_cap zero vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ zero near 15 kHz at code 10, well below the loop crossover
+
+* pfet mirror
+xmirror_diode pdiode_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ mismatch-critical; short L for headroom at ss_cold
+xmirror_diode_cas pdiode pbias pdiode_top vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ low-voltage cascode
+xmirror_copy pcopy_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ mismatch-critical
+xmirror_copy_cas ndiode pbias pcopy_top vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ low-voltage cascode
+
+* nfet mirror
+xcopy_diode ndiode_mid ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mismatch-critical
+xcopy_diode_cas ndiode ncas ndiode_mid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
+
+* port 1 copies
+xcopy_p1 mid_p1 ngate_p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mismatch-critical
+xcopy_p1_cas p1 ncas mid_p1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
+xsource_p1 p1 pgate_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
+xcopy_extra mid_extra ngate_extra vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ second unit of the doubled copy
+xcopy_extra_cas p1 ncas mid_extra vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
+xsource_extra p1 pgate_extra vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
+
+* port 2 copy
+xcopy_p2 mid_p2 ngate_p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mismatch-critical
+xcopy_p2_cas p2 ncas mid_p2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
+xsource_p2 p2 pgate_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
+
+* port 3 copy
+xcopy_p3 mid_p3 ngate_p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mismatch-critical
+xcopy_p3_cas p3 ncas mid_p3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
+xsource_p3 p3 pgate_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
+
+* port switches
+xgate_on_p1 ndiode on_p1 ngate_p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xgate_off_p1 ngate_p1 off_p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xsource_on_p1 pbias on_p1 pgate_p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xsource_off_p1 pgate_p1 on_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xgate_on_extra ndiode on_extra ngate_extra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xgate_off_extra ngate_extra off_extra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xsource_on_extra pbias on_extra pgate_extra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xsource_off_extra pgate_extra on_extra vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xgate_on_p2 ndiode on_p2 ngate_p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xgate_off_p2 ngate_p2 off_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xsource_on_p2 pbias on_p2 pgate_p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xsource_off_p2 pgate_p2 on_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xgate_on_p3 ndiode on_p3 ngate_p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xgate_off_p3 ngate_p3 off_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xsource_on_p3 pbias on_p3 pgate_p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xsource_off_p3 pgate_p3 on_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+
+* input inverters
+xinv_fsel2_p fsel2_n fsel2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xinv_fsel2_n fsel2_n fsel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xinv_fsel0_p fsel0_n fsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xinv_fsel0_n fsel0_n fsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xinv_test_p test_n test_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xinv_test_n test_n test_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+
+* fsel1 and fsel0 both low
+xnone_p1 none_top fsel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xnone_p2 none fsel0 none_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xnone_n1 none fsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xnone_n2 none fsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xsome_p some none vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xsome_n some none vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+
+* all-pass, fsel 100
+xallpass_p1 allpass_n fsel2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xallpass_p2 allpass_n none vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xallpass_p3 allpass_n test_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xallpass_n1 allpass_n fsel2 allpass_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xallpass_n2 allpass_s1 none allpass_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xallpass_n3 allpass_s2 test_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xon_extra_p on_extra allpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xon_extra_n on_extra allpass_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+
+* band-pass group, fsel 001 to 011
+xbandpass_p1 bandpass_n fsel2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xbandpass_p2 bandpass_n some vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xbandpass_p3 bandpass_n test_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xbandpass_n1 bandpass_n fsel2_n bandpass_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xbandpass_n2 bandpass_s1 some bandpass_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xbandpass_n3 bandpass_s2 test_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+
+* port 1 enable
+xon_p1_p1 on_p1 bandpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xon_p1_p2 on_p1 allpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xon_p1_n1 on_p1 bandpass_n on_p1_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xon_p1_n2 on_p1_s allpass_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xoff_p1_p off_p1 on_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xoff_p1_n off_p1 on_p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+
+* port 2 enable, fsel 000 and 010
+xoff_p2_p1 off_p2 fsel2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xoff_p2_p2 off_p2 fsel0_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xoff_p2_p3 off_p2 test_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xoff_p2_n1 off_p2 fsel2_n off_p2_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xoff_p2_n2 off_p2_s1 fsel0_n off_p2_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xoff_p2_n3 off_p2_s2 test_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xon_p2_p on_p2 off_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xon_p2_n on_p2 off_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+
+* high-pass group, fsel 010 and 011
+xhighpass_p1 highpass_n fsel2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xhighpass_p2 highpass_n fsel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xhighpass_p3 highpass_n test_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xhighpass_n1 highpass_n fsel2_n highpass_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xhighpass_n2 highpass_s1 fsel1 highpass_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xhighpass_n3 highpass_s2 test_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+
+* port 3 enable
+xon_p3_p1 on_p3 highpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xon_p3_p2 on_p3 allpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xon_p3_n1 on_p3 highpass_n on_p3_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xon_p3_n2 on_p3_s allpass_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xoff_p3_p off_p3 on_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xoff_p3_n off_p3 on_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+
+* second unit on port 1 off
+xoff_extra_p off_extra on_extra vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
+xoff_extra_n off_extra on_extra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+
+* wire loads
+cw_pbias pbias vss 10f
+cw_ncas ncas vss 10f
+cw_drive drive vss 2f
+cw_tail tail vss 2f
+cw_amp_diode amp_diode vss 10f
+cw_zero zero vss 2f
+cw_pdiode pdiode vss 10f
+cw_pdiode_top pdiode_top vss 2f
+cw_pcopy_top pcopy_top vss 2f
+cw_ndiode ndiode vss 10f
+cw_ndiode_mid ndiode_mid vss 2f
+cw_mid_p1 mid_p1 vss 2f
+cw_mid_extra mid_extra vss 2f
+cw_mid_p2 mid_p2 vss 2f
+cw_mid_p3 mid_p3 vss 2f
+cw_ngate_p1 ngate_p1 vss 2f
+cw_ngate_extra ngate_extra vss 2f
+cw_ngate_p2 ngate_p2 vss 2f
+cw_ngate_p3 ngate_p3 vss 2f
+cw_pgate_p1 pgate_p1 vss 2f
+cw_pgate_extra pgate_extra vss 2f
+cw_pgate_p2 pgate_p2 vss 2f
+cw_pgate_p3 pgate_p3 vss 2f
+cw_fsel2_n fsel2_n vss 10f
+cw_fsel0_n fsel0_n vss 2f
+cw_test_n test_n vss 10f
+cw_none_top none_top vss 2f
+cw_none none vss 2f
+cw_some some vss 2f
+cw_allpass_n allpass_n vss 10f
+cw_allpass_s1 allpass_s1 vss 2f
+cw_allpass_s2 allpass_s2 vss 2f
+cw_bandpass_n bandpass_n vss 2f
+cw_bandpass_s1 bandpass_s1 vss 2f
+cw_bandpass_s2 bandpass_s2 vss 2f
+cw_on_p1 on_p1 vss 2f
+cw_on_p1_s on_p1_s vss 2f
+cw_off_p1 off_p1 vss 2f
+cw_on_extra on_extra vss 2f
+cw_off_extra off_extra vss 2f
+cw_off_p2 off_p2 vss 2f
+cw_off_p2_s1 off_p2_s1 vss 2f
+cw_off_p2_s2 off_p2_s2 vss 2f
+cw_on_p2 on_p2 vss 2f
+cw_highpass_n highpass_n vss 2f
+cw_highpass_s1 highpass_s1 vss 2f
+cw_highpass_s2 highpass_s2 vss 2f
+cw_on_p3 on_p3 vss 2f
+cw_on_p3_s on_p3_s vss 2f
+cw_off_p3 off_p3 vss 2f
+.ends rakiq_follower

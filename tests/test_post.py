@@ -1,0 +1,297 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from rakiq_meas.post import main
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+INPUTS = {
+    "functions": ("functions", ["ac_lp.txt", "ac_bp.txt", "ac_hp.txt", "ac_bs.txt", "ac_ap.txt"]),
+    "span": ("span", ["ac_code1.txt", "ac_code31.txt"]),
+    "bandpass": ("functions", ["ac_bp.txt"]),
+    "thd": ("thd", ["tran_thd.txt", "params.txt"]),
+    "dynamic_range": ("dynamic_range", ["noise.txt", "ac_bp.txt", "tran_amp_0.txt", "tran_amp_3.txt", "params.txt"]),
+    "power": ("power", ["power.txt"]),
+    "testmode": ("testmode", ["ac_bp.txt", "tran_test.txt", "params.txt"]),
+    "loop": ("loop", ["loop_light.txt", "loop_heavy.txt", "params.txt"]),
+    "notch": ("functions", ["ac_bs.txt"]),
+}
+
+
+def run(bench, directory, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(directory))
+    code = main([bench])
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, err
+
+
+def copy_case(name, tmp_path):
+    target = tmp_path / name
+    shutil.copytree(CASES / name, target)
+    return target
+
+
+def passes(bench, directory, monkeypatch, capsys):
+    code, figures, err = run(bench, directory, monkeypatch, capsys)
+    assert code == 0, err
+    return figures
+
+
+def fails(bench, directory, monkeypatch, capsys):
+    code, figures, err = run(bench, directory, monkeypatch, capsys)
+    assert code != 0
+    assert figures == {}
+    assert err.strip()
+    return err
+
+
+def swap_input_and_output(path):
+    lines = path.read_text().splitlines(keepends=True)
+    swapped = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 5 and not line.startswith("#"):
+            line = " ".join([fields[0], fields[3], fields[4], fields[1], fields[2]]) + "\n"
+        swapped.append(line)
+    path.write_text("".join(swapped))
+
+
+# figures on the generated cases
+
+def test_functions(monkeypatch, capsys):
+    figures = passes("functions", CASES / "functions", monkeypatch, capsys)
+    assert figures == pytest.approx({"working": 5, "f0_hz": 1e5, "lp_pass": 1, "bp_pass": 1, "hp_pass": 1,
+                                     "bs_pass": 1, "ap_pass": 1}, rel=1e-3)
+
+
+def test_bandpass(monkeypatch, capsys):
+    figures = passes("bandpass", CASES / "functions", monkeypatch, capsys)
+    assert figures["f0_hz"] == pytest.approx(1e5, rel=1e-3)
+    assert figures["q"] == pytest.approx(1.0, rel=1e-2)
+    assert figures["peak_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_span(monkeypatch, capsys):
+    figures = passes("span", CASES / "span", monkeypatch, capsys)
+    assert figures["f0_lowest_code_hz"] == pytest.approx(1e4, rel=1e-3)
+    assert figures["f0_highest_code_hz"] == pytest.approx(3.1e5, rel=1e-3)
+
+
+def test_thd(monkeypatch, capsys):
+    figures = passes("thd", CASES / "thd", monkeypatch, capsys)
+    assert figures == pytest.approx({"thd_pct": 2.23607}, rel=1e-4)
+
+
+def test_dynamic_range(monkeypatch, capsys):
+    figures = passes("dynamic_range", CASES / "dynamic_range", monkeypatch, capsys)
+    noise = 1e-12 * math.sqrt(999e3)
+    assert figures["noise_rms_a"] == pytest.approx(noise, rel=1e-4)
+    assert figures["thd1_amp_a"] == pytest.approx(5e-7, rel=1e-3)
+    assert figures["dr_db"] == pytest.approx(20 * math.log10(5e-7 / math.sqrt(2) / noise), abs=0.02)
+
+
+def test_power(monkeypatch, capsys):
+    figures = passes("power", CASES / "power", monkeypatch, capsys)
+    assert figures == pytest.approx({"power_uw": 12.96, "power_lp_uw": 10.98, "power_bp_uw": 11.34,
+                                     "power_hp_uw": 12.96, "power_bs_uw": 12.42, "power_ap_uw": 12.6})
+
+
+def test_testmode(monkeypatch, capsys):
+    figures = passes("testmode", CASES / "testmode", monkeypatch, capsys)
+    assert figures["f0_hz"] == pytest.approx(1e5, rel=1e-3)
+    assert figures["osc_hz"] == pytest.approx(1 / 10.2e-6, rel=1e-5)
+    assert figures["start_periods"] == pytest.approx(6.31, rel=2e-3)
+    assert figures["freq_error_pct"] == pytest.approx(1.9608, abs=0.01)
+
+
+def test_loop(monkeypatch, capsys):
+    figures = passes("loop", CASES / "loop", monkeypatch, capsys)
+    assert figures["pm_heavy_deg"] == pytest.approx(45.057, abs=0.1)
+    assert figures["pm_light_deg"] == pytest.approx(71.64, abs=0.1)
+    assert figures["phase_margin_deg"] == figures["pm_heavy_deg"]
+
+
+def test_notch(monkeypatch, capsys):
+    figures = passes("notch", CASES / "functions", monkeypatch, capsys)
+    assert figures["depth_db"] == pytest.approx(29.956, abs=0.02)
+
+
+# errors that change the answer
+
+def test_inverted_lowpass_is_counted_out(monkeypatch, capsys, tmp_path):
+    directory = copy_case("functions", tmp_path)
+    shutil.copy(CASES / "inverted_lp" / "ac_lp.txt", directory / "ac_lp.txt")
+    code, figures, err = run("functions", directory, monkeypatch, capsys)
+    assert code == 0
+    assert figures["working"] == 4
+    assert figures["lp_pass"] == 0
+    assert "lp misses its template" in err
+
+
+@pytest.mark.parametrize("name", ["ac_lp.txt", "ac_hp.txt", "ac_bs.txt", "ac_ap.txt"])
+def test_swapped_columns_fail_the_function(monkeypatch, capsys, tmp_path, name):
+    directory = copy_case("functions", tmp_path)
+    swap_input_and_output(directory / name)
+    figures = passes("functions", directory, monkeypatch, capsys)
+    assert figures["working"] == 4
+    assert figures[name[3:5] + "_pass"] == 0
+
+
+@pytest.mark.parametrize("bench", ["functions", "bandpass"])
+def test_swapped_bandpass_columns_fail(monkeypatch, capsys, tmp_path, bench):
+    directory = copy_case("functions", tmp_path)
+    swap_input_and_output(directory / "ac_bp.txt")
+    assert "no band-pass peak" in fails(bench, directory, monkeypatch, capsys)
+
+
+def test_swapped_span_files_change_the_answer(monkeypatch, capsys, tmp_path):
+    directory = tmp_path / "span"
+    directory.mkdir()
+    shutil.copy(CASES / "span" / "ac_code1.txt", directory / "ac_code31.txt")
+    shutil.copy(CASES / "span" / "ac_code31.txt", directory / "ac_code1.txt")
+    figures = passes("span", directory, monkeypatch, capsys)
+    assert figures["f0_lowest_code_hz"] == pytest.approx(3.1e5, rel=1e-3)
+
+
+def test_doubled_amplitudes_double_the_answer(monkeypatch, capsys, tmp_path):
+    directory = copy_case("dynamic_range", tmp_path)
+    params = directory / "params.txt"
+    lines = [line.replace(line.split()[1], f"{2 * float(line.split()[1]):g}") if line.startswith("amp_") else line
+             for line in params.read_text().splitlines()]
+    params.write_text("\n".join(lines) + "\n")
+    figures = passes("dynamic_range", directory, monkeypatch, capsys)
+    assert figures["thd1_amp_a"] == pytest.approx(1e-6, rel=1e-3)
+    assert figures["dr_db"] == pytest.approx(50.97 + 6.02, abs=0.03)
+
+
+@pytest.mark.parametrize("order", ["cases light heavy", "cases heavy light"])
+def test_loop_worst_in_both_orders(monkeypatch, capsys, tmp_path, order):
+    directory = copy_case("loop", tmp_path)
+    (directory / "params.txt").write_text(order + "\n")
+    figures = passes("loop", directory, monkeypatch, capsys)
+    assert figures["phase_margin_deg"] == pytest.approx(45.057, abs=0.1)
+
+
+@pytest.mark.parametrize("swap", [("lp", "hp"), ("hp", "lp")])
+def test_power_worst_in_both_orders(monkeypatch, capsys, tmp_path, swap):
+    directory = tmp_path / "power"
+    directory.mkdir()
+    currents = {"lp": "-6.1e-6", "bp": "-6.3e-6", "hp": "-6.2e-6", "bs": "-6.0e-6", "ap": "-5.9e-6"}
+    currents[swap[0]] = "-8.0e-6"
+    (directory / "power.txt").write_text("".join(f"{name} {current} 1.8\n" for name, current in currents.items()))
+    figures = passes("power", directory, monkeypatch, capsys)
+    assert figures["power_uw"] == pytest.approx(14.4)
+    assert figures[f"power_{swap[0]}_uw"] == pytest.approx(14.4)
+
+
+# inputs that must stop the script
+
+@pytest.mark.parametrize("bench, name", [(bench, name) for bench, (_, names) in INPUTS.items() for name in names])
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "truncated", "nan"])
+def test_damaged_input_fails(monkeypatch, capsys, tmp_path, bench, name, damage):
+    directory = copy_case(INPUTS[bench][0], tmp_path)
+    path = directory / name
+    text = path.read_text()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "empty":
+        path.write_text("")
+    elif damage == "garbled":
+        lines = text.splitlines(keepends=True)
+        if name == "params.txt":
+            lines[-1] = lines[-1].split()[0] + "\n"
+        else:
+            middle = len(lines) // 2
+            lines[middle] = lines[middle].replace("e", "E#", 1)
+        path.write_text("".join(lines))
+    elif damage == "truncated":
+        # a cut inside the last number still parses as a number, as 1.732 does
+        path.write_text(text[:text.rindex("e", 0, len(text) // 2) - 4])
+    else:
+        lines = text.splitlines()
+        fields = lines[-1].split()
+        fields[-1] = "nan"
+        path.write_text("\n".join(lines[:-1] + [" ".join(fields)]) + "\n")
+    fails(bench, directory, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("bench, text", [
+    ("thd", "tone_hz 1e4\nperiods 4\n"),
+    ("thd", "tone_hz 2e4\nperiods 5\n"),
+    ("thd", "tone_hz 1e4\n"),
+    ("testmode", "vdd 1.8\n"),
+    ("testmode", "vdd 4.0\nt0 1e-05\n"),
+    ("loop", "cases light heavy light\n"),
+    ("loop", "cases light Heavy-1\n"),
+    ("loop", "cases light other\n"),
+    ("dynamic_range", "tone_hz 1e5\nperiods 4\namp_0 1e-7\namp_1 2e-7\namp_2 4e-7\n"),
+    ("dynamic_range", "tone_hz 1e5\nperiods 4\namp_0 1e-7\namp_1 2e-7\namp_2 4e-7\namp_3 8e-7\namp_5 1e-6\n"),
+    ("dynamic_range", "tone_hz 1e5\nperiods 4\namp_0 1e-7\namp_1 2e-7\namp_2 4e-7\namp_3 -8e-7\n"),
+])
+def test_wrong_params_fail(monkeypatch, capsys, tmp_path, bench, text):
+    directory = copy_case(INPUTS[bench][0], tmp_path)
+    (directory / "params.txt").write_text(text)
+    fails(bench, directory, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("text", [
+    "lp -6e-6 1.8\nbp -6e-6 1.8\nhp -6e-6 1.8\nbs -6e-6 1.8\n",
+    "lp -6e-6 1.8\nbp -6e-6 1.8\nhp -6e-6 1.8\nbs -6e-6 1.8\nap -6e-6 1.8\nap -7e-6 1.8\n",
+    "lp -6e-6 1.8\nbp -6e-6 1.8\nhp -6e-6 1.8\nbs -6e-6 1.8\nxx -6e-6 1.8\n",
+    "lp -6e-6 1.8\nbp 0 1.8\nhp -6e-6 1.8\nbs -6e-6 1.8\nap -6e-6 1.8\n",
+    "lp -6e-6 1.8\nbp -6e-6\nhp -6e-6 1.8\nbs -6e-6 1.8\nap -6e-6 1.8\n",
+    "iavg = -6e-6\n",
+])
+def test_wrong_power_rows_fail(monkeypatch, capsys, tmp_path, text):
+    (tmp_path / "power.txt").write_text(text)
+    fails("power", tmp_path, monkeypatch, capsys)
+
+
+def test_extra_amplitude_file_fails(monkeypatch, capsys, tmp_path):
+    directory = copy_case("dynamic_range", tmp_path)
+    shutil.copy(directory / "tran_amp_3.txt", directory / "tran_amp_4.txt")
+    fails("dynamic_range", directory, monkeypatch, capsys)
+
+
+def test_amplitudes_without_crossing_fail(monkeypatch, capsys, tmp_path):
+    directory = copy_case("dynamic_range", tmp_path)
+    (directory / "tran_amp_3.txt").unlink()
+    params = directory / "params.txt"
+    params.write_text("".join(line + "\n" for line in params.read_text().splitlines() if not line.startswith("amp_3")))
+    assert "does not cross" in fails("dynamic_range", directory, monkeypatch, capsys)
+
+
+def test_usage(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main(["nonsense"]) == 2
+    assert main([]) == 2
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert main(["thd"]) == 2
+    assert capsys.readouterr().out == ""
+
+
+# the entry point as signoff starts it
+
+def test_entry_point_prints_only_figures():
+    result = subprocess.run([sys.executable, "-m", "rakiq_meas.post", "thd"], cwd=ROOT, capture_output=True,
+                            text=True, env={"SIGNOFF_DIR": str(CASES / "thd"), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "thd_pct = 2.23607\n"
+
+
+def test_entry_point_fails_on_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "rakiq_meas.post", "bandpass"], cwd=ROOT, capture_output=True,
+                            text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "ac_bp.txt: missing" in result.stderr
