@@ -25,11 +25,12 @@ let mag = abs(i(vout)/i(vin))
 meas ac peak max mag
 meas ac f0 when mag=peak
 
-* noise with a per-device summary every 20 points
-noise v(nout) isig dec 20 1k 1meg 20
+* output noise spectrum, then the per-device integrated noise for the summary
+noise v(nout) isig dec 20 1k 1meg
+setplot noise1
 wrdata noise.txt onoise_spectrum
-setplot noise2
-print all
+noise v(nout) isig dec 20 1k 1meg 1000
+print all > noise_devices.txt
 setplot ac1
 
 * amplitude steps at f0, ten periods to settle and four kept
@@ -44,13 +45,13 @@ set tstart = "$&tstart"
 echo "tone_hz $tone" > params.txt
 echo "periods 4" >> params.txt
 set k = 0
-foreach fraction 0.2 0.35 0.5 0.7 1.0 1.4
+foreach fraction 0.05 0.08 0.12 0.2 0.35 0.5
   let amp = $fraction*$ib
   set amp = "$&amp"
   alter @isig[sin] = [ 0 $amp $tone ]
   tran $tstep $tstop $tstart $tstep
   linearize i(vout)
-  wrdata tran_amp_$k.txt i(vout)
+  wrdata tran_amp_{$k}.txt i(vout)
   echo "amp_$k $amp" >> params.txt
   let next = $k + 1
   set k = "$&next"

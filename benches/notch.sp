@@ -1,19 +1,24 @@
-notch: band-stop depth at the 100 kHz code
+notch: band-stop depth at the 100 kHz code, searched around the band-pass f0
 .include spice/rakiq_top.spice
 .include benches/rakiq_bench.spice
 
 vdd vdd 0 {vdd}
 vten ten 0 0
-xbs vdd vcmi src iin out outd ten comp rakiq_bench code=10 fsel=3
-isig vcmi src dc 0 ac 1
-vin src iin 0
-vout out outd 0
+xbs vdd vcm_bs src_bs iin_bs out_bs d_bs ten comp_bs rakiq_bench code=10 fsel=3
+xbp vdd vcm_bp src_bp iin_bp out_bp d_bp ten comp_bp rakiq_bench code=10 fsel=1
+isig_bs vcm_bs src_bs dc 0 ac 1
+isig_bp vcm_bp src_bp dc 0 ac 1
+vin_bs src_bs iin_bs 0
+vin_bp src_bp iin_bp 0
+vout_bs out_bs d_bs 0
+vout_bp out_bp d_bp 0
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-ac dec 40 1k 10meg
-wrdata ac_bs.txt i(vout) i(vin)
+ac dec 80 1k 10meg
+wrdata ac_bs.txt i(vout_bs) i(vin_bs)
+wrdata ac_bp.txt i(vout_bp) i(vin_bp)
 .endc
 .end

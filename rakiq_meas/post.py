@@ -8,8 +8,8 @@ import numpy as np
 from rakiq_meas.data import MeasureError, read_loop, read_params, read_response, read_rows, read_table
 from rakiq_meas.oscillation import analyse_oscillation
 from rakiq_meas.response import (TEMPLATES, bandpass_peak, check_functions, count_working,
-                                 notch_depth_db, notch_frequency)
-from rakiq_meas.spectrum import dynamic_range_db, noise_rms, one_percent_amplitude, thd_pct
+                                 notch_depth_db, notch_frequency_near)
+from rakiq_meas.spectrum import device_noise, dynamic_range_db, noise_rms, one_percent_amplitude, thd_pct
 from rakiq_meas.stability import phase_margin
 from rakiq_meas.worst import largest, smallest
 
@@ -73,6 +73,10 @@ def dynamic_range(run):
         print(f"{path.name}: {amplitude:.4g} A peak, THD {thds[-1]:.4g}%", file=sys.stderr)
 
     noise = noise_rms(frequency, density)
+    total, shares = device_noise(run / "noise_devices.txt")
+    print(f"noise by device, {total:.4g} A rms in all:", file=sys.stderr)
+    for name, share in list(shares.items())[:15]:
+        print(f"  {share:6.2f}%  {name}", file=sys.stderr)
     amplitude = one_percent_amplitude(amplitudes, thds)
     return [("noise_rms_a", noise), ("thd1_amp_a", amplitude),
             ("dr_db", dynamic_range_db(10 ** (peak_db / 20), amplitude, noise))]
@@ -108,25 +112,28 @@ def testmode(run):
 
 
 def loop(run):
+    # the worst is taken over the cases; extra cases (other source capacitances) are printed beside it
     params = read_params(run / "params.txt")
     cases = params.words("cases")
-    for case in cases:
+    extra = params.words("extra") if "extra" in params.entries else []
+    for case in cases + extra:
         if not NAME.match(case):
             raise MeasureError(f"{params.path}: case name '{case}' must be lower-case letters, digits and _")
-    if len(set(cases)) != len(cases):
+    if len(set(cases + extra)) != len(cases + extra):
         raise MeasureError(f"{params.path}: a case is listed twice")
 
     margins = {}
-    for case in cases:
+    for case in cases + extra:
         _, margins[case] = phase_margin(*read_loop(run / f"loop_{case}.txt"))
-    _, worst = smallest(margins)
-    return [("phase_margin_deg", worst)] + [(f"pm_{case}_deg", margins[case]) for case in cases]
+    _, worst = smallest({case: margins[case] for case in cases})
+    return [("phase_margin_deg", worst)] + [(f"pm_{case}_deg", margins[case]) for case in cases + extra]
 
 
 def notch(run):
+    # the notch is searched around the band-pass f0, since far above f0 the follower's roll-off can dip lower
+    f0, _, _ = bandpass_peak(*read_response(run / "ac_bp.txt"))
     frequency, response = read_response(run / "ac_bs.txt")
-    f0 = notch_frequency(frequency, response)
-    return [("depth_db", notch_depth_db(frequency, response, f0))]
+    return [("depth_db", notch_depth_db(frequency, response, f0)), ("notch_hz", notch_frequency_near(frequency, response, f0))]
 
 
 BENCHES = {bench.__name__: bench for bench in

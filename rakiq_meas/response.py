@@ -93,6 +93,14 @@ def notch_frequency(frequency, response):
     return float(frequency[bottom])
 
 
+def notch_frequency_near(frequency, response, f0, ratio=2.0):
+    window = (frequency >= f0 / ratio) & (frequency <= f0 * ratio)
+    if not np.any(window):
+        raise MeasureError(f"no sample between {f0 / ratio:.6g} and {f0 * ratio:.6g} Hz")
+    inside = np.nonzero(window)[0]
+    return float(frequency[inside[np.argmin(np.abs(response[inside]))]])
+
+
 def notch_depth_db(frequency, response, f0, ratio=2.0):
     level_db = magnitude_db(response)
     passband_db = (at_frequency(frequency, level_db, f0 / DECADE)

@@ -1,3 +1,7 @@
+import math
+import re
+from pathlib import Path
+
 import numpy as np
 
 from rakiq_meas.data import MeasureError
@@ -79,3 +83,48 @@ def dynamic_range_db(gain, input_peak, output_noise_rms):
     if gain <= 0 or input_peak <= 0 or output_noise_rms <= 0:
         raise MeasureError("gain, amplitude and noise must be positive")
     return float(20 * np.log10(gain * input_peak / np.sqrt(2) / output_noise_rms))
+
+
+LISTING_LINE = re.compile(r"^([io]noise_total[a-z0-9_.]*)\s*=\s*(\S+)$")
+DEVICE = re.compile(r"^onoise_total\.m\.(\S+?)\.msky130_fd_pr__[a-z0-9_]+$")
+
+
+def device_noise(path):
+    # ngspice's integrated listing: the total, then each device's share and its parts (.id, .1overf, ...)
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    text = path.read_text()
+    if text.strip() and not text.endswith("\n"):
+        raise MeasureError(f"{path}: truncated, the last line has no end")
+
+    total, devices = None, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = LISTING_LINE.match(line.strip())
+        if not match:
+            raise MeasureError(f"{path}:{number}: not a 'name = value' line")
+        name, value = match.group(1), _value(path, number, match.group(2))
+        if name == "onoise_total":
+            total = value
+        device = DEVICE.match(name)
+        if device:
+            devices[device.group(1)] = value
+
+    if total is None or total <= 0:
+        raise MeasureError(f"{path}: no positive onoise_total")
+    if not devices:
+        raise MeasureError(f"{path}: no device contributions")
+    shares = {name: 100 * (value / total) ** 2 for name, value in devices.items()}
+    return total, dict(sorted(shares.items(), key=lambda item: -item[1]))
+
+
+def _value(path, number, token):
+    try:
+        value = float(token)
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: '{token}' is not a number")
+    if not math.isfinite(value) or value < 0:
+        raise MeasureError(f"{path}:{number}: '{token}' is not a finite non-negative number")
+    return value

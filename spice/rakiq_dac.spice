@@ -63,7 +63,7 @@ xmsw4 pg code4 nsw4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 
 * pmos mirror, quarter units
 * the diode holds six quarters and ib1, ib2, ibf and ibt take seven, so Ib = code * 7/24 * iref, which centres f0 at
-* the 100 kHz code. ibr takes four (0.57 Ib) and iob five (0.71 Ib)
+* the 100 kHz code. ibr takes two (0.29 Ib) and iob five (0.71 Ib)
 * the same composite on the pmos side, with a short top of lower threshold, keeps every bottom at the diode's
 * drain voltage, so the outputs track within 0.4 % from 0 V to vdd - 0.4 V. long bottoms give low gm/I for iob
 xmpdio0 pdio pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 48 um2, 336 um2 for ib1 and ib2
@@ -103,9 +103,7 @@ xmpibftop ibf pg pibf vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=
 
 xmpibr0 pibr pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit
 xmpibr1 pibr pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpibr2 pibr pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpibr3 pibr pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpibrtop ibr pg pibr vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short top, 24 times the bottoms' W/L
+xmpibrtop ibr pg pibr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short top, 24 times the bottoms' W/L
 
 xmpibt0 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit
 xmpibt1 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58

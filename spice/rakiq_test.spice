@@ -40,9 +40,9 @@ xmoffsecond second test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 * pair saturates and pulls the frequency
 xmkn u tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=21 l=5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ k = 1.4 against the 15/5 sensor
 xmswn swn test_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in filter mode
-xmkp u tsp swp vdd sky130_fd_pr__pfet_01v8 w=21 l=5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ k = 1.4 against the 15/5 sensor, carries k (In2 + 0.29 Ib)
+xmkp u tsp swp vdd sky130_fd_pr__pfet_01v8 w=21 l=5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ k = 1.4 against the 15/5 sensor, carries k (In2 + 0.14 Ib)
 xmswp swp enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off in filter mode
-xmkoffset u tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 0.3 Ib offset plus k times the 0.29 Ib sensor loop current
+xmkoffset u tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.3 Ib offset plus k times the 0.14 Ib sensor loop current
 xmkd u u vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floor at 0
 xmko f u vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmkd
 xmkc q u vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmkd
@@ -50,6 +50,16 @@ xmqsink q tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=4 ad=0.696 as=0.696 pd
 xmqd q q vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes what passes the ceiling
 xmqo f q vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmqd
 xmcancel f tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ removes the 0.3 Ib offset, an error only shifts f
+
+* frequency correction
+* the copy reaches f through the sensors' delay, which acts as extra capacitance on f and pulls the oscillation
+* below f0. a small pair adds to gm in test mode only and pulls it back. the delay and gm both scale with Ib,
+* so one ratio serves every code
+xmctail ctail tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.3 Ib, sets the correction
+xmcz cd z ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate on z
+xmcvz f vz ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmcz
+xmcd cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load diode
+xmco f cd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmcd
 
 * output inverter
 xmoutn comp second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits crowbar current while second slews
@@ -67,4 +77,6 @@ cw_u u vss 2f
 cw_q q vss 2f
 cw_swn swn vss 2f
 cw_swp swp vss 2f
+cw_ctail ctail vss 2f
+cw_cd cd vss 2f
 .ends rakiq_test

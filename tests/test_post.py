@@ -16,11 +16,12 @@ INPUTS = {
     "span": ("span", ["ac_code1.txt", "ac_code31.txt"]),
     "bandpass": ("functions", ["ac_bp.txt"]),
     "thd": ("thd", ["tran_thd.txt", "params.txt"]),
-    "dynamic_range": ("dynamic_range", ["noise.txt", "ac_bp.txt", "tran_amp_0.txt", "tran_amp_3.txt", "params.txt"]),
+    "dynamic_range": ("dynamic_range", ["noise.txt", "ac_bp.txt", "tran_amp_0.txt", "tran_amp_3.txt", "params.txt",
+                                        "noise_devices.txt"]),
     "power": ("power", ["power.txt"]),
     "testmode": ("testmode", ["ac_bp.txt", "tran_test.txt", "params.txt"]),
     "loop": ("loop", ["loop_light.txt", "loop_heavy.txt", "params.txt"]),
-    "notch": ("functions", ["ac_bs.txt"]),
+    "notch": ("functions", ["ac_bp.txt", "ac_bs.txt"]),
 }
 
 
@@ -180,6 +181,14 @@ def test_loop_worst_in_both_orders(monkeypatch, capsys, tmp_path, order):
     (directory / "params.txt").write_text(order + "\n")
     figures = passes("loop", directory, monkeypatch, capsys)
     assert figures["phase_margin_deg"] == pytest.approx(45.057, abs=0.1)
+
+
+def test_loop_extra_case_is_printed_but_not_picked(monkeypatch, capsys, tmp_path):
+    directory = copy_case("loop", tmp_path)
+    (directory / "params.txt").write_text("cases light\nextra heavy\n")
+    figures = passes("loop", directory, monkeypatch, capsys)
+    assert figures["phase_margin_deg"] == pytest.approx(71.64, abs=0.1)
+    assert figures["pm_heavy_deg"] == pytest.approx(45.057, abs=0.1)
 
 
 @pytest.mark.parametrize("swap", [("lp", "hp"), ("hp", "lp")])

@@ -3,11 +3,16 @@ import math
 import numpy as np
 import pytest
 
+from pathlib import Path
+
 from rakiq_meas.data import MeasureError
-from rakiq_meas.spectrum import (coherent_record, dynamic_range_db, harmonic_amplitudes, noise_rms,
+from rakiq_meas.spectrum import (coherent_record, device_noise, dynamic_range_db, harmonic_amplitudes, noise_rms,
                                  one_percent_amplitude, thd_pct)
 
 TONE_HZ = 1e4
+
+
+CASES = Path(__file__).parent / "cases"
 
 
 def tone(periods=5, per_period=100, harmonics=None, amplitude=3e-7, endpoint=True, start=1e-3):
@@ -136,3 +141,20 @@ def test_dynamic_range():
     assert dynamic_range_db(0.5, math.sqrt(2) * 1e-6, 1e-8) == pytest.approx(40.0 - 20 * math.log10(2))
     with pytest.raises(MeasureError):
         dynamic_range_db(1.0, 1e-6, 0.0)
+
+
+def test_device_noise_shares(tmp_path):
+    total, shares = device_noise(CASES / "dynamic_range" / "noise_devices.txt")
+    assert total == pytest.approx(1e-9)
+    assert list(shares) == ["xbp.xdut.xdac.xmpiob0", "xbp.xdut.xcore.xm1"]
+    assert shares["xbp.xdut.xdac.xmpiob0"] == pytest.approx(64.0)
+    assert shares["xbp.xdut.xcore.xm1"] == pytest.approx(36.0)
+
+
+@pytest.mark.parametrize("text", ["", "onoise_total = 1e-9\n", "onoise_total = abc\n",
+                                  "onoise_total.m.x.xm1.msky130_fd_pr__pfet_01v8 = 1e-10\n"])
+def test_device_noise_refuses_incomplete_listing(tmp_path, text):
+    path = tmp_path / "noise_devices.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        device_noise(path)

@@ -100,6 +100,16 @@ def dynamic_range():
                 [f"tone_hz {F0:g}", f"periods {periods}"]
                 + [f"amp_{k} {amplitude:g}" for k, amplitude in enumerate(amplitudes)])
 
+    # ngspice's integrated listing: 0.6 and 0.8 of the total in rms, so 36% and 64% of the power
+    write_lines(directory / "noise_devices.txt", [
+        "onoise_total = 1.00000000e-09",
+        "onoise_total.m.xbp.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt = 6.00000000e-10",
+        "onoise_total.m.xbp.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt.id = 5.90000000e-10",
+        "onoise_total.m.xbp.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf = 1.00000000e-10",
+        "onoise_total.m.xbp.xdut.xdac.xmpiob0.msky130_fd_pr__pfet_01v8 = 8.00000000e-10",
+        "inoise_total = 3.00000000e-08",
+    ])
+
 
 def power():
     currents = {"lp": 6.1e-6, "bp": 6.3e-6, "hp": 7.2e-6, "bs": 6.9e-6, "ap": 7.0e-6}
