@@ -18,7 +18,13 @@ NAME = re.compile(r"[a-z0-9_]+$")
 
 def functions(run):
     responses = {name: read_response(run / f"ac_{name}.txt") for name in TEMPLATES}
-    f0, _, _ = bandpass_peak(*responses["bp"])
+    try:
+        f0, _, _ = bandpass_peak(*responses["bp"])
+    except MeasureError as error:
+        # a band-pass with no peak is a filter that does not work, not a record that cannot be read,
+        # and without its f0 no other template can be placed
+        print(f"bp misses its template: {error}", file=sys.stderr)
+        return [("working", 0)] + [(f"{name}_pass", 0) for name in TEMPLATES]
     results = check_functions(responses, f0)
 
     for result in results.values():

@@ -42,7 +42,7 @@ xmlo f d1 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 p
 * excess-phase compensation
 * the sensors and mirrors add a delay that scales as 1/Ib, like 1/gm, so a fixed cap from z to f cancels it at every
 * code: it restores the band-pass peak gain to 1 and the notch depth
-xcx z f sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF, top plate on z
+xcx z f sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, top plate on z
 
 * vz replica, about two v_gs so the tail keeps 0.3 V
 xmr1 r1 r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 0.29 Ib, also the gate of the sinks

@@ -148,11 +148,19 @@ def test_swapped_columns_fail_the_function(monkeypatch, capsys, tmp_path, name):
     assert figures[name[3:5] + "_pass"] == 0
 
 
-@pytest.mark.parametrize("bench", ["functions", "bandpass"])
-def test_swapped_bandpass_columns_fail(monkeypatch, capsys, tmp_path, bench):
+def test_swapped_bandpass_columns_fail(monkeypatch, capsys, tmp_path):
     directory = copy_case("functions", tmp_path)
     swap_input_and_output(directory / "ac_bp.txt")
-    assert "no band-pass peak" in fails(bench, directory, monkeypatch, capsys)
+    assert "no band-pass peak" in fails("bandpass", directory, monkeypatch, capsys)
+
+
+def test_swapped_bandpass_columns_count_no_function(monkeypatch, capsys, tmp_path):
+    directory = copy_case("functions", tmp_path)
+    swap_input_and_output(directory / "ac_bp.txt")
+    code, figures, err = run("functions", directory, monkeypatch, capsys)
+    assert code == 0
+    assert figures["working"] == 0
+    assert "no band-pass peak" in err
 
 
 def test_swapped_span_files_change_the_answer(monkeypatch, capsys, tmp_path):
@@ -304,3 +312,13 @@ def test_entry_point_fails_on_missing_file(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "ac_bp.txt: missing" in result.stderr
+
+
+def test_band_pass_with_no_peak_counts_no_function(monkeypatch, capsys, tmp_path):
+    directory = copy_case("functions", tmp_path)
+    shutil.copy(directory / "ac_lp.txt", directory / "ac_bp.txt")
+    code, figures, err = run("functions", directory, monkeypatch, capsys)
+    assert code == 0
+    assert figures["working"] == 0
+    assert figures["bp_pass"] == 0
+    assert "bp misses its template" in err
