@@ -1,5 +1,5 @@
 devices: v_gs of the planned devices at the currents of codes 10 and 31
-.param ib10={10*7/24*iref} ib31={31*7/24*iref}
+.param ib10={10*iref/4} ib31={31*iref/4}
 
 vdd vdd 0 {vdd}
 

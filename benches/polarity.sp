@@ -1,11 +1,11 @@
 polarity: signs of the z, zc and x outputs of the ccfta core at dc, 100 kHz code
-.param ib={10*7/24*iref}
+.param ib={10*iref/4}
 .csparam ibv={ib}
 
 vdd vdd 0 {vdd}
 i1 vdd ib1 {ib}
-i2 vdd ib2 {ib}
-ir vdd vz {0.29*ib}
+i2 vdd ib2 {7*ib/6}
+ir vdd vz {ib/3}
 xdut vdd 0 f zpin outpin ib1 ib2 vz tsn tsp rakiq_ccfta
 
 * f is fed by a current, z is held at vz plus an offset, out at a diode-like level

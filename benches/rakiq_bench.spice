@@ -1,8 +1,8 @@
 * rakiq_bench
 * source, reference, pins and load conventions shared by every bench
 * the electrode source returns to the ideal node that drives vcm, so none of its signal flows in the vcm pin
-* klsb is the DAC's I_LSB over iref (7/24), so the nominal Ib of a code is code*klsb*iref
-.param klsb = 0.2916667
+* klsb is the DAC's I_LSB over iref, so the nominal Ib (Ib1) of a code is code*klsb*iref
+.param klsb = 0.25
 .subckt rakiq_bench vdd vcmi srcp iinp outp outd tenp comp code=10 fsel=1 csrc=50p
 
 * common mode

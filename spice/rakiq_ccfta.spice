@@ -5,10 +5,13 @@
 
 * translinear loop
 * the pfet diode's gate and drain sit at vss, so the loop sets y itself and needs no driver
+* both pfets sit in one n-well at y. a follower whose well stays still while its source moves has a steeper
+* slope than one whose well moves with it, and that brings the pfet's slope to the nfet's, so If against v(f)
+* stays odd and the band-pass loses most of its second harmonic
 xmn1 ib1 ib1 y y sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58 $ quad, 150 um2, deep n-well, weak inversion at code 31
-xmp1 vss vss y y sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ quad, 150 um2, short l for headroom, own n-well
+xmp1 vss vss y y sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ quad, 150 um2, short l for headroom
 xmn2 dn ib1 f f sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58 $ matches xmn1
-xmp2 tsn vss f f sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ matches xmp1
+xmp2 tsn vss f y sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ matches xmp1 and shares its n-well
 
 * follower current sensors
 xmsn tsn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ senses the pfet follower, 75 um2 keeps its pole near 10 f0
@@ -42,7 +45,7 @@ xmlo f d1 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 p
 * excess-phase compensation
 * the sensors and mirrors add a delay that scales as 1/Ib, like 1/gm, so a fixed cap from z to f cancels it at every
 * code: it restores the band-pass peak gain to 1 and the notch depth
-xcx z f sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF, top plate on z
+xcx z f sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21 $ 2.5 pF, top plate on z
 
 * vz replica, about two v_gs so the tail keeps 0.3 V
 xmr1 r1 r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 0.29 Ib, also the gate of the sinks

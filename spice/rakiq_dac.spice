@@ -62,11 +62,11 @@ xmtop4 nsw4 iref nbit4 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 ad=74.24 as=74.
 xmsw4 pg code4 nsw4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, under 1 mV drop
 
 * pmos mirror, quarter units
-* the diode holds six quarters and ib1, ib2, ibf and ibt take seven, so Ib = code * 7/24 * iref, which centres f0 at
-* the 100 kHz code. ibr takes two (0.29 Ib) and iob five (0.71 Ib)
+* the diode holds six quarters and ib1, ibf and ibt take six, so Ib = code * iref/4. ib2 takes seven, which centres Q
+* (the loop's pfet follower sits in a fixed well, so Rf is below n UT / 2 Ib1). ibr takes two and iob five
 * the same composite on the pmos side, with a short top of lower threshold, keeps every bottom at the diode's
 * drain voltage, so the outputs track within 0.4 % from 0 V to vdd - 0.4 V. long bottoms give low gm/I for iob
-xmpdio0 pdio pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 48 um2, 336 um2 for ib1 and ib2
+xmpdio0 pdio pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit, 48 um2, 288 um2 for ib1
 xmpdio1 pdio pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpdio2 pdio pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpdio3 pdio pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -80,8 +80,7 @@ xmpib12 pib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58
 xmpib13 pib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpib14 pib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpib15 pib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpib16 pib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpib1top ib1 pg pib1 vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ short top, 24 times the bottoms' W/L
+xmpib1top ib1 pg pib1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ short top, 24 times the bottoms' W/L
 
 xmpib20 pib2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit
 xmpib21 pib2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -98,8 +97,7 @@ xmpibf2 pibf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58
 xmpibf3 pibf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpibf4 pibf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpibf5 pibf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpibf6 pibf pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpibftop ibf pg pibf vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ short top, 24 times the bottoms' W/L
+xmpibftop ibf pg pibf vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ short top, 24 times the bottoms' W/L
 
 xmpibr0 pibr pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit
 xmpibr1 pibr pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -111,8 +109,7 @@ xmpibt2 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58
 xmpibt3 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpibt4 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpibt5 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpibt6 pibt pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpibttop ibtsw pg pibt vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ short top, 24 times the bottoms' W/L
+xmpibttop ibtsw pg pibt vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ short top, 24 times the bottoms' W/L
 
 xmpiob0 piob pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter unit
 xmpiob1 piob pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -60,6 +60,9 @@ xsource_p2 p2 pgate_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd
 xcopy_p3 mid_p3 ngate_p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mismatch-critical
 xcopy_p3_cas p3 ncas mid_p3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_p3 p3 pgate_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
+* port 3 reaches out directly while the filtered current passes the f-stage's sensors, so p3 gets a matching lag.
+* the cap sits on the cascode source, whose 1/gm scales with Ib like the sensors' poles
+xdelay_p3 mid_p3 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, all-pass ripple and notch depth
 
 * port switches
 xgate_on_p1 ndiode on_p1 ngate_p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
