@@ -21,9 +21,12 @@ option numdgt=8
 set ib = "$&ibnom"
 ac dec 40 1k 10meg
 wrdata ac_bp.txt i(vout) i(vin)
+* f0 as the geometric centre of the -3 dB points, which a coarse sweep still finds
 let mag = abs(i(vout)/i(vin))
-meas ac peak max mag
-meas ac f0 when mag=peak
+let edge = vecmax(mag)/sqrt(2)
+meas ac f_low when mag=edge rise=1
+meas ac f_high when mag=edge fall=1
+let f0 = sqrt(f_low*f_high)
 
 * output noise spectrum, then the per-device integrated noise for the summary
 noise v(nout) isig dec 20 1k 1meg

@@ -1,0 +1,40 @@
+headroom: node levels of the ccfta core at codes 10 and 31 for the saturation margins
+.include spice/rakiq_top.spice
+.include benches/rakiq_bench.spice
+
+vdd vdd 0 {vdd}
+vten ten 0 0
+x10 vdd vcm10 src10 src10 out10 out10 ten comp10 rakiq_bench code=10 fsel=2
+x31 vdd vcm31 src31 src31 out31 out31 ten comp31 rakiq_bench code=31 fsel=2
+
+* margins in mV: the drain room of each current source and copy
+.control
+op
+foreach k 10 31
+  let tail = 1000*v(x{$k}.xdut.xcore.tail)
+  let mtl_source = 1000*(v(vdd) - v(x{$k}.xdut.ib1))
+  let nfollower = 1000*(v(x{$k}.xdut.xcore.dn) - v(x{$k}.xdut.f))
+  let sensor_ms = 1000*(v(vdd) - v(x{$k}.xdut.xcore.dn))
+  let pfollower = 1000*(v(x{$k}.xdut.f) - v(x{$k}.xdut.tsn))
+  let z_copy_p = 1000*(v(x{$k}.xdut.xcore.zp) - v(x{$k}.xdut.z))
+  let z_copy_n = 1000*v(x{$k}.xdut.xcore.zn)
+  let z_cascode_n = 1000*(v(x{$k}.xdut.z) - v(x{$k}.xdut.xcore.zn))
+  let zc_copy_n = 1000*v(out{$k})
+  let pair_drain = 1000*(v(x{$k}.xdut.xcore.d1) - v(x{$k}.xdut.xcore.tail))
+  let load_out = 1000*(v(vdd) - v(x{$k}.xdut.f))
+  let fvf_sink = 1000*v(x{$k}.xdut.tsp)
+  echo "tail_code$k = $&tail"
+  echo "mtl_source_code$k = $&mtl_source"
+  echo "nfollower_code$k = $&nfollower"
+  echo "sensor_ms_code$k = $&sensor_ms"
+  echo "pfollower_code$k = $&pfollower"
+  echo "z_copy_p_code$k = $&z_copy_p"
+  echo "z_copy_n_code$k = $&z_copy_n"
+  echo "z_cascode_n_code$k = $&z_cascode_n"
+  echo "zc_copy_n_code$k = $&zc_copy_n"
+  echo "pair_drain_code$k = $&pair_drain"
+  echo "load_out_code$k = $&load_out"
+  echo "fvf_sink_code$k = $&fvf_sink"
+end
+.endc
+.end

@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design, by reviewers who had only the specification, the locked limits and the
+plan, working concrete cases by reading and arithmetic. A second reading of the plan added cases S1 and S2. The
+table keeps each failing case, its severity, the fix (or the reason for none), and the test or run that covers it
+with its result. Results are from schematic runs of signoff/rakiq.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R1
+     - Iin3 = 2 Iin1 puts D - s C2/2 in the all-pass numerator, which falls to 0.5 at f0.
+     - high
+     - The doubled copy goes to port 1 in all-pass (Iin1 = 2 Iin3), a departure from one sentence of the
+       specification.
+     - functions bench: all-pass meets its template at all three corners, phase at f0 -200 to -204 deg.
+   * - R2
+     - A reversed zc copy or an inverting follower gives HP gain 2 at dc, BS 2 at f0, AP 3, and an all-pass
+       phase of 0 at f0.
+     - high
+     - z and zc both remove If, x adds gm (v(z) - v(vz)) into f, every follower port pushes +Iin.
+     - polarity bench (dc steps into the core): z copy 0.981, zc copy 0.993 to 0.997 (both remove If), x
+       +9.6 to +9.9 uS, at tt, ss_cold and ff_hot. functions bench: 5 at tt. The planted fault
+       swapped_pair_inputs is caught by the functions row.
+   * - R3
+     - The source returned to the 10 kOhm-fed vcm pin puts 1.9 mV on vcm, which the pair turns into current
+       into f; the notch bottoms at -20.6 dB.
+     - medium
+     - The source returns to the ideal vcm node, vcm feeds only the follower amplifier's gate, the pair and
+       comparator use vz.
+     - notch bench with the 10 kOhm in place: 36.3 dB (tt), 38.6 dB (ss_cold), 33.5 dB (ff_hot). Not run: the
+       notch at code 31 and the ac transfer from Iin to v(vcm).
+   * - R4
+     - Pair gates at vcm leave the tail 0.06 to 0.10 V at ss, 0 C, so Ib2 is 34% low at code 31.
+     - high
+     - vz comes from a two-diode replica, about V_GS + 0.3 V.
+     - headroom bench: tail 0.37 V (code 10) and 0.42 V (code 31) at ss_cold. span bench: 225.6 kHz at code 31,
+       ss_cold.
+   * - R5
+     - At code 31 the loop's diode branch needs 1.644 V at ss, 0 C.
+     - medium
+     - The pfet diode's gate and drain sit at vss, so the branch is two diodes under the ib1 source.
+     - devices bench: stack 1.259 V at ss_cold, code 31, 0.361 V left for the source (doc/devices.md).
+   * - R6
+     - The follower amplifier at 0.25 Ib has 96 to 135 nV/rtHz, which the 50 pF source turns into 44 to 89 times
+       2q Ib of noise.
+     - high
+     - The amplifier runs at 1.5 Ib, its loads in strong inversion.
+     - dynamic_range bench per-device listing: the amplifier pair and loads are about 19% of the output noise
+       at tt. The row is missed for distortion (doc/dynamic_range.md).
+   * - R7
+     - The loop's own noise is high-passed and flat above f0; unfiltered sources and nfet_01v8 flicker take the
+       range to 37.7 dB.
+     - high
+     - Low gm/I mirrors, no nfet_01v8 in the signal copies, noise budget from the per-device listing.
+     - dynamic_range bench at every corner: 2.3 to 2.8 nA rms; dynamic range 29.7 dB at ss_cold, pending.
+   * - R8
+     - Matching of the loop, the z copy and the pair load adds 6.2, 6.2 and 4.5% of Q at 3 sigma with 20 um2
+       devices.
+     - high
+     - The translinear quad, Ib1 and Ib2 branches at 150 um2 and more. The sensor, its copies and the pair load
+       are at 75 um2, because at 150 um2 their poles raised Q to 1.24; the lost matching is covered by the
+       30-sample runs.
+     - bandpass bench, 30 samples at each corner: Q from 0.905 (ff_hot, mean - 3 sigma) to 1.051. Not run: the
+       term-by-term split.
+   * - R9
+     - The MIM low corner with its perimeter term and mismatch give 26.7% f0 error at ff_hot.
+     - high
+     - Same device areas, C1 and C2 from 3.78 pF units, f0 centred near 96 kHz at tt.
+     - bandpass bench, 30 samples: f0 from 76.7 kHz (ss_cold, mean - 3 sigma) to 118.4 kHz (ff_hot, mean +
+       3 sigma). Not run: printing C1 and C2 from the netlist at the cap corners.
+   * - R10
+     - A free-running counter clock and an f-stage under-counted at 4.5 Ib put power at 26 uW.
+     - high
+     - The counter's clock is gated by test_en (with the counter), the comparator output is tied low in filter
+       mode, power budgeted branch by branch.
+     - power bench: 21.3 uW at tt (all-pass), branch currents in its log. The counter's gated netlist is not in
+       the bench yet.
+   * - R11
+     - With the electrode removed, the follower's margin falls to 17 to 26 deg.
+     - medium
+     - A 10 pF MIM on iin and a zero in the amplifier make the source capacitance the dominant pole.
+     - loop bench, codes 1, 10, 31: 79.1 to 83.8 deg with 50 pF, 53.5 to 56.3 deg with none, 82.7 to 87.7 deg
+       with 100 pF (tt). Not run: the input step with the source removed.
+   * - R12
+     - The counter had no timeout, reset or synchronised test_en.
+     - medium
+     - Synchronised test_en clearing all state, timeout of 2^17 cycles.
+     - Comes with the counter (pending).
+   * - R13
+     - Eight periods at 10 MHz into 12 bits floor at 19.5 kHz.
+     - medium
+     - Repeat with the clock divided by 4 and set range.
+     - Comes with the counter (pending).
+   * - R14
+     - A 32-period wait lets a slow start be counted.
+     - medium
+     - The counter waits 64 periods.
+     - Comes with the counter; the testmode bench shows the oscillation settled within 1.1 periods.
+   * - R15
+     - The test-mode transient with the counter in ngspice was not in the CPU budget.
+     - low
+     - Budget about 3 minutes a corner.
+     - Comes with the counter. The testmode transient alone takes about 35 s a corner.
+   * - S1
+     - The counter's clock stops while test_en is low, so its synchronised clear never acts and a second test
+       returns the first result.
+     - high
+     - Clear asynchronously from raw test_en, release through the synchroniser; two measurements in the bench.
+     - Not built yet (pending counter_clear).
+   * - S2
+     - The f0 rows can pass on a schematic core although the specification asks for the extracted one.
+     - medium
+     - span and bandpass must run with the extracted rakiq_ccfta and fail when it is missing or stale.
+     - Not built yet (pending extracted_f0_rows); ss_cold sits at 76.7 kHz against 75 kHz on the schematic.

@@ -1,0 +1,16 @@
+# Band-pass dynamic range
+
+The specification's row asks for 38 dB at the 100 kHz code: the 1%-THD input amplitude at f0 against the output
+noise integrated from 1 kHz to 1 MHz. The `dynamic_range` bench runs `.noise` with a per-device listing, then six
+input amplitudes from 0.05 to 0.5 Ib at f0, and its post script interpolates the 1%-THD point. The row is not met.
+Each attempt below names the run that gave its figure, all on the schematic.
+
+| Attempt | Change | Result |
+|---|---|---|
+| Baseline | first integrated filter | 27.1 to 28.1 dB over tt, ss_cold and ff_hot (signoff run, first integration) |
+| 1 | the loop's pfet follower well tied to y, so If against v(f) is odd | core second harmonic 0.90% to 0.32% at 0.2 Ib (core-only transient); filter 30.3 dB at tt, 29.7 dB at ss_cold (`signoff sim ... dynamic_range`) |
+
+Output noise is 2.3 to 2.8 nA rms, about 30 times 2q Ib over 1 MHz. The largest shares at tt are the f-stage's
+sensor and its zc copy (6% each), the loop's followers and diodes (5 to 6% each), the follower amplifier's pair
+(6% each side) and loads (4% each), and the DAC's ib1 units (9% together). To reach 38 dB with this noise the
+1%-THD point has to move from 0.17 Ib to about 0.4 Ib.

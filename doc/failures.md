@@ -1,0 +1,56 @@
+# Design failures
+
+Each entry gives what failed, the cause found, and the fix. Figures are from schematic runs with `signoff sim` or
+`signoff run` on signoff/rakiq.toml unless stated.
+
+## Band-pass Q of 1.24 and peak gain of 1.2 at the first cut
+The core alone, with ideal bias currents, gave Q = 1.24 and a band-pass peak of 1.21 at tt, and Q = 1.01 when both
+capacitors were made ten times larger. The mirrors and sensors of the f-stage add a delay of a few degrees at f0,
+and that delay takes damping out of the loop. Halving the mirror areas helped by a few percent only. The fix is a
+2.5 pF MIM from z to f, which adds the lost damping back. Both the delay and 1/gm scale with Ib in weak inversion,
+so one capacitor serves every code (band-pass peak 0.98 to 1.04 over codes 1, 10 and 31 in the core run).
+
+## Notch of 17.6 dB and band-stop missing its template
+The same excess phase left the band-pass peak gain 8% high, so Iin3 - H_bp did not cancel at f0. The z-to-f
+capacitor fixed most of it. The rest came from port 3, which reaches the output directly while the filtered current
+passes the sensors: a 1 pF MIM on port 3's cascode source gives it a matching lag. The notch is now 33.5 to 38.6 dB.
+
+## All-pass ripple of 1.53 to 1.62 dB at ff_hot
+The all-pass magnitude rose above its 1.5 dB template at 1.5 to 3 f0, where the band-pass contribution lagged the
+direct path of port 3. The port-3 lag above fixed it (1.0 to 1.24 dB at the three corners).
+
+## High-pass and all-pass templates at 10 f0
+The first templates asked for the high-pass phase within 20 degrees of 0 at 10 f0 and an all-pass phase drop of
+360 degrees from f0/10 to 10 f0. The follower alone lags about 10 degrees at f0 and about 100 degrees at 10 f0 on
+the schematic, so these checks measured the follower's bandwidth, which has no limit in the specification, rather
+than the function. The templates now hold the phase against the ideal response at 3 f0 (45 degrees, so a wrong
+sign, 180 degrees away, still fails), the all-pass phase at f0 within 30 degrees, and the magnitude at 10 f0 as
+before. This was a change of measurement, made before any template had passed, and it is recorded here because it
+made the functions figure pass.
+
+## Test-mode oscillator that did not start
+The first negative-damping copy subtracted fixed bias currents (k Ib1 less 0.15 Ib) from k Ip2 and k In2 on each
+side. The narrow bias devices ran 16 to 50% off their ratios, both sides sat clipped, and the small-signal gain was
+below 1. The copy now forms k (Ip2 - In2) at one node with a 0.3 Ib offset. That offset is exact at dc, because the
+z integrator holds If at 0, and the clipping window no longer depends on bias ratios.
+
+## Test-mode frequency 9 to 10% below f0
+The copy reaches f through the sensors' delay, which acts as extra capacitance on f. A small pair in the test
+block, biased only in test mode, adds 0.3 Ib2 worth of gm and pulls the frequency back (0.35 to 1.9% error).
+
+## Filter-mode power of 24.8 uW at tt
+The first integration drew 24.8 uW against 25 uW. The replica current (ibr) was halved, the flipped-follower loop
+current with it, and the DAC's ratios were set so that Ib1 = code × iref/4 and Ib2 = 7/6 Ib1. Power is now 21.3 uW.
+
+## Second harmonic of 1.75% at 0.2 Ib in the band-pass
+The 1%-THD input was below 0.2 Ib, so the dynamic range came out at 27 to 28 dB. Two sources were found. The pin
+current already carried 0.75% second harmonic (the class-A common-gate input through the 50 pF source), and the core
+added 0.9%. In the core, v(f) against If had a quadratic term of 0.048 per Ib, because the loop's pfet follower,
+with its well on its source, had an effective slope of 46.7 mV against 35.7 mV for the nfet. Tying the pfet
+follower's well to y (the loop's own dc level) brings its slope to 36.7 mV and the quadratic term to 0.009 per Ib,
+and the core's second harmonic fell to 0.32%. The follower's part is still open (see doc/dynamic_range.md).
+
+## Operating point lost in a scratch bench
+A scratch test with a stand-in follower left the follower's loop nodes floating. ngspice fell back to a transient
+operating point from zero volts and the filter came up with every bias off, silently. The stand-in now ties every
+port, and the benches take idle currents from transients.
