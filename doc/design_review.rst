@@ -75,7 +75,8 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
      - high
      - Same device areas, C1 and C2 from 3.78 pF units, f0 centred near 96 kHz at tt.
      - bandpass bench, 30 samples: f0 from 76.7 kHz (ss_cold, mean - 3 sigma) to 118.4 kHz (ff_hot, mean +
-       3 sigma). Not run: printing C1 and C2 from the netlist at the cap corners.
+       3 sigma). The same bench reads C1 and C2 from the netlist: 60.4 and 15.1 pF at tt, 67.7 and 16.9 pF at cap
+       high (ss_cold), 53.5 and 13.4 pF at cap low (ff_hot).
    * - R10
      - A free-running counter clock and an f-stage under-counted at 4.5 Ib put power at 26 uW.
      - high
@@ -88,7 +89,8 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
      - medium
      - A 10 pF MIM on iin and a zero in the amplifier make the source capacitance the dominant pole.
      - loop bench, codes 1, 10, 31: 79.1 to 83.8 deg with 50 pF, 53.5 to 56.3 deg with none, 82.7 to 87.7 deg
-       with 100 pF (tt). Not run: the input step with the source removed.
+       with 100 pF (tt). step bench (0.3 Ib step, no source capacitance, high-pass): iin peaks 2.1 to 2.6 mV
+       above its final value and decays with no undershoot at the three corners.
    * - R12
      - The counter had no timeout, reset or synchronised test_en.
      - medium
