@@ -35,10 +35,15 @@ xmcn out tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.
 xmcb out r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ cancels the 0.14 Ib in xmcp
 
 * transconductor, adds gm (v(z) - v(vz)) into f
-xmb2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ Ib2 branch, 150 um2
-xmt tail ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches xmb2
-xm1 d1 z tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ small gate keeps z light, its offset is taken up by the loop
-xm2 f vz tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm1
+* two pairs of 4:1 width with opposite skew (a multi-tanh doublet) keep gm flat over a wider input, which takes most
+* of the third harmonic out of the band-pass; their tails of 0.8 Ib2 each give the gm of one plain pair at Ib2
+xmb2 ib2 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=37.5 l=5 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ Ib2 branch, 187 um2
+xmt tail ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 0.8 Ib2, 150 um2
+xmt2 tail2 ib2 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 0.8 Ib2, 150 um2
+xm1a d1 z tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide side of the first pair
+xm2a f vz tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrow side, offsets are taken up by the loop
+xm1b d1 z tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrow side of the second pair
+xm2b f vz tail2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide side
 xmld d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ load, l 1 for headroom at ss_cold
 xmlo f d1 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ matches xmld
 
@@ -62,5 +67,6 @@ cwzp zp vss 2f
 cwzn zn vss 2f
 cwcp cp vss 2f
 cwtail tail vss 2f
+cwtail2 tail2 vss 2f
 cwd1 d1 vss 2f
 .ends

@@ -9,6 +9,7 @@ Each attempt below names the run that gave its figure, all on the schematic.
 |---|---|---|
 | Baseline | first integrated filter | 27.1 to 28.1 dB over tt, ss_cold and ff_hot (signoff run, first integration) |
 | 1 | the loop's pfet follower well tied to y, so If against v(f) is odd | core second harmonic 0.90% to 0.32% at 0.2 Ib (core-only transient); filter 30.3 dB at tt, 29.7 dB at ss_cold (`signoff sim ... dynamic_range`) |
+| 2 | the transconductor as a multi-tanh doublet (4:1 pairs, tails of 0.8 Ib2 each) | core THD at 0.5 Ib 1.10% to 0.81%, third harmonic 0.66% to 0.12% (core-only transient); filter 30.2 dB at tt, because the input follower's second harmonic still sets the 1%-THD point; power 21.3 to 22.1 uW |
 
 Output noise is 2.3 to 2.8 nA rms, about 30 times 2q Ib over 1 MHz. The largest shares at tt are the f-stage's
 sensor and its zc copy (6% each), the loop's followers and diodes (5 to 6% each), the follower amplifier's pair
