@@ -10,6 +10,13 @@ Each attempt below names the run that gave its figure, all on the schematic.
 | Baseline | first integrated filter | 27.1 to 28.1 dB over tt, ss_cold and ff_hot (signoff run, first integration) |
 | 1 | the loop's pfet follower well tied to y, so If against v(f) is odd | core second harmonic 0.90% to 0.32% at 0.2 Ib (core-only transient); filter 30.3 dB at tt, 29.7 dB at ss_cold (`signoff sim ... dynamic_range`) |
 | 2 | the transconductor as a multi-tanh doublet (4:1 pairs, tails of 0.8 Ib2 each) | core THD at 0.5 Ib 1.10% to 0.81%, third harmonic 0.66% to 0.12% (core-only transient); filter 30.2 dB at tt, because the input follower's second harmonic still sets the 1%-THD point; power 21.3 to 22.1 uW |
+| 3 | the follower's input branch at 2 Ib, its amplifier's zero current lowered, 40 pF on iin for margin | pin-current second harmonic at 0.35 Ib from 1.39% to 0.13% (follower-alone transient), but the follower's noise rose from 31 to 75 times 2q Ib and the port current kept 1.9% second harmonic; filter 31.0 dB at tt and 31.6 dB at ff_hot, and the extra lag cost the high-pass and all-pass templates, so the change was not kept |
+
+The third attempt located the remaining cause. The follower's copies are class A, and each mirror's gate line has a
+pole near 1 MHz at the 100 kHz code. The current that charges a gate line goes as dI/(Ib - Iin), so the port
+current carries a second harmonic of about (f/f_pole)(Iin/Ib)/2, 1.9% at 0.35 Ib, even with no source capacitance.
+Reaching 38 dB needs copies about five times faster or copies whose even terms cancel (class AB), at no more
+noise.
 
 Output noise is 2.3 to 2.8 nA rms, about 30 times 2q Ib over 1 MHz. The largest shares at tt are the f-stage's
 sensor and its zc copy (6% each), the loop's followers and diodes (5 to 6% each), the follower amplifier's pair
