@@ -17,7 +17,10 @@ xcascode_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.1
 xsink_a iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, low gm/I for noise
 xsink_b iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, low gm/I for noise
 xcommon_gate pdiode drive iin vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small gate keeps the drive pole high
-xinput_cap iin vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF keeps 50 degrees of margin with no source capacitance
+* the series triode damps the input capacitor against the rising input impedance; without it the fast mirrors pass
+* about 2 dB of peaking near 1 MHz to the ports. its gate on tail makes its resistance fall with Ib, as the input impedance does
+xinput_damp iin tail input_rc vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 38 kOhm at code 10 and 22 kOhm at code 31, about six times the input impedance
+xinput_cap input_rc vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF keeps 47 degrees or more with no source capacitance
 
 * regulation amplifier
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=5 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ 1.5 Ib, set by the amplifier noise
@@ -25,39 +28,40 @@ xpair_ref amp_diode vcm tail tail sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 
 xpair_in drive sense tail tail sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ own n-well tied to tail, as the reference side
 xload_diode amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion keeps the load noise below the pair noise
 xload drive amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the load diode; its drain sits near the diode voltage
-xreference_sink amp_diode ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ balances the zero sink
+xreference_sink amp_diode ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ balances the zero sink
 
 * zero of the amplifier
 * the diode from drive into a capacitor sets a high-frequency gain of about 9, so the source capacitance is the dominant pole
 xzero_diode drive drive zero vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, gm tracks Ib
-xzero_sink zero ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about 0.07 Ib
-xzero_cap zero vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ zero near 15 kHz at code 10, well below the loop crossover
+xzero_sink zero ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 0.06 Ib, lower gm for more gain at 200 kHz
+xzero_cap zero vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ zero near 12 kHz at code 10, well below the loop crossover
 
 * pfet mirror
-xmirror_diode pdiode_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ mismatch-critical; short L for headroom at ss_cold
+xmirror_diode pdiode_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ mismatch-critical; short L for headroom at ss_cold, 37 um2 puts the pdiode pole near 6 MHz
 xmirror_diode_cas pdiode pbias pdiode_top vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ low-voltage cascode
-xmirror_copy pcopy_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58 $ mismatch-critical
+xmirror_copy pcopy_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ mismatch-critical, as the diode
 xmirror_copy_cas ndiode pbias pcopy_top vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ low-voltage cascode
 
 * nfet mirror
-xcopy_diode ndiode_mid ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mismatch-critical
+* diode and copies are 30 um2 at high current density, which puts the gate line pole near 3 MHz; below 150 um2, so their matching rests on a mismatch run
+xcopy_diode ndiode_mid ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mismatch-critical
 xcopy_diode_cas ndiode ncas ndiode_mid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 
 * port 1 copies
-xcopy_p1 mid_p1 ngate_p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mismatch-critical
+xcopy_p1 mid_p1 ngate_p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mismatch-critical
 xcopy_p1_cas p1 ncas mid_p1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_p1 p1 pgate_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
-xcopy_extra mid_extra ngate_extra vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ second unit of the doubled copy
+xcopy_extra mid_extra ngate_extra vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second unit of the doubled copy
 xcopy_extra_cas p1 ncas mid_extra vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_extra p1 pgate_extra vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
 
 * port 2 copy
-xcopy_p2 mid_p2 ngate_p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mismatch-critical
+xcopy_p2 mid_p2 ngate_p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mismatch-critical
 xcopy_p2_cas p2 ncas mid_p2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_p2 p2 pgate_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
 
 * port 3 copy
-xcopy_p3 mid_p3 ngate_p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ mismatch-critical
+xcopy_p3 mid_p3 ngate_p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mismatch-critical
 xcopy_p3_cas p3 ncas mid_p3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_p3 p3 pgate_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
 * port 3 reaches out directly while the filtered current passes the f-stage's sensors, so p3 gets a matching lag.
@@ -161,6 +165,7 @@ cw_drive drive vss 2f
 cw_tail tail vss 2f
 cw_amp_diode amp_diode vss 10f
 cw_zero zero vss 2f
+cw_input_rc input_rc vss 2f
 cw_pdiode pdiode vss 10f
 cw_pdiode_top pdiode_top vss 2f
 cw_pcopy_top pcopy_top vss 2f
