@@ -66,8 +66,8 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
        devices.
      - high
      - The translinear quad, Ib1 and Ib2 branches at 150 um2 and more. The sensor, its copies and the pair load
-       are at 75 um2, because at 150 um2 their poles raised Q to 1.24; the lost matching is covered by the
-       30-sample runs.
+       are at 75 um2, because at 150 um2 their poles raised Q to 1.24, and the follower's copies are at 30 and 37.5
+       um2 for their speed; the lost matching is covered by the 30-sample runs.
      - bandpass bench, 30 samples at each corner: Q from 0.905 (ff_hot, mean - 3 sigma) to 1.051. Not run: the
        term-by-term split.
    * - R9

@@ -35,7 +35,7 @@ off, and only the reference diode draws current.
 
 | Block | Cell | Design |
 |---|---|---|
-| Input follower | rakiq_follower | common-gate input regulated to vcm by a pfet-pair amplifier at 1.5 Ib, low-voltage cascode mirrors (pfet then nfet, so no port inverts), unit and doubled copies cancelled by matched pfet sources, gate switches, static CMOS decoding, 10 pF on iin and a zero in the amplifier for margin with any source capacitance |
+| Input follower | rakiq_follower | common-gate input regulated to vcm by a pfet-pair amplifier at 1.5 Ib, low-voltage cascode mirrors (pfet then nfet, so no port inverts), unit and doubled copies cancelled by matched pfet sources, gate switches, static CMOS decoding, 7 pF on iin through a triode nfet that tracks Ib, and a zero in the amplifier for margin with any source capacitance |
 | CCFTA core | rakiq_ccfta | translinear loop of an nfet_01v8_lvt and a pfet_01v8 diode fed by ib1, the pfet diode's gate and drain at vss; followers to f sensed by an nfet diode and a flipped-follower pfet near vdd; cascoded z copy and zc copy; nfet_01v8_lvt multi-tanh doublet on z against vz into f; vz from a two-diode replica; 2.5 pF from z to f |
 | Bias DAC | rakiq_dac | iref into four nfet units, 31 switched units in binary groups into one pfet diode, self-cascoded pfet quarter units for each output (ib1 6, ib2 7, ibf 6, ibt 6 switched by test_en, ibr 2, iob 5, against 6 in the diode) |
 | Test block | rakiq_test | a copy of k (Ip2 - In2), k = 1.4, clipped at 0.3 Ib, back into f; a pair adding 0.3 Ib2 of gm in test mode only; a two-stage comparator with an inverter output |

@@ -54,3 +54,11 @@ and the core's second harmonic fell to 0.32%. The follower's part is still open 
 A scratch test with a stand-in follower left the follower's loop nodes floating. ngspice fell back to a transient
 operating point from zero volts and the filter came up with every bias off, silently. The stand-in now ties every
 port, and the benches take idle currents from transients.
+
+## Follower lag of 12 deg at f0 and 3% second harmonic on its ports
+The follower's class-A mirrors had gate lines of about 1 pF with poles near 1 to 2 MHz at the 100 kHz code. They
+lagged 12 degrees at f0, and the gate-charging current, which goes as dI/(Ib - Iin), put 1.9% second harmonic on
+the ports at 0.35 Ib with no source at all. The copies were made small (30 and 37.5 um2) so the poles sit at 3 and
+6 MHz. The faster mirrors then showed a 2.2 dB peak near 1 MHz from the input capacitor against the rising input
+impedance, and a triode nfet in series with the input capacitor, its gate on the amplifier's tail so that its
+resistance tracks Ib, damps it.
