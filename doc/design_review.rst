@@ -35,8 +35,9 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
      - medium
      - The source returns to the ideal vcm node, vcm feeds only the follower amplifier's gate, the pair and
        comparator use vz.
-     - notch bench with the 10 kOhm in place: 36.3 dB (tt), 38.6 dB (ss_cold), 33.5 dB (ff_hot). Not run: the
-       notch at code 31 and the ac transfer from Iin to v(vcm).
+     - notch bench with the 10 kOhm in place: 32.3 to 35.8 dB at the three corners. coupling bench at code 31:
+       notch 24.8 to 27.5 dB, and 19 to 62 Ohm from Iin to v(vcm) at 300 kHz, so 0.3 Ib at code 31 puts under
+       40 uV on vcm.
    * - R4
      - Pair gates at vcm leave the tail 0.06 to 0.10 V at ss, 0 C, so Ib2 is 34% low at code 31.
      - high
