@@ -1,6 +1,6 @@
 * rakiq_ccfta
 * translinear f-stage and transconductor of the biquad
-* ib1 feeds the diode branch directly, ib2 the tail, and vz the 0.29 Ib replica current
+* ib1 feeds the diode branch directly, ib2 the tail, and vz the Ib/3 replica current
 .subckt rakiq_ccfta vdd vss f z out ib1 ib2 vz tsn tsp
 
 * translinear loop
@@ -15,24 +15,24 @@ xmp2 tsn vss f y sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=60
 
 * follower current sensors
 xmsn tsn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ senses the pfet follower, 75 um2 keeps its pole near 10 f0
-xms dn tsp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ senses the nfet follower plus the 0.14 Ib loop current
+xms dn tsp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ senses the nfet follower plus the 0.17 Ib loop current
 xmc tsp vbc dn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ flipped follower, short l holds dn 0.2 V under vdd
-xmf tsp r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.14 Ib loop current of the flipped follower
+xmf tsp r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.17 Ib loop current of the flipped follower
 xmv vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long l diode, its extra vt sets the cascode drop
-xmvs vbc r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.14 Ib
+xmvs vbc r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.17 Ib
 
 * z copy, removes If from z
 xmzp zp tsp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ matches xms
 xmzpc z vbc zp vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ cascode, holds zp at the level of dn
 xmzn zn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ matches xmsn
-xmzb zn r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ cancels the 0.14 Ib in xmzp
+xmzb zn r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ cancels the 0.17 Ib in xmzp
 xmznc z vz zn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cascode at vz holds zn near the sensor's v_gs
 
 * zc copy, removes If from out
 xmcp cp tsp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ matches xms
 xmcpc out vbc cp vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ cascode
 xmcn out tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ matches xmsn, out is a diode node so no cascode
-xmcb out r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ cancels the 0.14 Ib in xmcp
+xmcb out r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ cancels the 0.17 Ib in xmcp
 
 * transconductor, adds gm (v(z) - v(vz)) into f
 * two pairs of 4:1 width with opposite skew (a multi-tanh doublet) keep gm flat over a wider input, which takes most
@@ -53,7 +53,7 @@ xmlo f d1 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 p
 xcx z f sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21 $ 2.5 pF, top plate on z
 
 * vz replica, about two v_gs so the tail keeps 0.3 V
-xmr1 r1 r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 0.29 Ib, also the gate of the sinks
+xmr1 r1 r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ Ib/3, also the gate of the sinks
 xmr2 vz vz r1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ body at vss adds lift
 
 * wire loads

@@ -40,9 +40,9 @@ xmoffsecond second test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 * pair saturates and pulls the frequency
 xmkn u tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=21 l=5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ k = 1.4 against the 15/5 sensor
 xmswn swn test_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in filter mode
-xmkp u tsp swp vdd sky130_fd_pr__pfet_01v8 w=21 l=5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ k = 1.4 against the 15/5 sensor, carries k (In2 + 0.14 Ib)
+xmkp u tsp swp vdd sky130_fd_pr__pfet_01v8 w=21 l=5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ k = 1.4 against the 15/5 sensor, carries k (In2 + 0.17 Ib)
 xmswp swp enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off in filter mode
-xmkoffset u tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.3 Ib offset plus k times the 0.14 Ib sensor loop current
+xmkoffset u tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.12 l=4 ad=0.6148 as=0.6148 pd=4.82 ps=4.82 $ 0.3 Ib offset plus k times the 0.17 Ib sensor loop current
 xmkd u u vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floor at 0
 xmko f u vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmkd
 xmkc q u vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmkd

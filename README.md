@@ -3,8 +3,8 @@
 Rakiq is a current-mode tunable biquad for the bio-impedance channel of a wearable body-composition chip, on
 SKY130. One current-controlled current follower transconductance amplifier (CCFTA) and two grounded MIM capacitors
 give low-pass, band-pass, high-pass, band-stop and all-pass responses. A 5-bit code tunes f0 from about 10 kHz to
-over 200 kHz, and a test mode turns the filter into an oscillator at f0 whose comparator output a counter reads.
-It runs from 1.62 to 1.98 V over 0 to 70 C and draws 21.3 uW at the 100 kHz code.
+over 200 kHz, and a test mode turns the filter into an oscillator at f0 with a comparator output, whose period a
+counter is to read (the counter is not built yet). It runs from 1.62 to 1.98 V over 0 to 70 C.
 
 ```
               iref ──► DAC (5-bit, Ib = code·iref/4) ──► ib1, ib2, vz, ibf, ibt, output bias
