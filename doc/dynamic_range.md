@@ -12,12 +12,16 @@ Each attempt below names the run that gave its figure, all on the schematic.
 | 2 | the transconductor as a multi-tanh doublet (4:1 pairs, tails of 0.8 Ib2 each) | core THD at 0.5 Ib 1.10% to 0.81%, third harmonic 0.66% to 0.12% (core-only transient); filter 30.2 dB at tt, because the input follower's second harmonic still sets the 1%-THD point; power 21.3 to 22.1 uW |
 | 3 | the follower's input branch at 2 Ib, its amplifier's zero current lowered, 40 pF on iin for margin | pin-current second harmonic at 0.35 Ib from 1.39% to 0.13% (follower-alone transient), but the follower's noise rose from 31 to 75 times 2q Ib and the port current kept 1.9% second harmonic; filter 31.0 dB at tt and 31.6 dB at ff_hot, and the extra lag cost the high-pass and all-pass templates, so the change was not kept |
 | 4 | the follower's copies made small (nfet 6/5, pfet 75/0.5) so their gate lines' poles move to 3 and 6 MHz, a triode nfet in series with a 7 pF input cap for damping, more amplifier gain at 200 kHz | port second harmonic at 0.35 Ib from 3.02% to 1.35% with the source, follower lag at 100 kHz from 12 to 4.6 deg, follower noise 31.2 to 29.7 times 2q Ib (follower-alone runs); filter 33.8 dB at ss_cold to 35.8 dB (signoff run) |
+| 5 | a cascode on the amplifier's input-side drain, with its gate a diode drop below the tail, and more high-frequency gain | best variant: port second harmonic 0.62 to 0.81% at 0.35 Ib (follower-alone runs), but the margin with no source capacitance fell to 29.9 deg at ff_hot, code 31, and the noise rose to 33 to 40 times 2q Ib, so it was not kept |
 
 The third attempt located the remaining cause. The follower's copies are class A, and each mirror's gate line has a
 pole near 1 MHz at the 100 kHz code. The current that charges a gate line goes as dI/(Ib - Iin), so the port
 current carries a second harmonic of about (f/f_pole)(Iin/Ib)/2, 1.9% at 0.35 Ib, even with no source capacitance.
 The fourth attempt made the copies faster, which left the amplifier's gain-bandwidth as the limit on the pin
-current's distortion (0.75% at 0.35 Ib). The 1%-THD input is now about 0.32 Ib at tt.
+current's distortion (0.75% at 0.35 Ib). The 1%-THD input is now about 0.32 Ib at tt. The fifth attempt showed
+that the follower's single gain stage cannot raise its gain at 100 to 300 kHz without raising it at 3 to 15 MHz,
+where the margin with no source capacitance is set, and that its faster mirrors still give 0.54 to 0.66% with no
+source. A follower with a second gain stage or class-AB copies is the next step; it was not tried.
 
 Output noise is 2.3 to 2.8 nA rms, about 30 times 2q Ib over 1 MHz. The largest shares at tt are the f-stage's
 sensor and its zc copy (6% each), the loop's followers and diodes (5 to 6% each), the follower amplifier's pair
