@@ -42,7 +42,7 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
      - Pair gates at vcm leave the tail 0.06 to 0.10 V at ss, 0 C, so Ib2 is 34% low at code 31.
      - high
      - vz comes from a two-diode replica, about V_GS + 0.3 V.
-     - headroom bench: tail 0.37 V (code 10) and 0.42 V (code 31) at ss_cold. span bench: 225.6 kHz at code 31,
+     - headroom bench: tail 0.39 V (code 10) and 0.43 V (code 31) at ss_cold. span bench: 230.4 kHz at code 31,
        ss_cold.
    * - R5
      - At code 31 the loop's diode branch needs 1.644 V at ss, 0 C.
@@ -61,7 +61,7 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
        range to 37.7 dB.
      - high
      - Low gm/I mirrors, no nfet_01v8 in the signal copies, noise budget from the per-device listing.
-     - dynamic_range bench at every corner: 2.3 to 2.8 nA rms; dynamic range 29.7 dB at ss_cold, pending.
+     - dynamic_range bench at every corner: 2.3 to 3.1 nA rms; dynamic range 33.8 to 35.8 dB, pending.
    * - R8
      - Matching of the loop, the z copy and the pair load adds 6.2, 6.2 and 4.5% of Q at 3 sigma with 20 um2
        devices.
@@ -69,13 +69,13 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
      - The translinear quad, Ib1 and Ib2 branches at 150 um2 and more. The sensor, its copies and the pair load
        are at 75 um2, because at 150 um2 their poles raised Q to 1.24, and the follower's copies are at 30 and 37.5
        um2 for their speed; the lost matching is covered by the 30-sample runs.
-     - bandpass bench, 30 samples at each corner: Q from 0.905 (ff_hot, mean - 3 sigma) to 1.051. Not run: the
+     - bandpass bench, 30 samples at each corner: Q from 0.929 to 1.090 (ss_cold, mean + 3 sigma). Not run: the
        term-by-term split.
    * - R9
      - The MIM low corner with its perimeter term and mismatch give 26.7% f0 error at ff_hot.
      - high
      - Same device areas, C1 and C2 from 3.78 pF units, f0 centred near 96 kHz at tt.
-     - bandpass bench, 30 samples: f0 from 76.7 kHz (ss_cold, mean - 3 sigma) to 118.4 kHz (ff_hot, mean +
+     - bandpass bench, 30 samples: f0 from 77.1 kHz (ss_cold, mean - 3 sigma) to 122.2 kHz (ff_hot, mean +
        3 sigma). The same bench reads C1 and C2 from the netlist: 60.4 and 15.1 pF at tt, 67.7 and 16.9 pF at cap
        high (ss_cold), 53.5 and 13.4 pF at cap low (ff_hot).
    * - R10
@@ -83,15 +83,16 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
      - high
      - The counter's clock is gated by test_en (with the counter), the comparator output is tied low in filter
        mode, power budgeted branch by branch.
-     - power bench: 21.3 uW at tt (all-pass), branch currents in its log. The counter's gated netlist is not in
+     - power bench: 22.1 uW at tt (all-pass), branch currents in its log. The counter's gated netlist is not in
        the bench yet.
    * - R11
      - With the electrode removed, the follower's margin falls to 17 to 26 deg.
      - medium
      - A 10 pF MIM on iin and a zero in the amplifier make the source capacitance the dominant pole.
-     - loop bench, codes 1, 10, 31: 79.1 to 83.8 deg with 50 pF, 53.5 to 56.3 deg with none, 82.7 to 87.7 deg
-       with 100 pF (tt). step bench (0.3 Ib step, no source capacitance, high-pass): iin peaks 2.1 to 2.6 mV
-       above its final value and decays with no undershoot at the three corners.
+     - loop bench, codes 1, 10, 31, three corners: 70.2 to 99.5 deg with 50 pF, 46.7 to 81.5 deg with none
+       (lowest at ff_hot, code 31), 78.6 to 92.8 deg with 100 pF. step bench (0.3 Ib step, no source
+       capacitance, high-pass): iin peaks 3.2 to 6.1 mV above its final value and decays with no undershoot at
+       the three corners.
    * - R12
      - The counter had no timeout, reset or synchronised test_en.
      - medium
@@ -122,4 +123,4 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
      - The f0 rows can pass on a schematic core although the specification asks for the extracted one.
      - medium
      - span and bandpass must run with the extracted rakiq_ccfta and fail when it is missing or stale.
-     - Not built yet (pending extracted_f0_rows); ss_cold sits at 76.7 kHz against 75 kHz on the schematic.
+     - Not built yet (pending extracted_f0_rows); ss_cold sits at 77.1 kHz against 75 kHz on the schematic.

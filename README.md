@@ -30,17 +30,17 @@ samples.
 |---|---|---|---|
 | Functions meeting their template, tt | 5 | 5 | met |
 | Functions meeting their template, every corner | 5 | 5 | met |
-| Band-pass f0 at code 1 | ≤ 20 kHz | 9.3 to 12.8 kHz | met |
-| Band-pass f0 at code 31 | ≥ 200 kHz | 225.6 to 324.1 kHz | met |
-| Band-pass f0 at code 10, with mismatch | 75 to 125 kHz | 76.7 to 118.4 kHz | met |
-| Band-pass Q at code 10, with mismatch | 0.85 to 1.15 | 0.905 to 1.051 | met |
-| Low-pass THD, 10 kHz at 0.3 Ib | ≤ 1% | 0.48 to 0.54% | met |
-| Band-pass dynamic range | ≥ 38 dB | 29.7 to 30.3 dB | pending |
-| Filter-mode power, tt | ≤ 25 uW | 21.3 uW | met |
-| Test-mode start | ≤ 50 periods | 1.04 to 1.07 | met |
-| Test-mode frequency against band-pass f0 | ≤ 5% | 0.35 to 1.89% | met |
-| Follower phase margin, 50 pF source | ≥ 45 deg | 79.1 deg | met |
-| Band-stop notch depth (stretch) | ≥ 30 dB | 33.5 to 38.6 dB | met |
+| Band-pass f0 at code 1 | ≤ 20 kHz | 9.41 to 13.05 kHz | met |
+| Band-pass f0 at code 31 | ≥ 200 kHz | 230.4 to 329.2 kHz | met |
+| Band-pass f0 at code 10, with mismatch | 75 to 125 kHz | 77.07 to 122.18 kHz | met |
+| Band-pass Q at code 10, with mismatch | 0.85 to 1.15 | 0.929 to 1.090 | met |
+| Low-pass THD, 10 kHz at 0.3 Ib | ≤ 1% | 0.29 to 0.35% | met |
+| Band-pass dynamic range | ≥ 38 dB | 33.75 to 35.76 dB | pending |
+| Filter-mode power, tt | ≤ 25 uW | 22.1 uW | met |
+| Test-mode start | ≤ 50 periods | 1.02 to 1.08 | met |
+| Test-mode frequency against band-pass f0 | ≤ 5% | 0.24 to 1.32% | met |
+| Follower phase margin, 50 pF source | ≥ 45 deg | 70.2 to 99.5 deg | met |
+| Band-stop notch depth (stretch) | ≥ 30 dB | 32.3 to 35.8 dB | met |
 | Model against transistors, all-pass phase (stretch), counter, flow | | not built | pending |
 
 The list of what is not met or not built is signoff/pending, which CI prints.

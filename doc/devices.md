@@ -25,6 +25,7 @@ of Y.
 
 The `headroom` bench reads the drain room of every current source and copy in the core, at codes 10 and 31 in
 high-pass (all ports on). At ss_cold the smallest values are 0.198 V (the flipped-follower sensor, code 10),
-0.238 V (the pair's drain, code 31) and 0.357 V (the DAC's ib1 output, code 31), against about 0.1 V that a device
-in weak inversion needs. The follower's own headroom at ss_cold and code 31 was checked in its block runs (smallest
-0.147 V, the amplifier tail, against a V_DSsat of 0.088 V).
+0.199 V (the transconductor's drain, code 31) and 0.357 V (the DAC's ib1 output, code 31), against about 0.1 V
+that a device in weak inversion needs. The follower's headroom at ss_cold and code 31 comes from block-level runs of
+the follower alone, whose decks are not kept in the project: its common-gate device has 0.138 V against a V_DSsat of
+0.048 V and its amplifier tail 0.147 V against 0.088 V.

@@ -23,7 +23,7 @@ that the follower's single gain stage cannot raise its gain at 100 to 300 kHz wi
 where the margin with no source capacitance is set, and that its faster mirrors still give 0.54 to 0.66% with no
 source. A follower with a second gain stage or class-AB copies is the next step; it was not tried.
 
-Output noise is 2.3 to 2.8 nA rms, about 30 times 2q Ib over 1 MHz. The largest shares at tt are the f-stage's
-sensor and its zc copy (6% each), the loop's followers and diodes (5 to 6% each), the follower amplifier's pair
-(6% each side) and loads (4% each), and the DAC's ib1 units (9% together). To reach 38 dB with this noise the
-1%-THD point has to move from 0.17 Ib to about 0.4 Ib.
+Output noise in the final run is 2.34 nA rms at ss_cold, 2.65 nA at tt and 3.07 nA at ff_hot, about 30 times 2q Ib
+over 1 MHz. The largest shares at tt are the follower amplifier's pair (7.2% and 6.7%), the f-stage's nfet follower,
+zc copy and sensor (5.3%, 5.1% and 5.1%), then the loop's diodes and the follower's loads. With this noise the
+1%-THD point has to move from 0.32 Ib to about 0.5 Ib for 38 dB.

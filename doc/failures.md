@@ -13,11 +13,12 @@ so one capacitor serves every code (band-pass peak 0.98 to 1.04 over codes 1, 10
 ## Notch of 17.6 dB and band-stop missing its template
 The same excess phase left the band-pass peak gain 8% high, so Iin3 - H_bp did not cancel at f0. The z-to-f
 capacitor fixed most of it. The rest came from port 3, which reaches the output directly while the filtered current
-passes the sensors: a 1 pF MIM on port 3's cascode source gives it a matching lag. The notch is now 33.5 to 38.6 dB.
+passes the sensors: a 1 pF MIM on port 3's cascode source gives it a matching lag. The notch was 33.5 to 38.6 dB after this change and is 32.3 to 35.8 dB in the final run.
 
 ## All-pass ripple of 1.53 to 1.62 dB at ff_hot
 The all-pass magnitude rose above its 1.5 dB template at 1.5 to 3 f0, where the band-pass contribution lagged the
-direct path of port 3. The port-3 lag above fixed it (1.0 to 1.24 dB at the three corners).
+direct path of port 3. The port-3 lag above fixed it (1.0 to 1.24 dB at the three corners, in the run that
+followed).
 
 ## High-pass and all-pass templates at 10 f0
 The first templates asked for the high-pass phase within 20 degrees of 0 at 10 f0 and an all-pass phase drop of
@@ -36,11 +37,11 @@ z integrator holds If at 0, and the clipping window no longer depends on bias ra
 
 ## Test-mode frequency 9 to 10% below f0
 The copy reaches f through the sensors' delay, which acts as extra capacitance on f. A small pair in the test
-block, biased only in test mode, adds 0.3 Ib2 worth of gm and pulls the frequency back (0.35 to 1.9% error).
+block, biased only in test mode, adds 0.3 Ib2 worth of gm and pulls the frequency back (0.24 to 1.32% error in the final run).
 
 ## Filter-mode power of 24.8 uW at tt
 The first integration drew 24.8 uW against 25 uW. The replica current (ibr) was halved, the flipped-follower loop
-current with it, and the DAC's ratios were set so that Ib1 = code × iref/4 and Ib2 = 7/6 Ib1. Power is now 21.3 uW.
+current with it, and the DAC's ratios were set so that Ib1 = code × iref/4 and Ib2 = 7/6 Ib1. Power was then 21.3 uW, and 22.1 uW once the transconductor became a doublet.
 
 ## Second harmonic of 1.75% at 0.2 Ib in the band-pass
 The 1%-THD input was below 0.2 Ib, so the dynamic range came out at 27 to 28 dB. Two sources were found. The pin
