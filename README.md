@@ -43,6 +43,8 @@ samples.
 | Band-stop notch depth (stretch) | ≥ 30 dB | 32.3 to 35.8 dB | met |
 | Model against transistors, all-pass phase (stretch), counter, flow | | not built | pending |
 
+![The five responses at the 100 kHz code, tt, schematic (made by make)](doc/functions.png)
+
 The list of what is not met or not built is signoff/pending, which CI prints.
 
 ## Use
