@@ -11,18 +11,18 @@ x31 vdd vcm31 src31 src31 out31 out31 ten comp31 rakiq_bench code=31 fsel=2
 .control
 op
 foreach k 10 31
-  let tail = 1000*v(x{$k}.xdut.xcore.tail)
-  let mtl_source = 1000*(v(vdd) - v(x{$k}.xdut.ib1))
-  let nfollower = 1000*(v(x{$k}.xdut.xcore.dn) - v(x{$k}.xdut.f))
-  let sensor_ms = 1000*(v(vdd) - v(x{$k}.xdut.xcore.dn))
-  let pfollower = 1000*(v(x{$k}.xdut.f) - v(x{$k}.xdut.tsn))
-  let z_copy_p = 1000*(v(x{$k}.xdut.xcore.zp) - v(x{$k}.xdut.z))
-  let z_copy_n = 1000*v(x{$k}.xdut.xcore.zn)
-  let z_cascode_n = 1000*(v(x{$k}.xdut.z) - v(x{$k}.xdut.xcore.zn))
+  let tail = 1000*v(x{$k}.xdut.xfilter.xcore.tail)
+  let mtl_source = 1000*(v(vdd) - v(x{$k}.xdut.xfilter.ib1))
+  let nfollower = 1000*(v(x{$k}.xdut.xfilter.xcore.dn) - v(x{$k}.xdut.xfilter.f))
+  let sensor_ms = 1000*(v(vdd) - v(x{$k}.xdut.xfilter.xcore.dn))
+  let pfollower = 1000*(v(x{$k}.xdut.xfilter.f) - v(x{$k}.xdut.xfilter.tsn))
+  let z_copy_p = 1000*(v(x{$k}.xdut.xfilter.xcore.zp) - v(x{$k}.xdut.xfilter.z))
+  let z_copy_n = 1000*v(x{$k}.xdut.xfilter.xcore.zn)
+  let z_cascode_n = 1000*(v(x{$k}.xdut.xfilter.z) - v(x{$k}.xdut.xfilter.xcore.zn))
   let zc_copy_n = 1000*v(out{$k})
-  let pair_drain = 1000*(v(x{$k}.xdut.xcore.d1) - v(x{$k}.xdut.xcore.tail))
-  let load_out = 1000*(v(vdd) - v(x{$k}.xdut.f))
-  let fvf_sink = 1000*v(x{$k}.xdut.tsp)
+  let pair_drain = 1000*(v(x{$k}.xdut.xfilter.xcore.d1) - v(x{$k}.xdut.xfilter.xcore.tail))
+  let load_out = 1000*(v(vdd) - v(x{$k}.xdut.xfilter.f))
+  let fvf_sink = 1000*v(x{$k}.xdut.xfilter.tsp)
   echo "tail_code$k = $&tail"
   echo "mtl_source_code$k = $&mtl_source"
   echo "nfollower_code$k = $&nfollower"

@@ -2,25 +2,11 @@ loop: input follower loop gain by a Tian probe at codes 1, 10 and 31, with the s
 .include spice/rakiq_top.spice
 .include benches/rakiq_bench.spice
 
-* the filter as in rakiq_top, with the probe between iin and the amplifier's sense input
+* the filter of rakiq_top, with the probe between iin and the amplifier's sense input
 .subckt loop_top vdd vss iin vcm iref code0 code1 code2 code3 code4 fsel0 fsel1 fsel2 test_en iout comp
-xdac vdd vss iref code0 code1 code2 code3 code4 test_en ib1 ib2 vz ibf ibt iout rakiq_dac
-xfollower vdd vss iin vcm ibf fsel0 fsel1 fsel2 test_en f z iout sense rakiq_follower
-xcore vdd vss f z iout ib1 ib2 vz tsn tsp rakiq_ccfta
-xtest vdd vss f z vz ibt test_en tsn tsp comp rakiq_test
-xcaps f z vss rakiq_caps
+xfilter vdd vss iin vcm iref code0 code1 code2 code3 code4 fsel0 fsel1 fsel2 test_en iout comp sense rakiq_filter
 vprobe sense iin dc 0 ac 0
 iprobe 0 iin dc 0 ac 0
-cwf f vss 20f
-cwz z vss 20f
-cwiout iout vss 20f
-cwvz vz vss 20f
-cwib1 ib1 vss 20f
-cwib2 ib2 vss 20f
-cwibf ibf vss 20f
-cwibt ibt vss 20f
-cwtsn tsn vss 20f
-cwtsp tsp vss 20f
 .ends
 
 .subckt loop_case vdd code=10 csrc=50p
