@@ -14,9 +14,12 @@ rsrc srcp vcmi 1meg
 csrc srcp vcmi {csrc}
 
 * ptat reference
-iref vdd irefp {iref}
-rref vdd irefp 100meg
-cref vdd irefp 1p
+* the 100 MOhm returns through a DC block, so the pin receives exactly {iref} and vref_pin reads it
+iref vdd irefs {iref}
+rref irefs irefb 100meg
+cblock irefb vdd 1
+cref irefs vdd 1p
+vref_pin irefs irefp 0
 
 * static pins
 vc0 c0s 0 {vdd*(floor(code/1)-2*floor(code/2))}
@@ -38,7 +41,7 @@ rf2 f2s f2 1k
 rten tenp ten 1k
 
 * next stages, read the output current between outp and outd
-xload outd outd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xload outd outd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ccomp comp 0 25f
 
 xdut vdd 0 iinp vcmp irefp c0 c1 c2 c3 c4 f0 f1 f2 ten outp comp rakiq_top
