@@ -7,7 +7,8 @@ dynamic_range: band-pass noise from 1 kHz to 1 MHz and the 1%-THD input at f0, 1
 vdd vdd 0 {vdd}
 vten ten 0 0
 xbp vdd vcmi src iin out outd ten comp rakiq_bench code={code} fsel=1
-isig vcmi src dc 0 ac 1 sin(0 0 100k)
+isig vcmi norton dc 0 ac 1 sin(0 0 100k)
+vnorton norton src 0
 vin src iin 0
 vout out outd 0
 
@@ -20,9 +21,9 @@ set wr_vecnames
 option numdgt=8
 set ib = "$&ibnom"
 ac dec 40 1k 10meg
-wrdata ac_bp.txt i(vout) i(vin)
+wrdata ac_bp.txt i(vout) i(vnorton) i(vin)
 * f0 as the geometric centre of the -3 dB points, which a coarse sweep still finds
-let mag = abs(i(vout)/i(vin))
+let mag = abs(i(vout)/i(vnorton))
 let edge = vecmax(mag)/sqrt(2)
 meas ac f_low when mag=edge rise=1
 meas ac f_high when mag=edge fall=1

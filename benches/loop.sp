@@ -15,8 +15,9 @@ rvcm vcmi vcmp 10k
 rsrc iinp vcmi 1meg
 csrc iinp vcmi {csrc}
 iref vdd irefp {iref}
-rref vdd irefp 100meg
-cref vdd irefp 1p
+rref irefp irefb 100meg
+cblock irefb vdd 1
+cref irefp vdd 1p
 vc0 c0s 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vc1 c1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc2 c2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -33,7 +34,7 @@ rf1 f1s f1 1k
 rf0 0 f0 1k
 rf2 0 f2 1k
 rten 0 ten 1k
-xload outd outd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xload outd outd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ccomp comp 0 25f
 xdut vdd 0 iinp vcmp irefp c0 c1 c2 c3 c4 f0 f1 f2 ten outd comp loop_top
 .ends

@@ -39,7 +39,7 @@ def _number(path, number, token):
     return value
 
 
-def read_table(path, width):
+def read_named_table(path, width):
     path, lines = _content_lines(path)
 
     header_number, header = lines[0]
@@ -65,18 +65,40 @@ def read_table(path, width):
     if np.any(np.diff(x) <= 0):
         step = int(np.argmax(np.diff(x) <= 0))
         raise MeasureError(f"{path}: axis does not increase after {x[step]:.6g}")
-    return x, [table[:, k] for k in range(1, width)]
+    return header, x, [table[:, k] for k in range(1, width)]
+
+
+def read_table(path, width):
+    _, x, columns = read_named_table(path, width)
+    return x, columns
+
+
+# an ac record holds the output, the source's Norton current and the pin current, each as real and imaginary
+# columns, in this order and under these meter names
+CURRENTS = (("output", "i(vout"), ("source", "i(vnorton"), ("pin", "i(vin"))
+
+
+def read_currents(path):
+    header, frequency, columns = read_named_table(path, 1 + 2 * len(CURRENTS))
+    if frequency[0] <= 0:
+        raise MeasureError(f"{path}: frequency must be positive")
+    currents = {}
+    for k, (role, meter) in enumerate(CURRENTS):
+        names = header[1 + 2 * k:3 + 2 * k]
+        if not all(name.lower().startswith(meter) for name in names):
+            raise MeasureError(f"{path}: columns {2 + 2 * k} and {3 + 2 * k} must be the {role} current "
+                               f"{meter}...), found {' '.join(names)}")
+        currents[role] = columns[2 * k] + 1j * columns[2 * k + 1]
+    return frequency, currents
 
 
 def read_response(path):
-    frequency, (out_re, out_im, in_re, in_im) = read_table(path, 5)
-    if frequency[0] <= 0:
-        raise MeasureError(f"{path}: frequency must be positive")
-    iout = out_re + 1j * out_im
-    iin = in_re + 1j * in_im
-    if np.any(iin == 0):
-        raise MeasureError(f"{path}: input current is zero")
-    response = iout / iin
+    # transfer figures are referred to the source's Norton current; the pin current has already lost the share
+    # that the source capacitance takes
+    frequency, currents = read_currents(path)
+    if np.any(currents["source"] == 0):
+        raise MeasureError(f"{path}: source current is zero")
+    response = currents["output"] / currents["source"]
     if np.any(response == 0):
         raise MeasureError(f"{path}: output current is zero")
     return frequency, response

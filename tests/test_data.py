@@ -55,18 +55,39 @@ def test_refuses_binary_file(tmp_path):
         read_table(path, 2)
 
 
-def test_response_divides_output_by_input(tmp_path):
-    text = (" frequency i(a) i(a) i(b) i(b)\n"
-            " 1e3 2 0 0 1\n"
-            " 2e3 0 4 2 0\n"
-            " 4e3 1 1 1 -1\n")
+HEADER = " frequency i(vout) i(vout) i(vnorton) i(vnorton) i(vin) i(vin)\n"
+
+
+def test_response_divides_output_by_source_not_pin(tmp_path):
+    # the pin column differs from the source in magnitude and phase at every point
+    text = (HEADER +
+            " 1e3 2 0 0 1 0 0.5\n"
+            " 2e3 0 4 2 0 1 1\n"
+            " 4e3 1 1 1 -1 0.3 -0.2\n")
     frequency, response = read_response(write(tmp_path, text))
     assert np.allclose(frequency, [1e3, 2e3, 4e3])
     assert np.allclose(response, [-2j, 2j, 1j])
 
 
+@pytest.mark.parametrize("header", [
+    " frequency i(vout) i(vout) i(vin) i(vin) i(vnorton) i(vnorton)\n",
+    " frequency i(vnorton) i(vnorton) i(vout) i(vout) i(vin) i(vin)\n",
+    " frequency i(a) i(a) i(b) i(b) i(c) i(c)\n",
+])
+def test_response_refuses_other_columns(tmp_path, header):
+    text = header + " 1e3 1 0 1 0 1 0\n 2e3 1 0 1 0 1 0\n 3e3 1 0 1 0 1 0\n"
+    with pytest.raises(MeasureError, match="must be the"):
+        read_response(write(tmp_path, text))
+
+
+def test_response_refuses_the_old_two_current_record(tmp_path):
+    text = " frequency i(vout) i(vout) i(vin) i(vin)\n 1e3 1 0 1 0\n 2e3 1 0 1 0\n 3e3 1 0 1 0\n"
+    with pytest.raises(MeasureError, match="columns"):
+        read_response(write(tmp_path, text))
+
+
 def test_response_refuses_zero_input(tmp_path):
-    text = " frequency a a b b\n 1e3 1 0 1 0\n 2e3 1 0 0 0\n 3e3 1 0 1 0\n"
+    text = HEADER + " 1e3 1 0 1 0 1 0\n 2e3 1 0 0 0 1 0\n 3e3 1 0 1 0 1 0\n"
     with pytest.raises(MeasureError, match="zero"):
         read_response(write(tmp_path, text))
 

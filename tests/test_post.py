@@ -57,14 +57,27 @@ def fails(bench, directory, monkeypatch, capsys):
 
 
 def swap_input_and_output(path):
+    # values only: the header still names the output first
     lines = path.read_text().splitlines(keepends=True)
     swapped = []
     for line in lines:
         fields = line.split()
-        if len(fields) == 5 and not line.startswith("#"):
-            line = " ".join([fields[0], fields[3], fields[4], fields[1], fields[2]]) + "\n"
+        if len(fields) == 7 and not line.startswith("#") and not fields[0].startswith("frequency"):
+            line = " ".join([fields[0], fields[3], fields[4], fields[1], fields[2], fields[5], fields[6]]) + "\n"
         swapped.append(line)
     path.write_text("".join(swapped))
+
+
+def divide_by_pin(path):
+    # a deck that writes the pin current where the source current belongs
+    lines = path.read_text().splitlines(keepends=True)
+    moved = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 7 and not line.startswith("#") and not fields[0].startswith("frequency"):
+            line = " ".join([fields[0], fields[1], fields[2], fields[5], fields[6], fields[5], fields[6]]) + "\n"
+        moved.append(line)
+    path.write_text("".join(moved))
 
 
 # figures on the generated cases
@@ -161,6 +174,24 @@ def test_swapped_bandpass_columns_count_no_function(monkeypatch, capsys, tmp_pat
     assert code == 0
     assert figures["working"] == 0
     assert "no band-pass peak" in err
+
+
+def test_pin_current_as_reference_moves_f0_and_q(monkeypatch, capsys, tmp_path):
+    directory = copy_case("functions", tmp_path)
+    figures = passes("bandpass", directory, monkeypatch, capsys)
+    assert figures["f0_hz"] == pytest.approx(1e5, rel=2e-3)
+    assert figures["q"] == pytest.approx(1.0, rel=1e-2)
+
+    divide_by_pin(directory / "ac_bp.txt")
+    figures = passes("bandpass", directory, monkeypatch, capsys)
+    assert abs(figures["f0_hz"] / 1e5 - 1) > 0.01 or abs(figures["q"] - 1) > 0.03
+
+
+def test_pin_current_as_reference_fails_the_highpass(monkeypatch, capsys, tmp_path):
+    directory = copy_case("functions", tmp_path)
+    divide_by_pin(directory / "ac_hp.txt")
+    figures = passes("functions", directory, monkeypatch, capsys)
+    assert figures["hp_pass"] == 0
 
 
 def test_swapped_span_files_change_the_answer(monkeypatch, capsys, tmp_path):

@@ -43,12 +43,20 @@ def biquad(kind, frequency, f0=F0, q=Q, notch_q=NOTCH_Q):
     return numerator / denominator
 
 
+def pin_current(frequency, source):
+    # the pin gets the source current less the share of a 50 pF source against a 20 kOhm input, so it is
+    # smaller and lags; a reader that divides by it misplaces f0 and q
+    s = 2j * math.pi * frequency
+    return source / (1 + s * 50e-12 * 20e3)
+
+
 def write_response(path, frequency, response):
-    # a 2 uA input tone at 30 degrees, so the reader must divide by a complex input
-    iin = 2e-6 * np.exp(1j * math.pi / 6) * np.ones_like(frequency)
-    iout = response * iin
-    write_table(path, ["frequency", "i(vout)", "i(vout)", "i(vin)", "i(vin)"],
-                [frequency, iout.real, iout.imag, iin.real, iin.imag])
+    # a 2 uA source tone at 30 degrees, so the reader must divide by a complex input
+    source = 2e-6 * np.exp(1j * math.pi / 6) * np.ones_like(frequency)
+    pin = pin_current(frequency, source)
+    iout = response * source
+    write_table(path, ["frequency", "i(vout)", "i(vout)", "i(vnorton)", "i(vnorton)", "i(vin)", "i(vin)"],
+                [frequency, iout.real, iout.imag, source.real, source.imag, pin.real, pin.imag])
 
 
 def functions():
