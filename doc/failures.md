@@ -63,3 +63,20 @@ the ports at 0.35 Ib with no source at all. The copies were made small (30 and 3
 6 MHz. The faster mirrors then showed a 2.2 dB peak near 1 MHz from the input capacitor against the rising input
 impedance, and a triode nfet in series with the input capacitor, its gate on the amplifier's tail so that its
 resistance tracks Ib, damps it.
+
+## Transfer figures divided by the pin current
+Every AC bench divided the output current by the current that reached the iin pin. That current has already lost
+the share that the source's 50 pF takes, and the share grows with frequency and with the follower's input
+impedance, so the benches hid the follower's lag. The decks now meter the source's Norton current with a 0 V
+source in series with isig, and write the output, source and pin currents in that order. rakiq_meas refuses a
+record whose columns are not named so and divides by the source. The templates, tolerances and frequency points
+were not changed. On the corrected benches (`signoff run`, schematic) the functions figure fell from 5 to 1 at tt
+and to 1 to 2 over the corners: the band-pass phase at f0 reads -200.1 deg, high-pass and band-stop are 7.2 dB low
+at 10 f0 and the all-pass departs 7 dB from flat. The notch fell from 32.3 to 35.8 dB to 26.5 to 29.4 dB.
+
+## Reference pin fed 5% more than iref
+The fixture's 100 MOhm output impedance of the reference source returned to vdd, so about 12 nA of dc flowed
+through it into the iref pin on top of {iref}. It now returns through a dc block, and the bandpass bench prints the
+current delivered into the pin (iref_pin_na, 250.0 nA at tt). Band-pass f0 at tt fell from 97.3 to 92.7 kHz
+(`signoff sim ... bandpass`, schematic), and the 30-sample f0 at ss_cold from 77.1 to 73.8 kHz, below the 75 kHz
+limit.
