@@ -14,22 +14,24 @@ rsrc srcp vcmi 1meg
 csrc srcp vcmi {csrc}
 
 * ptat reference
-* the 100 MOhm returns through a DC block, so the pin receives exactly {iref} and vref_pin reads it
+* the 100 MOhm returns through a dc block to ground, so the pin receives exactly {iref} (vref_pin reads it), and
+* the block holds the pin's own level through a supply ramp because the reference diode sets it at any supply
 iref vdd irefs {iref}
 rref irefs irefb 100meg
-cblock irefb vdd 1
+cblock irefb 0 1
 cref irefs vdd 1p
 vref_pin irefs irefp 0
 
 * static pins
-vc0 c0s 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vc1 c1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vc2 c2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vc3 c3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vc4 c4s 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vf0 f0s 0 {vdd*(floor(fsel/1)-2*floor(fsel/2))}
-vf1 f1s 0 {vdd*(floor(fsel/2)-2*floor(fsel/4))}
-vf2 f2s 0 {vdd*(floor(fsel/4)-2*floor(fsel/8))}
+* each pin follows the vdd node, so a supply ramp takes the pins up with it
+ec0 c0s 0 vdd 0 {floor(code/1)-2*floor(code/2)}
+ec1 c1s 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+ec2 c2s 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+ec3 c3s 0 vdd 0 {floor(code/8)-2*floor(code/16)}
+ec4 c4s 0 vdd 0 {floor(code/16)-2*floor(code/32)}
+ef0 f0s 0 vdd 0 {floor(fsel/1)-2*floor(fsel/2)}
+ef1 f1s 0 vdd 0 {floor(fsel/2)-2*floor(fsel/4)}
+ef2 f2s 0 vdd 0 {floor(fsel/4)-2*floor(fsel/8)}
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k

@@ -169,6 +169,28 @@ def loop():
     write_lines(directory / "params.txt", ["cases light heavy"])
 
 
+def powerup():
+    # each code's ramped copy decays onto its steady copy with its own time constant; the output current's
+    # relative error falls to 2% at ramp_end + tau ln 50, the node voltages' to 2 mV at ramp_end + tau ln 25
+    directory = HERE / "powerup"
+    ramp_end = 1e-5
+    time = np.arange(0, 5e-3 + 1e-9, 1e-5)
+    after = np.clip(time - ramp_end, 0, None)
+    taus = {"1": 4e-4, "10": 4e-5, "31": 1e-5}
+    steady = {"iout": 1e-6, "f": 0.7, "z": 0.8}
+    for quantity, level in steady.items():
+        columns = []
+        for tau in taus.values():
+            if quantity == "iout":
+                ramped = level * (1 + np.exp(-after / tau))
+            else:
+                ramped = level + 0.05 * np.exp(-after / tau)
+            columns += [ramped, level * np.ones_like(time)]
+        names = ["time"] + [f"v({quantity}_{side}{code})" for code in taus for side in ("ramped", "steady")]
+        write_table(directory / f"powerup_{quantity}.txt", names, [time] + columns)
+    write_lines(directory / "params.txt", [f"ramp_end {ramp_end:g}", "codes " + " ".join(taus)])
+
+
 if __name__ == "__main__":
     functions()
     span()
@@ -177,3 +199,4 @@ if __name__ == "__main__":
     power()
     testmode()
     loop()
+    powerup()
