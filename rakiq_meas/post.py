@@ -7,6 +7,7 @@ import numpy as np
 
 from rakiq_meas.data import MeasureError, read_loop, read_params, read_response, read_rows, read_table
 from rakiq_meas.oscillation import analyse_oscillation
+from rakiq_meas.settling import settle_time
 from rakiq_meas.response import (TEMPLATES, bandpass_peak, check_functions, count_working,
                                  notch_depth_db, notch_frequency_near)
 from rakiq_meas.spectrum import device_noise, dynamic_range_db, noise_rms, one_percent_amplitude, thd_pct
@@ -142,8 +143,27 @@ def notch(run):
     return [("depth_db", notch_depth_db(frequency, response, f0)), ("notch_hz", notch_frequency_near(frequency, response, f0))]
 
 
+# ramped output current within 2% and node voltages within 2 mV of the copies powered from the start
+SETTLE_TOLERANCES = {"iout": (0.02, True), "f": (2e-3, False), "z": (2e-3, False)}
+
+
+def powerup(run):
+    params = read_params(run / "params.txt")
+    ramp_end = params.positive("ramp_end")
+    codes = params.words("codes")
+    figures, worst = [], 0.0
+    for quantity, (tolerance, relative) in SETTLE_TOLERANCES.items():
+        time, traces = read_table(run / f"powerup_{quantity}.txt", 1 + 2 * len(codes))
+        for k, code in enumerate(codes):
+            settled = settle_time(time, traces[2 * k], traces[2 * k + 1], tolerance, relative)
+            settle_us = 1e6 * max(settled - ramp_end, 0.0)
+            figures.append((f"settle_{quantity}_code{code}_us", settle_us))
+            worst = max(worst, settle_us)
+    return [("settle_us", worst)] + figures
+
+
 BENCHES = {bench.__name__: bench for bench in
-           (functions, span, bandpass, thd, dynamic_range, power, testmode, loop, notch)}
+           (functions, span, bandpass, thd, dynamic_range, power, testmode, loop, notch, powerup)}
 
 
 def format_value(value):
