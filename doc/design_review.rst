@@ -124,3 +124,62 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
      - medium
      - span and bandpass must run with the extracted rakiq_ccfta and fail when it is missing or stale.
      - Not built yet (pending extracted_f0_rows); ss_cold sits at 77.1 kHz against 75 kHz on the schematic.
+
+Follower plan
+-------------
+
+The plan of the second input follower (doc/follower.md) was given to one reviewer with only the specification and
+the architecture, before the block was built. The reviewer worked cases by arithmetic and with scratch decks of
+single stages at tt, ss_cold and ff_hot. The fixes below were taken into the build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - F1
+     - An nfet booster with its gate on iin has 29 to 65 mV left under its source at ss_cold, code 31 (V_GS 0.485
+       to 0.521 V at 2 Ib), so no servo can set its level and iin can't be held at vcm. The plan's scratch deck
+       held the booster's source at 0.49 V, so iin sat far above vcm.
+     - high
+     - A pfet booster (gate on iin, source near 0.55 V + V_SG), or a grounded booster source with the servo on
+       its load. The servo is closed in every deck.
+     - (follower build)
+   * - F2
+     - A pfet_01v8 gate line of 0.3 pF has its pole at 5.8 MHz (gm 11 uS at 0.63 uA), not 10 MHz, and the copy
+       chain alone gives 0.73% second harmonic at 0.46 Ib (0.71 to 0.74% over the corners) against 0.25%.
+     - high
+     - Gate lines of 0.1 pF or less including the devices (0.23% in the reviewer's run), a chain biased at 1.7
+       Ib, or buffered gate lines.
+     - (follower build)
+   * - F3
+     - With F2 the port and core second harmonics add to 1.48% at 0.46 Ib, and the booster adds 1.3 nA rms of
+       noise, so the range at ss_cold is about 35 dB. The sink and source at 6 Ib and 5 Ib are missing from the
+       noise budget.
+     - high
+     - Fix F2, take the 15 pF off iin, and count the sink, source and flicker in the budget.
+     - (follower build)
+   * - F4
+     - 12.7 Ib in the follower is 14.4 uW, and the filter 27.6 uW at tt against 25 uW.
+     - high
+     - The low-power variant (common gate 4 Ib, booster 1 Ib) with current found in the first cut's overrun; the
+       1 MHz target recorded as unmet if the power can't pay for it.
+     - (follower build)
+   * - F5
+     - The copy chain adds 1.7 deg and 0.2 dB, so the port lags 4.5 deg at 100 kHz (target 3 deg) and reads
+       -1.07 dB at 1 MHz (target 0.5 dB).
+     - medium
+     - Remove the 15 pF and 10 kOhm from iin and set the crossover with no source at the drive node; faster gate
+       lines.
+     - (follower build)
+   * - F6
+     - A pfet diode at L 1 um or more needs 1.07 V at ss_cold, so the input stack reaches 1.72 V against 1.62 V,
+       and the common gate's gate sits at 1.22 to 1.26 V, which leaves the booster's load 0.36 to 0.40 V.
+     - medium
+     - pfet diode at L 0.5 um with W/L of 80 or more, or a low-voltage cascode diode; the sizes written into the
+       plan.
+     - (follower build)

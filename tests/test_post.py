@@ -128,6 +128,12 @@ def test_testmode(monkeypatch, capsys):
     assert figures["freq_error_pct"] == pytest.approx(1.9608, abs=0.01)
 
 
+def test_testmode_quiet_reads_as_testmode(monkeypatch, capsys):
+    figures = passes("testmode_quiet", CASES / "testmode", monkeypatch, capsys)
+    assert figures["start_periods"] == pytest.approx(6.31, rel=2e-3)
+    assert figures["osc_hz"] == pytest.approx(1 / 10.2e-6, rel=1e-5)
+
+
 def test_loop(monkeypatch, capsys):
     figures = passes("loop", CASES / "loop", monkeypatch, capsys)
     assert figures["pm_heavy_deg"] == pytest.approx(45.057, abs=0.1)

@@ -1,0 +1,30 @@
+testmode_quiet: test-mode start from the operating point in test mode, kicked by 1 nA for 1 us, 100 kHz code
+.include spice/rakiq_top.spice
+.include benches/rakiq_bench.spice
+.param t0=5u
+.csparam vhigh={vdd}
+
+vdd vdd 0 {vdd}
+vten ten 0 0
+xbp vdd vcmi src iin out outd ten comp rakiq_bench code=10 fsel=1
+isig vcmi norton dc 0 ac 1 pwl(0 0 {t0} 0 {t0+10n} 1n {t0+1u} 1n {t0+1.01u} 0)
+vnorton norton src 0
+vin src iin 0
+vout out outd 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+ac dec 40 1k 10meg
+wrdata ac_bp.txt i(vout) i(vnorton) i(vin)
+
+* the transient starts from the operating point with test enable already high, so only the kick disturbs it
+alter vten = $&vhigh
+tran 20n 800u 0 20n
+wrdata tran_test.txt v(comp)
+let v = v(vdd)[0]
+echo "vdd $&v" > params.txt
+echo "t0 5e-06" >> params.txt
+.endc
+.end
