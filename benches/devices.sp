@@ -1,21 +1,27 @@
 devices: v_gs of the planned devices at the currents of codes 10 and 31
-.param ib10={10*iref/4} ib31={31*iref/4}
+.param ib10={10*0.26*iref} ib31={31*0.26*iref}
 
 vdd vdd 0 {vdd}
 
-* translinear loop stack, nfet_01v8_lvt 100/1.5 over pfet_01v8 300/0.5
+* translinear loop stack, four nfet_01v8_lvt 100/1.5 over pfet_01v8 165/1.2
 i1 vdd a10 {ib10}
-xn1 a10 a10 y10 y10 sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5
-xp1 0 0 y10 y10 sky130_fd_pr__pfet_01v8 w=300 l=0.5
+xn1a a10 a10 y10 y10 sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
+xn1b a10 a10 y10 y10 sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
+xn1c a10 a10 y10 y10 sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
+xn1d a10 a10 y10 y10 sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
+xp1 0 0 y10 y10 sky130_fd_pr__pfet_01v8 w=165 l=1.2 ad=47.85 as=47.85 pd=330.58 ps=330.58
 i2 vdd a31 {ib31}
-xn2 a31 a31 y31 y31 sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5
-xp2 0 0 y31 y31 sky130_fd_pr__pfet_01v8 w=300 l=0.5
+xn2a a31 a31 y31 y31 sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
+xn2b a31 a31 y31 y31 sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
+xn2c a31 a31 y31 y31 sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
+xn2d a31 a31 y31 y31 sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
+xp2 0 0 y31 y31 sky130_fd_pr__pfet_01v8 w=165 l=1.2 ad=47.85 as=47.85 pd=330.58 ps=330.58
 
 * sensor and mirror devices
 i3 vdd s10 {ib10}
-xs1 s10 s10 0 0 sky130_fd_pr__nfet_01v8_lvt w=15 l=5
+xs1 s10 s10 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=5
 i4 vdd s31 {ib31}
-xs2 s31 s31 0 0 sky130_fd_pr__nfet_01v8_lvt w=15 l=5
+xs2 s31 s31 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=5
 i5 vdd r10 {ib10}
 xr1 r10 r10 0 0 sky130_fd_pr__nfet_01v8 w=15 l=5
 i6 vdd r31 {ib31}
@@ -45,8 +51,8 @@ echo "mtl_stack_c10 = $&v(a10)"
 echo "mtl_stack_c31 = $&v(a31)"
 let margin = v(vdd) - v(a31)
 echo "mtl_margin_c31 = $&margin"
-echo "nlvt_15_5_c10 = $&v(s10)"
-echo "nlvt_15_5_c31 = $&v(s31)"
+echo "nlvt_30_5_c10 = $&v(s10)"
+echo "nlvt_30_5_c31 = $&v(s31)"
 echo "nfet_15_5_c10 = $&v(r10)"
 echo "nfet_15_5_c31 = $&v(r31)"
 let vsg = v(vdd) - v(p10)

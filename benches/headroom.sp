@@ -19,7 +19,8 @@ foreach k 10 31
   let z_copy_p = 1000*(v(x{$k}.xdut.xfilter.xcore.zp) - v(x{$k}.xdut.xfilter.z))
   let z_copy_n = 1000*v(x{$k}.xdut.xfilter.xcore.zn)
   let z_cascode_n = 1000*(v(x{$k}.xdut.xfilter.z) - v(x{$k}.xdut.xfilter.xcore.zn))
-  let zc_copy_n = 1000*v(out{$k})
+  let zc_copy_n = 1000*v(x{$k}.xdut.xfilter.xcore.cn)
+  let zc_cascode_n = 1000*(v(out{$k}) - v(x{$k}.xdut.xfilter.xcore.cn))
   let pair_drain = 1000*(v(x{$k}.xdut.xfilter.xcore.d1) - v(x{$k}.xdut.xfilter.xcore.tail))
   let load_out = 1000*(v(vdd) - v(x{$k}.xdut.xfilter.f))
   let fvf_sink = 1000*v(x{$k}.xdut.xfilter.tsp)
@@ -32,6 +33,7 @@ foreach k 10 31
   echo "z_copy_n_code$k = $&z_copy_n"
   echo "z_cascode_n_code$k = $&z_cascode_n"
   echo "zc_copy_n_code$k = $&zc_copy_n"
+  echo "zc_cascode_n_code$k = $&zc_cascode_n"
   echo "pair_drain_code$k = $&pair_drain"
   echo "load_out_code$k = $&load_out"
   echo "fvf_sink_code$k = $&fvf_sink"

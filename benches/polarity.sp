@@ -1,5 +1,5 @@
 polarity: signs of the z, zc and x outputs of the ccfta core at dc, 100 kHz code
-.param ib={10*iref/4}
+.param ib={10*0.26*iref}
 .csparam ibv={ib}
 
 vdd vdd 0 {vdd}

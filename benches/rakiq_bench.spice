@@ -2,7 +2,7 @@
 * source, reference, pins and load conventions shared by every bench
 * the electrode source returns to the ideal node that drives vcm, so none of its signal flows in the vcm pin
 * klsb is the DAC's I_LSB over iref, so the nominal Ib (Ib1) of a code is code*klsb*iref
-.param klsb = 0.25
+.param klsb = 0.26
 .subckt rakiq_bench vdd vcmi srcp iinp outp outd tenp comp code=10 fsel=1 csrc=50p
 
 * common mode

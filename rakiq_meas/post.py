@@ -5,12 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
-from rakiq_meas.data import MeasureError, read_loop, read_params, read_response, read_rows, read_table
+from rakiq_meas.data import (MeasureError, read_currents, read_loop, read_params, read_response, read_rows,
+                             read_table)
 from rakiq_meas.oscillation import analyse_oscillation
 from rakiq_meas.settling import settle_time
 from rakiq_meas.response import (TEMPLATES, bandpass_peak, check_functions, count_working,
                                  notch_depth_db, notch_frequency_near)
-from rakiq_meas.spectrum import device_noise, dynamic_range_db, noise_rms, one_percent_amplitude, thd_pct
+from rakiq_meas.spectrum import (device_noise, dynamic_range_db, harmonic_amplitudes, noise_rms,
+                                 one_percent_amplitude, thd_pct)
 from rakiq_meas.stability import phase_margin
 from rakiq_meas.worst import largest, smallest
 
@@ -143,6 +145,51 @@ def notch(run):
     return [("depth_db", notch_depth_db(frequency, response, f0)), ("notch_hz", notch_frequency_near(frequency, response, f0))]
 
 
+def temperature(run):
+    # the drift is the largest departure of f0 from its value at the temperature nearest 27 C
+    params = read_params(run / "params.txt")
+    temperatures = params.words("temperatures")
+    if len(temperatures) < 2 or len(set(temperatures)) != len(temperatures):
+        raise MeasureError(f"{params.path}: need two or more distinct temperatures")
+    f0 = {}
+    for celsius in temperatures:
+        if not re.fullmatch(r"-?\d+", celsius):
+            raise MeasureError(f"{params.path}: temperature '{celsius}' is not a whole number")
+        f0[int(celsius)], _, _ = bandpass_peak(*read_response(run / f"ac_temp_{celsius}.txt"))
+    reference = f0[min(f0, key=lambda celsius: abs(celsius - 27))]
+    drift = 100 * max(abs(value / reference - 1) for value in f0.values())
+    span = 100 * (max(f0.values()) - min(f0.values())) / reference
+    return [("f0_drift_pct", drift), ("f0_span_pct", span)] + [(f"f0_{celsius}c_hz".replace("-", "minus"), f0[celsius]) for celsius in f0]
+
+
+def core(run):
+    params = read_params(run / "params.txt")
+    tone_hz, periods = params.positive("tone_hz"), params.whole("periods")
+    f0, _, _ = bandpass_peak(*read_response(run / "ac_core.txt"))
+    time, (iout,) = read_table(run / "tran_core.txt", 2)
+    amplitude = harmonic_amplitudes(time, iout, tone_hz, periods)
+    return [("f0_hz", f0), ("hd2_pct", 100 * amplitude[2] / amplitude[1]),
+            ("hd3_pct", 100 * amplitude[3] / amplitude[1]), ("thd_pct", thd_pct(time, iout, tone_hz, periods))]
+
+
+def compliance(run):
+    # the change of the band-pass peak gain over the held iout levels, against the largest
+    params = read_params(run / "params.txt")
+    levels = params.words("levels")
+    if len(levels) < 2:
+        raise MeasureError(f"{params.path}: need two or more levels")
+    gains = []
+    for k, level in enumerate(levels):
+        _, _, peak_db = bandpass_peak(*read_response(run / f"ac_level_{k}.txt"))
+        gains.append(10 ** (peak_db / 20))
+        print(f"iout at {level} V: peak gain {gains[-1]:.5g}", file=sys.stderr)
+    extra = run / f"ac_level_{len(levels)}.txt"
+    if extra.exists():
+        raise MeasureError(f"{extra} has no level in {params.path}")
+    return [("gain_change_pct", 100 * (max(gains) - min(gains)) / max(gains)),
+            ("gain_low_level", gains[0]), ("gain_high_level", gains[-1])]
+
+
 # ramped output current within 2% and node voltages within 2 mV of the copies powered from the start
 SETTLE_TOLERANCES = {"iout": (0.02, True), "f": (2e-3, False), "z": (2e-3, False)}
 
@@ -162,8 +209,60 @@ def powerup(run):
     return [("settle_us", worst)] + figures
 
 
+def testmode_quiet(run):
+    # started from the test-mode operating point, so the start counts the growth from a small kick
+    return testmode(run)
+
+
+FOLLOWER_PORTS = ("p1", "p2", "p3")
+
+
+def _at(frequency, values, hz):
+    if not frequency[0] <= hz <= frequency[-1]:
+        raise MeasureError(f"{hz:g} Hz is outside the sweep {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+    return np.interp(np.log(hz), np.log(frequency), values)
+
+
+def follower(run):
+    # electrode-to-port figures divide by the Norton current, the copy chain's by the pin current
+    params = read_params(run / "params.txt")
+    tone_hz, periods = params.positive("tone_hz"), params.whole("periods")
+    figures, electrode, copy = [], {}, {}
+    for port in FOLLOWER_PORTS:
+        frequency, currents = read_currents(run / f"ac_{port}.txt")
+        if np.any(currents["source"] == 0) or np.any(currents["pin"] == 0):
+            raise MeasureError(f"ac_{port}.txt: source or pin current is zero")
+        response = currents["output"] / currents["source"]
+        gain = 20 * np.log10(np.abs(response))
+        phase = np.degrees(np.unwrap(np.angle(response)))
+        chain = 20 * np.log10(np.abs(currents["output"] / currents["pin"]))
+        electrode[port] = (_at(frequency, gain, 1e5), _at(frequency, phase, 1e5), _at(frequency, gain, 1e6))
+        copy[port] = _at(frequency, chain, 1e6)
+        figures += [(f"{port}_gain_100k_db", electrode[port][0]), (f"{port}_phase_100k_deg", electrode[port][1]),
+                    (f"{port}_gain_1m_db", electrode[port][2]), (f"{port}_copy_gain_1m_db", copy[port])]
+
+    hd2 = {}
+    for case in ("source", "bare"):
+        time, columns = read_table(run / f"tran_{case}.txt", 1 + len(FOLLOWER_PORTS))
+        for port, current in zip(FOLLOWER_PORTS, columns):
+            amplitude = harmonic_amplitudes(time, current, tone_hz, periods)
+            if amplitude[1] == 0:
+                raise MeasureError(f"tran_{case}.txt: {port} carries no fundamental")
+            hd2[case, port] = 100 * amplitude[2] / amplitude[1]
+            figures.append((f"{port}_hd2_{case}_pct", hd2[case, port]))
+
+    worst = [("phase_100k_deg", max(abs(values[1]) for values in electrode.values())),
+             ("gain_100k_db", max(abs(values[0]) for values in electrode.values())),
+             ("gain_1m_db", max(abs(values[2]) for values in electrode.values())),
+             ("copy_gain_1m_db", max(abs(value) for value in copy.values())),
+             ("hd2_pct", max(hd2["source", port] for port in FOLLOWER_PORTS)),
+             ("copy_hd2_pct", max(hd2["bare", port] for port in FOLLOWER_PORTS))]
+    return worst + figures
+
+
 BENCHES = {bench.__name__: bench for bench in
-           (functions, span, bandpass, thd, dynamic_range, power, testmode, loop, notch, powerup)}
+           (functions, span, bandpass, thd, dynamic_range, power, testmode, loop, notch,
+            temperature, core, compliance, powerup, testmode_quiet, follower)}
 
 
 def format_value(value):

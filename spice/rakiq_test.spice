@@ -38,7 +38,7 @@ xmoffsecond second test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 * at dc. the pfet diode floors it at 0 and the q branch takes away what passes 0.6 Ib, so after the offset is
 * removed at f the copy adds k If for small If and clips at 0.3 Ib, and the oscillation settles before the
 * pair saturates and pulls the frequency
-xmkn u tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=21 l=5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ k = 1.4 against the 15/5 sensor
+xmkn u tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=42 l=5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ k = 1.4 against the 30/5 sensor
 xmswn swn test_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in filter mode
 xmkp u tsp swp vdd sky130_fd_pr__pfet_01v8 w=21 l=5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ k = 1.4 against the 15/5 sensor, carries k (In2 + 0.17 Ib)
 xmswp swp enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off in filter mode

@@ -13,6 +13,10 @@ Each attempt below names the run that gave its figure, all on the schematic.
 | 3 | the follower's input branch at 2 Ib, its amplifier's zero current lowered, 40 pF on iin for margin | pin-current second harmonic at 0.35 Ib from 1.39% to 0.13% (follower-alone transient), but the follower's noise rose from 31 to 75 times 2q Ib and the port current kept 1.9% second harmonic; filter 31.0 dB at tt and 31.6 dB at ff_hot, and the extra lag cost the high-pass and all-pass templates, so the change was not kept |
 | 4 | the follower's copies made small (nfet 6/5, pfet 75/0.5) so their gate lines' poles move to 3 and 6 MHz, a triode nfet in series with a 7 pF input cap for damping, more amplifier gain at 200 kHz | port second harmonic at 0.35 Ib from 3.02% to 1.35% with the source, follower lag at 100 kHz from 12 to 4.6 deg, follower noise 31.2 to 29.7 times 2q Ib (follower-alone runs); filter 33.8 dB at ss_cold to 35.8 dB (signoff run) |
 | 5 | a cascode on the amplifier's input-side drain, with its gate a diode drop below the tail, and more high-frequency gain | best variant: port second harmonic 0.62 to 0.81% at 0.35 Ib (follower-alone runs), but the margin with no source capacitance fell to 29.9 deg at ff_hot, code 31, and the noise rose to 33 to 40 times 2q Ib, so it was not kept |
+| Reference | the first cut on the benches referred to the source's Norton current | 34.7 dB at tt, 33.8 dB at ss_cold, 35.8 dB at ff_hot (`signoff sim ... dynamic_range`, schematic, cells as committed) |
+| 6 | the core's loop scaled three to one (nfet diode against follower, pfet follower against diode) for the temperature drift, nfet sensors and copies 30/5 | 38.1 dB at tt, 37.6 dB at ss_cold, 37.6 dB at ff_hot (`signoff sim ... dynamic_range`, schematic); the core alone gave 0.78, 0.62 and 1.23% second harmonic at 0.46 Ib, and the follower's second harmonic partly cancels the core's, so this figure leans on that cancellation |
+| 7 | the loop four to one with pfet units of 165/1, the pair and tails enlarged, the zc copy cascoded, 3 pF from z to f, DAC nmos units 4/20 | 36.6 dB at tt, 35.3 dB at ss_cold, 38.5 dB at ff_hot (`signoff sim ... dynamic_range`, schematic); core alone 0.41, 0.62 and 0.73% |
+| 8 | attempt 7 with pfet units of 165/1.2, the DAC's reference line filtered (0.5 MOhm and 10 pF to the output units' gates), ib1 held by 10 pF, I_LSB = 0.26 iref | 39.0 dB at tt and 37.8 dB at ss_cold; at ff_hot THD is 0.87% at the search's largest step (0.5 Ib), where the range is already 40.6 dB, so the post finds no 1% point (`signoff sim ... dynamic_range`, schematic). Output noise 2.19, 1.96 and 2.50 nA rms against 2.58, 2.35 and 2.88 nA in attempt 7; core alone 0.19, 0.52 and 0.57% |
 
 The third attempt located the remaining cause. The follower's copies are class A, and each mirror's gate line has a
 pole near 1 MHz at the 100 kHz code. The current that charges a gate line goes as dI/(Ib - Iin), so the port

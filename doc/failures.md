@@ -80,3 +80,56 @@ through it into the iref pin on top of {iref}. It now returns through a dc block
 current delivered into the pin (iref_pin_na, 250.0 nA at tt). Band-pass f0 at tt fell from 97.3 to 92.7 kHz
 (`signoff sim ... bandpass`, schematic), and the 30-sample f0 at ss_cold from 77.1 to 73.8 kHz, below the 75 kHz
 limit.
+
+## Band-pass f0 rising 8% from 0 to 70 C with the PTAT reference
+With iref scaled as T/300.15 K, band-pass f0 at code 10 read 89.4, 92.7 and 96.5 kHz at 0, 27 and 70 C (the
+`temperature` bench, tt, schematic). The core alone with ideal PTAT bias showed the cause: Rf fell 12% over the
+range while gm rose 3%. The nfet_01v8_lvt follower's slope stays near 1.39 UT, but the pfet_01v8 follower's falls
+from 1.51 to 1.25 UT between 0 and 70 C at every process corner, so the loop's slope is not n UT. The fix scales
+the loop: the nfet diode is four units of the nfet follower and the pfet follower four units of the pfet diode.
+The followers' quiescent current is then Ib1 times 4 to the power (n_p - n_n)/(n_p + n_n), which falls with
+temperature as the pfet's slope does, and Rf holds. The `temperature` figure went to 1.6% (largest departure from
+27 C, 96.3, 97.8 and 99.0 kHz), against 4.1% before. Three units gave a span of 2.7%.
+
+## Core second harmonic of 0.96% at ss_cold
+The core alone (`core` bench, ideal port current into f at f0, 0.46 Ib) gave 1.01% at ss_cold, 0.66% at tt and
+0.57% at ff_hot. Most of it is the loop's quadratic term from unequal follower slopes: the pfet's slope is above the
+nfet's when cold and below it when hot, so the sign of the term turns over near the temperature where they match.
+The first cut matched them above 70 C. The pfet's size sets the crossing: 165/1.2 units put it near 30 C, where
+300/0.5 units with the four-to-one loop had left it below 0 C (0.73% at ss_cold, 1.43% at ff_hot). The ib1 line,
+which is the nfet follower's gate, moved with f through that gate and through the pfet follower's well, and a
+10 pF MIM from ib1 to vss in the DAC holds it. With both the core gives 0.19% at tt, 0.52% at ss_cold and 0.57% at
+ff_hot. Sensor areas from 25 to 225 um2 and the z-to-f capacitor moved the figure by 0.15% or less.
+
+## Band-pass f0 spread of 7.4% at 3 sigma
+The first 30-sample run after the loop change gave sigma 2.0 kHz on 82 kHz at ss_cold. Enlarging one group of
+devices at a time showed the transconductor's pair as the largest share: in the multi-tanh doublet an offset in
+either pair moves gm to first order, where a plain pair moves it to second order. Its devices went from 40/1 and
+10/1 to 60/1.5 and 15/1.5, the tails from 30/5 to 60/10, the nfet sensor and copies from 15/5 to 30/5 and the DAC's
+nmos units from 2/20 to 4/20. Sigma is now 1.2 to 1.4 kHz. Larger nfet sensors (60/10) cut it further but slowed
+the sensor pole and raised Q to 1.23, and 3.3 times the DAC's pmos area changed nothing.
+
+## Q of 1.06 from the pfet follower's drain junctions
+Four pfet follower units of 300/1.4 put their drain junctions on tsn, the nfet sensor's node, and slowed it; Q at tt
+went from 1.00 to 1.06. Units of 165 um width keep Q at 1.00 to 1.04 over the corners. The z-to-f capacitor is
+3 pF, raised from 2.5 pF for the larger pair.
+
+## Output gain moving 7% with the iout voltage
+Between 0.2 and 1.4 V on iout the band-pass peak gain moved 7.3% at ss_cold (`compliance` bench). The zc copy's
+nfet side drained straight into out, and its long device still has a few volts of Early voltage. A cascode with its
+gate on vz now holds the copy's drain at the sensor's level, and the change is 0.6 to 0.9%. Below 0.4 V the
+cascode leaves saturation and the gain falls by 1%.
+
+## Operating point lost at ss_cold with the reference-line filter
+A single nfet_01v8 of 0.42/20 between pg and the filtered line left the operating point unsolvable at ss_cold (gmin
+and source stepping both failed), and three of them in series did too. Five links of 1/10 in series converge at
+every corner and still give about 0.5 MOhm with the 10 pF capacitor.
+
+## Departures from the block descriptions
+| Block | Specification or plan | Built | Reason |
+|---|---|---|---|
+| f-stage | MTL diode and follower of equal size | nfet diode four units of the nfet follower, pfet follower four units of the pfet diode | holds Rf against the pfet's falling slope, so f0 holds with the PTAT reference |
+| Transconductor | cascoded x output | x not cascoded | its output conductance is 0.5% of 1/Rf (tt and ff_hot, core with ideal bias), and a cascode on the pair's drains biased from vz would leave about 0.1 V across the pair at ff_hot, judged from the node levels |
+| z and zc copies | cascoded | both sides cascoded, the nfet cascodes on vz | the zc nfet cascode was added for the compliance row |
+| DAC | I_LSB about iref/4 | I_LSB = 0.26 iref | the reference units are 3.846 um wide, which centres f0 in its window |
+| DAC | no filtering | pg filtered to the output units, ib1 decoupled by 10 pF | the reference chain gave 18% of the output noise |
