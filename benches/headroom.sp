@@ -7,9 +7,10 @@ vten ten 0 0
 x10 vdd vcm10 src10 src10 out10 out10 ten comp10 rakiq_bench code=10 fsel=2
 x31 vdd vcm31 src31 src31 out31 out31 ten comp31 rakiq_bench code=31 fsel=2
 
-* margins in mV: the drain room of each current source and copy
+* margins in mV: the drain room of each current source and copy, and the least of them
 .control
 op
+let least = 10000
 foreach k 10 31
   let tail = 1000*v(x{$k}.xdut.xfilter.xcore.tail)
   let mtl_source = 1000*(v(vdd) - v(x{$k}.xdut.xfilter.ib1))
@@ -37,6 +38,11 @@ foreach k 10 31
   echo "pair_drain_code$k = $&pair_drain"
   echo "load_out_code$k = $&load_out"
   echo "fvf_sink_code$k = $&fvf_sink"
+  compose margins values $&tail $&mtl_source $&nfollower $&sensor_ms $&pfollower $&z_copy_p $&z_copy_n
+  compose more values $&z_cascode_n $&zc_copy_n $&zc_cascode_n $&pair_drain $&load_out $&fvf_sink
+  let lowest = min(vecmin(margins), vecmin(more))
+  let least = min(least, lowest)
 end
+echo "least_mv = $&least"
 .endc
 .end
