@@ -49,7 +49,7 @@ set tstart = "$&tstart"
 echo "tone_hz $tone" > params.txt
 echo "periods 4" >> params.txt
 set k = 0
-foreach fraction 0.05 0.08 0.12 0.2 0.35 0.5 0.7
+foreach fraction 0.05 0.08 0.12 0.2 0.35 0.5 0.7 0.85 1.0 1.2
   let amp = $fraction*$ib
   set amp = "$&amp"
   alter @isig[sin] = [ 0 $amp $tone ]

@@ -9,31 +9,37 @@ vprobe sense iin dc 0 ac 0
 iprobe 0 iin dc 0 ac 0
 .ends
 
+* pins, source and reference as in rakiq_bench, around loop_top instead of rakiq_top
 .subckt loop_case vdd code=10 csrc=50p
 vcm vcmi 0 {vcm}
 rvcm vcmi vcmp 10k
 rsrc iinp vcmi 1meg
 csrc iinp vcmi {csrc}
-iref vdd irefp {iref}
-rref irefp irefb 100meg
-cblock irefb vdd 1
-cref irefp vdd 1p
-vc0 c0s 0 {vdd*(floor(code/1)-2*floor(code/2))}
-vc1 c1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vc2 c2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vc3 c3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vc4 c4s 0 {vdd*(floor(code/16)-2*floor(code/32))}
+
+iref vdd irefs {iref}
+rref irefs irefb 100meg
+cblock irefb 0 1
+cref irefs vdd 1p
+vref_pin irefs irefp 0
+
+ec0 c0s 0 vdd 0 {floor(code/1)-2*floor(code/2)}
+ec1 c1s 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+ec2 c2s 0 vdd 0 {floor(code/4)-2*floor(code/8)}
+ec3 c3s 0 vdd 0 {floor(code/8)-2*floor(code/16)}
+ec4 c4s 0 vdd 0 {floor(code/16)-2*floor(code/32)}
 rc0 c0s c0 1k
 rc1 c1s c1 1k
 rc2 c2s c2 1k
 rc3 c3s c3 1k
 rc4 c4s c4 1k
+
 * high-pass, the function with every port on
-vf1 f1s 0 {vdd}
+ef1 f1s 0 vdd 0 1
 rf1 f1s f1 1k
 rf0 0 f0 1k
 rf2 0 f2 1k
 rten 0 ten 1k
+
 xload outd outd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ccomp comp 0 25f
 xdut vdd 0 iinp vcmp irefp c0 c1 c2 c3 c4 f0 f1 f2 ten outd comp loop_top
@@ -56,6 +62,9 @@ set wr_vecnames
 option numdgt=8
 echo "cases code1 code10 code31" > params.txt
 echo "extra none1 none10 none31 heavy1 heavy10 heavy31" >> params.txt
+echo "group_none none1 none10 none31" >> params.txt
+echo "group_heavy heavy1 heavy10 heavy31" >> params.txt
+echo "gain_case code10" >> params.txt
 
 * voltage injection
 alter @v.xc1.xdut.vprobe[acmag] = 1

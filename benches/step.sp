@@ -19,6 +19,7 @@ meas tran spike max dv from=20u to=59u
 meas tran dip min dv from=20.5u to=59u
 let peak_mv = spike - after
 let ring_mv = after - dip
+echo "iin_offset_mv = $&before"
 echo "iin_peak_mv = $&peak_mv"
 echo "iin_ring_mv = $&ring_mv"
 meas tran at_21us find dv at=21u

@@ -135,7 +135,24 @@ def loop(run):
     for case in cases + extra:
         _, margins[case] = phase_margin(*read_loop(run / f"loop_{case}.txt"))
     _, worst = smallest({case: margins[case] for case in cases})
-    return [("phase_margin_deg", worst)] + [(f"pm_{case}_deg", margins[case]) for case in cases + extra]
+    figures = [("phase_margin_deg", worst)]
+
+    # a group_NAME entry gives the smallest margin of its cases, for rows beside the locked one
+    for entry in sorted(name for name in params.entries if name.startswith("group_")):
+        members = params.words(entry)
+        unknown = [case for case in members if case not in margins]
+        if unknown or not NAME.match(entry):
+            raise MeasureError(f"{params.path}: {entry} names unknown cases {' '.join(unknown)}")
+        figures.append((f"pm_{entry[6:]}_deg", smallest({case: margins[case] for case in members})[1]))
+
+    # the loop gain's magnitude at one frequency of one case, as a figure
+    if "gain_case" in params:
+        case, = params.words("gain_case")
+        if case not in margins:
+            raise MeasureError(f"{params.path}: gain_case '{case}' is not a case")
+        frequency, loop_gain = read_loop(run / f"loop_{case}.txt")
+        figures.append(("loop_gain_100k", float(np.abs(_at(frequency, loop_gain, 1e5)))))
+    return figures + [(f"pm_{case}_deg", margins[case]) for case in cases + extra]
 
 
 def notch(run):
@@ -251,10 +268,11 @@ def follower(run):
             hd2[case, port] = 100 * amplitude[2] / amplitude[1]
             figures.append((f"{port}_hd2_{case}_pct", hd2[case, port]))
 
-    worst = [("phase_100k_deg", max(abs(values[1]) for values in electrode.values())),
-             ("gain_100k_db", max(abs(values[0]) for values in electrode.values())),
-             ("gain_1m_db", max(abs(values[2]) for values in electrode.values())),
-             ("copy_gain_1m_db", max(abs(value) for value in copy.values())),
+    # the rows hold the largest departure of any port from unit gain and zero phase
+    worst = [("phase_error_100k_deg", max(abs((values[1] + 180) % 360 - 180) for values in electrode.values())),
+             ("gain_error_100k_db", max(abs(values[0]) for values in electrode.values())),
+             ("gain_error_1m_db", max(abs(values[2]) for values in electrode.values())),
+             ("copy_gain_error_1m_db", max(abs(value) for value in copy.values())),
              ("hd2_pct", max(hd2["source", port] for port in FOLLOWER_PORTS)),
              ("copy_hd2_pct", max(hd2["bare", port] for port in FOLLOWER_PORTS))]
     return worst + figures

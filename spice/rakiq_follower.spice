@@ -2,161 +2,174 @@
 .subckt rakiq_follower vdd vss iin vcm ibf fsel0 fsel1 fsel2 test_en p1 p2 p3 sense
 
 * bias
-* ibf diode, input sink and feed are made of equal 4/20 units so the feed is exactly half
+* ibf diode, input sink and feed are made of equal 4/20 units, so the feed is exactly half
 xbias_diode_a ibf ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low gm/I unit
 xbias_diode_b ibf ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low gm/I unit
 xbias_feed pbias ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 0.5 Ib into the pfet diode
-xbias_pdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ same density as the sources; the pfet cascode gates sit 0.3 V above the mirror diode
+xbias_pdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ same density as the sources
 * the gate capacitors filter pbias above about 50 kHz at code 10, which keeps the bias diode noise out of the ports
 xbias_cap_a vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate capacitor
 xbias_cap_b vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gate capacitor
-xcascode_feed ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 0.25 Ib
+xcascode_feed ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ 0.125 Ib
 xcascode_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular vt gives the nfet cascodes about 0.2 V of drain room
 
 * input branch
-xsink_a iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, low gm/I for noise
-xsink_b iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, low gm/I for noise
-xcommon_gate pdiode drive iin vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small gate keeps the drive pole high
-* the series triode damps the input capacitor against the rising input impedance; without it the fast mirrors pass
-* about 2 dB of peaking near 1 MHz to the ports. its gate on tail makes its resistance fall with Ib, as the input impedance does
-xinput_damp iin tail input_rc vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 38 kOhm at code 10 and 22 kOhm at code 31, about six times the input impedance
-xinput_cap input_rc vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF keeps 47 degrees or more with no source capacitance
+* the common gate runs at 2 Ib for twice the input conductance. the return source feeds 1 Ib of it at the drain,
+* so the pfet mirror carries Ib minus the electrode current
+xsink_a iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 2 Ib, low gm/I for noise
+xsink_b iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 2 Ib, low gm/I for noise
+xsink_c iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 2 Ib, low gm/I for noise
+xsink_d iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 2 Ib, low gm/I for noise
+xreturn pdiode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1 Ib, long for low noise
+xcommon_gate pdiode drive iin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ smallest gate keeps the drive pole high
+* the series triode damps the input capacitor against the rising input impedance with no source capacitance.
+* its gate on tail makes its resistance fall with Ib, as the input impedance does
+xinput_damp iin tail input_rc vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 13 kOhm at code 10
+xinput_cap input_rc vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF keeps 60 degrees or more with no source capacitance
 
 * regulation amplifier
-xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=5 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ 1.5 Ib, set by the amplifier noise
-xpair_ref amp_diode vcm tail tail sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ own n-well tied to tail for headroom at ss_cold; large area for noise
-xpair_in drive sense tail tail sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ own n-well tied to tail, as the reference side
-xload_diode amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion keeps the load noise below the pair noise
-xload drive amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the load diode; its drain sits near the diode voltage
-xreference_sink amp_diode ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ balances the zero sink
+xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=52.5 l=5 ad=15.225 as=15.225 pd=105.58 ps=105.58 $ 1.75 Ib, the most the power row leaves
+xpair_ref amp_diode vcm tail tail sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ own n-well tied to tail; short l for headroom at ss_cold
+xpair_in drive sense tail tail sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches the reference side
+xload_diode amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion for low noise
+xload drive amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the load diode
+* the reference sink is larger than the zero sink. the extra current on the diode side makes up for the load copy's
+* higher drain voltage, which holds iin within 5 mV of vcm
+xreference_sink amp_diode ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about 0.12 Ib
 
 * zero of the amplifier
-* the diode from drive into a capacitor sets a high-frequency gain of about 9, so the source capacitance is the dominant pole
-xzero_diode drive drive zero vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, gm tracks Ib
-xzero_sink zero ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 0.06 Ib, lower gm for more gain at 200 kHz
-xzero_cap zero vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ zero near 12 kHz at code 10, well below the loop crossover
+* the diode from drive into a capacitor sets a gain of about 20 above 15 kHz, flat to a few MHz, so the source
+* capacitance is the loop's dominant pole. its current, about 0.02 Ib, sets that gain
+xzero_diode drive drive zero vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest, weak inversion; drive node capacitance
+xzero_sink zero ibf zero_stack vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked pair, about 0.02 Ib
+xzero_sink_low zero_stack ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the stack
+xzero_cap zero vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF, zero near 15 kHz at code 10, well below the loop crossover
 
 * pfet mirror
-xmirror_diode pdiode_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ mismatch-critical; short L for headroom at ss_cold, 37 um2 puts the pdiode pole near 6 MHz
+* w/l of 120 at l 0.5 keeps the common gate 0.12 V of drain room at ss_cold, code 31
+xmirror_diode pdiode_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 30 um2, gate line near 10 MHz at code 10
 xmirror_diode_cas pdiode pbias pdiode_top vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ low-voltage cascode
-xmirror_copy pcopy_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ mismatch-critical, as the diode
+xmirror_copy pcopy_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches the diode
 xmirror_copy_cas ndiode pbias pcopy_top vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ low-voltage cascode
 
 * nfet mirror
-* diode and copies are 30 um2 at high current density, which puts the gate line pole near 3 MHz; below 150 um2, so their matching rests on a mismatch run
-xcopy_diode ndiode_mid ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mismatch-critical
+* diode and four copies share one gate line, so each is kept to 4 um2 for a line pole above 10 MHz at code 10.
+* that leaves the ports' matching to their area, about 7% sigma from port to port
+xcopy_diode ndiode_mid ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast gate line
 xcopy_diode_cas ndiode ncas ndiode_mid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 
 * port 1 copies
-xcopy_p1 mid_p1 ngate_p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mismatch-critical
+xcopy_p1 mid_p1 ngate_p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
 xcopy_p1_cas p1 ncas mid_p1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_p1 p1 pgate_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
-xcopy_extra mid_extra ngate_extra vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second unit of the doubled copy
+xcopy_extra mid_extra ngate_extra vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit of the doubled copy
 xcopy_extra_cas p1 ncas mid_extra vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_extra p1 pgate_extra vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
 
 * port 2 copy
-xcopy_p2 mid_p2 ngate_p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mismatch-critical
+xcopy_p2 mid_p2 ngate_p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
 xcopy_p2_cas p2 ncas mid_p2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_p2 p2 pgate_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
 
 * port 3 copy
-xcopy_p3 mid_p3 ngate_p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mismatch-critical
+xcopy_p3 mid_p3 ngate_p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
 xcopy_p3_cas p3 ncas mid_p3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_p3 p3 pgate_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
+
 * port 3 reaches out directly while the filtered current passes the f-stage's sensors, so p3 gets a matching lag.
 * the cap sits on the cascode source, whose 1/gm scales with Ib like the sensors' poles
 xdelay_p3 mid_p3 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, all-pass ripple and notch depth
 
 * port switches
-xgate_on_p1 ndiode on_p1 ngate_p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xgate_off_p1 ngate_p1 off_p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xsource_on_p1 pbias on_p1 pgate_p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xsource_off_p1 pgate_p1 on_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xgate_on_extra ndiode on_extra ngate_extra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xgate_off_extra ngate_extra off_extra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xsource_on_extra pbias on_extra pgate_extra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xsource_off_extra pgate_extra on_extra vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xgate_on_p2 ndiode on_p2 ngate_p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xgate_off_p2 ngate_p2 off_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xsource_on_p2 pbias on_p2 pgate_p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xsource_off_p2 pgate_p2 on_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xgate_on_p3 ndiode on_p3 ngate_p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xgate_off_p3 ngate_p3 off_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xsource_on_p3 pbias on_p3 pgate_p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xsource_off_p3 pgate_p3 on_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+* the switches and the select logic below are minimum-size static cmos
+xgate_on_p1 ndiode on_p1 ngate_p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_off_p1 ngate_p1 off_p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_on_p1 pbias on_p1 pgate_p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_off_p1 pgate_p1 on_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_on_extra ndiode on_extra ngate_extra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_off_extra ngate_extra off_extra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_on_extra pbias on_extra pgate_extra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_off_extra pgate_extra on_extra vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_on_p2 ndiode on_p2 ngate_p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_off_p2 ngate_p2 off_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_on_p2 pbias on_p2 pgate_p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_off_p2 pgate_p2 on_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_on_p3 ndiode on_p3 ngate_p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_off_p3 ngate_p3 off_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_on_p3 pbias on_p3 pgate_p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_off_p3 pgate_p3 on_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input inverters
-xinv_fsel2_p fsel2_n fsel2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xinv_fsel2_n fsel2_n fsel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xinv_fsel0_p fsel0_n fsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xinv_fsel0_n fsel0_n fsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xinv_test_p test_n test_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xinv_test_n test_n test_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xinv_fsel2_p fsel2_n fsel2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_fsel2_n fsel2_n fsel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_fsel0_p fsel0_n fsel0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_fsel0_n fsel0_n fsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_test_p test_n test_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_test_n test_n test_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fsel1 and fsel0 both low
-xnone_p1 none_top fsel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xnone_p2 none fsel0 none_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xnone_n1 none fsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xnone_n2 none fsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xsome_p some none vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xsome_n some none vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xnone_p1 none_top fsel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnone_p2 none fsel0 none_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnone_n1 none fsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnone_n2 none fsel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsome_p some none vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsome_n some none vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * all-pass, fsel 100
-xallpass_p1 allpass_n fsel2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xallpass_p2 allpass_n none vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xallpass_p3 allpass_n test_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xallpass_n1 allpass_n fsel2 allpass_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xallpass_n2 allpass_s1 none allpass_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xallpass_n3 allpass_s2 test_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xon_extra_p on_extra allpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xon_extra_n on_extra allpass_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xallpass_p1 allpass_n fsel2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xallpass_p2 allpass_n none vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xallpass_p3 allpass_n test_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xallpass_n1 allpass_n fsel2 allpass_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xallpass_n2 allpass_s1 none allpass_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xallpass_n3 allpass_s2 test_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon_extra_p on_extra allpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon_extra_n on_extra allpass_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band-pass group, fsel 001 to 011
-xbandpass_p1 bandpass_n fsel2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xbandpass_p2 bandpass_n some vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xbandpass_p3 bandpass_n test_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xbandpass_n1 bandpass_n fsel2_n bandpass_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xbandpass_n2 bandpass_s1 some bandpass_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xbandpass_n3 bandpass_s2 test_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xbandpass_p1 bandpass_n fsel2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbandpass_p2 bandpass_n some vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbandpass_p3 bandpass_n test_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbandpass_n1 bandpass_n fsel2_n bandpass_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbandpass_n2 bandpass_s1 some bandpass_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbandpass_n3 bandpass_s2 test_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * port 1 enable
-xon_p1_p1 on_p1 bandpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xon_p1_p2 on_p1 allpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xon_p1_n1 on_p1 bandpass_n on_p1_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xon_p1_n2 on_p1_s allpass_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xoff_p1_p off_p1 on_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xoff_p1_n off_p1 on_p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xon_p1_p1 on_p1 bandpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon_p1_p2 on_p1 allpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon_p1_n1 on_p1 bandpass_n on_p1_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon_p1_n2 on_p1_s allpass_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_p1_p off_p1 on_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_p1_n off_p1 on_p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * port 2 enable, fsel 000 and 010
-xoff_p2_p1 off_p2 fsel2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xoff_p2_p2 off_p2 fsel0_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xoff_p2_p3 off_p2 test_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xoff_p2_n1 off_p2 fsel2_n off_p2_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xoff_p2_n2 off_p2_s1 fsel0_n off_p2_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xoff_p2_n3 off_p2_s2 test_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xon_p2_p on_p2 off_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xon_p2_n on_p2 off_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xoff_p2_p1 off_p2 fsel2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_p2_p2 off_p2 fsel0_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_p2_p3 off_p2 test_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_p2_n1 off_p2 fsel2_n off_p2_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_p2_n2 off_p2_s1 fsel0_n off_p2_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_p2_n3 off_p2_s2 test_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon_p2_p on_p2 off_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon_p2_n on_p2 off_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * high-pass group, fsel 010 and 011
-xhighpass_p1 highpass_n fsel2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xhighpass_p2 highpass_n fsel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xhighpass_p3 highpass_n test_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xhighpass_n1 highpass_n fsel2_n highpass_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xhighpass_n2 highpass_s1 fsel1 highpass_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xhighpass_n3 highpass_s2 test_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xhighpass_p1 highpass_n fsel2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhighpass_p2 highpass_n fsel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhighpass_p3 highpass_n test_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhighpass_n1 highpass_n fsel2_n highpass_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhighpass_n2 highpass_s1 fsel1 highpass_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhighpass_n3 highpass_s2 test_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * port 3 enable
-xon_p3_p1 on_p3 highpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xon_p3_p2 on_p3 allpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xon_p3_n1 on_p3 highpass_n on_p3_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xon_p3_n2 on_p3_s allpass_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
-xoff_p3_p off_p3 on_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xoff_p3_n off_p3 on_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xon_p3_p1 on_p3 highpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon_p3_p2 on_p3 allpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon_p3_n1 on_p3 highpass_n on_p3_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon_p3_n2 on_p3_s allpass_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff_p3_p off_p3 on_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_p3_n off_p3 on_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second unit on port 1 off
-xoff_extra_p off_extra on_extra vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
-xoff_extra_n off_extra on_extra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic size
+xoff_extra_p off_extra on_extra vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_extra_n off_extra on_extra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 cw_pbias pbias vss 10f
@@ -166,6 +179,7 @@ cw_tail tail vss 2f
 cw_amp_diode amp_diode vss 10f
 cw_zero zero vss 2f
 cw_input_rc input_rc vss 2f
+cw_zero_stack zero_stack vss 2f
 cw_pdiode pdiode vss 10f
 cw_pdiode_top pdiode_top vss 2f
 cw_pcopy_top pcopy_top vss 2f

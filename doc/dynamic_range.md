@@ -17,6 +17,7 @@ Each attempt below names the run that gave its figure, all on the schematic.
 | 6 | the core's loop scaled three to one (nfet diode against follower, pfet follower against diode) for the temperature drift, nfet sensors and copies 30/5 | 38.1 dB at tt, 37.6 dB at ss_cold, 37.6 dB at ff_hot (`signoff sim ... dynamic_range`, schematic); the core alone gave 0.78, 0.62 and 1.23% second harmonic at 0.46 Ib, and the follower's second harmonic partly cancels the core's, so this figure leans on that cancellation |
 | 7 | the loop four to one with pfet units of 165/1, the pair and tails enlarged, the zc copy cascoded, 3 pF from z to f, DAC nmos units 4/20 | 36.6 dB at tt, 35.3 dB at ss_cold, 38.5 dB at ff_hot (`signoff sim ... dynamic_range`, schematic); core alone 0.41, 0.62 and 0.73% |
 | 8 | attempt 7 with pfet units of 165/1.2, the DAC's reference line filtered (0.5 MOhm and 10 pF to the output units' gates), ib1 held by 10 pF, I_LSB = 0.26 iref | 39.0 dB at tt and 37.8 dB at ss_cold; at ff_hot THD is 0.87% at the search's largest step (0.5 Ib), where the range is already 40.6 dB, so the post finds no 1% point (`signoff sim ... dynamic_range`, schematic). Output noise 2.19, 1.96 and 2.50 nA rms against 2.58, 2.35 and 2.88 nA in attempt 7; core alone 0.19, 0.52 and 0.57% |
+| 9 | the second follower: common gate at 2 Ib with 1 Ib returned at its drain, a small pfet pair at 1.75 Ib with a gain of 20 flat to a few MHz, nfet copies of 2/2 | loop gain 10 at 100 kHz, port second harmonic at 0.46 Ib 0.46 to 0.51% with the source (follower bench); band-pass THD 0.45% at 0.7 Ib at ff_hot, so the bench's amplitude list, which stops at 0.7 Ib, finds no 1% point and gives no figure; a copy of the deck with 0.85, 1.0 and 1.2 Ib added gives 41.4 dB at tt, 39.4 dB at ss_cold and 42.2 dB at ff_hot, with 2.86, 2.55 and 3.20 nA rms of noise (`signoff sim`, schematic) |
 
 The third attempt located the remaining cause. The follower's copies are class A, and each mirror's gate line has a
 pole near 1 MHz at the 100 kHz code. The current that charges a gate line goes as dI/(Ib - Iin), so the port
@@ -31,3 +32,9 @@ Output noise in the final run is 2.34 nA rms at ss_cold, 2.65 nA at tt and 3.07 
 over 1 MHz. The largest shares at tt are the follower amplifier's pair (7.2% and 6.7%), the f-stage's nfet follower,
 zc copy and sensor (5.3%, 5.1% and 5.1%), then the loop's diodes and the follower's loads. With this noise the
 1%-THD point has to move from 0.32 Ib to about 0.5 Ib for 38 dB.
+
+Attempt 9, the second input follower, moved the 1%-THD input to 0.57 Ib at ss_cold, 0.71 Ib at tt and 0.76 Ib at
+ff_hot. The noise rose with it, from 2.19, 1.96 and 2.50 nA rms in attempt 8 to 2.86, 2.55 and 3.20 nA, because
+the smaller amplifier's pair and its 1/10 loads now carry about half of the output noise at ff_hot (per-device
+listing of the dynamic_range bench). The row needs the bench's amplitude list to reach past 0.7 Ib before it can
+read the figure.

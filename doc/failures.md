@@ -133,3 +133,28 @@ every corner and still give about 0.5 MOhm with the 10 pF capacitor.
 | z and zc copies | cascoded | both sides cascoded, the nfet cascodes on vz | the zc nfet cascode was added for the compliance row |
 | DAC | I_LSB about iref/4 | I_LSB = 0.26 iref | the reference units are 3.846 um wide, which centres f0 in its window |
 | DAC | no filtering | pg filtered to the output units, ib1 decoupled by 10 pF | the reference chain gave 18% of the output noise |
+
+## Follower loop latched with a cascode on the amplifier's output
+A pfet cascode between the pair's input-side drain and the drive node, with its gate a diode drop below the tail,
+left the pair with no drain room at tt, and the operating point settled with iin at 0.07 V and the drive node at
+ground (scratch operating point, schematic). The second follower has no cascode there. Its drive node is kept small
+instead, with a 1/0.15 common gate and a 32/0.5 pair.
+
+## Follower common gate in triode at ss_cold
+A pfet mirror of 10/1 needed 1.04 V of source-gate voltage at ss_cold, which left the common gate 30 mV of drain
+room at code 10 and cut the loop gain at 100 kHz from 12 to 3 (scratch AC, schematic). The mirror is 60/0.5, and
+the common gate keeps 19 mV over its saturation voltage at ss_cold, code 31, with -0.46 Ib of input.
+
+## Follower regulation lost at ff_hot, code 31
+Load devices of 0.42/20 under a 2 Ib tail needed 1.44 V at ff_hot, code 31, which took the pair's reference side out
+of saturation, and iin sat 106 mV above vcm (scratch operating point, schematic). Loads of 1/10 sit at 0.86 V there.
+
+## Follower port offset from a stacked bias feed
+Halving the pfet bias branch with two 4/20 units in series left the pfet sources 22% of Ib short of the copies, and
+every port carried that as DC at tt, code 10 (scratch operating point, schematic). The feed is one unit again and
+the saving was taken from the cascode feed.
+
+## Follower power with 2 Ib through the pfet mirror
+Sending the common gate's whole 2 Ib through the pfet mirror, with the extra Ib returned at the nfet diode, brought
+the ports' second harmonic to 0.35% with the source, but the filter drew 25.25 uW at tt against the 24 uW left for
+it (power bench, schematic). The return source now feeds the common gate's drain, and the pfet mirror carries Ib.

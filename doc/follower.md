@@ -1,0 +1,128 @@
+# Input follower
+
+The follower holds iin at vcm with a regulated common gate and copies the electrode current into the three ports of
+the core. An nfet_01v8_lvt common gate of 1/0.15 carries 2 Ib from the input sink, and a pfet return source feeds
+1 Ib of it at its drain, so the pfet mirror above still carries Ib minus the electrode current. A pfet pair at
+1.75 Ib compares iin with vcm and drives the common gate's gate. A diode from the drive node into a 12.8 pF
+capacitor sets the amplifier's gain to about 20 above 15 kHz, flat to a few MHz, so the source capacitance is the
+loop's dominant pole and the loop gain is 10 at 100 kHz. A series triode and 7 pF on iin damp the loop
+when no source capacitance is present. The pfet mirror feeds an nfet mirror with four copies, and each port pairs
+an nfet copy with a pfet source that cancels its bias. Port 3 carries a 1 pF delay on its cascode source, which
+matches the lag of the core's sensors and keeps the all-pass within its ripple.
+
+The booster amplifier of the earlier plan was not built. Its nfet booster had no room under its source at ss_cold,
+code 31 (Design review, Follower plan, F1), and the first cut's pfet pair, made small and fast, gives the same gain
+without a servo. A common gate at 6 Ib did not fit the power row (F4 of the same section).
+
+## Ports
+
+| Port | Function |
+|---|---|
+| vdd, vss | supply |
+| iin | electrode current, held at vcm |
+| vcm | reference of the amplifier's pair, a gate load only |
+| ibf | bias current Ib from the DAC, sunk by a diode of two 4/20 units |
+| fsel0, fsel1, fsel2 | function select, decoded as below |
+| test_en | high mutes every port |
+| p1, p2, p3 | port currents into f, z and out |
+| sense | the amplifier's input, tied to iin in rakiq_top and probed by the loop bench |
+
+| fsel | Function | Port 1 | Port 2 | Port 3 |
+|---|---|---|---|---|
+| 000 | low-pass | off | Iin | off |
+| 001 | band-pass | Iin | off | off |
+| 010 | high-pass | Iin | Iin | Iin |
+| 011 | band-stop | Iin | off | Iin |
+| 100 | all-pass | 2 Iin | off | Iin |
+| 101 to 111 | mute | off | off | off |
+
+A disabled port has its copy's gate and its source's gate pulled to the rails, so neither the copy nor the source
+draws current.
+
+## Devices
+
+| Group | Devices | Size (W/L, um) | Current at code 10 |
+|---|---|---|---|
+| bias | ibf diode, feed, input sink units | nfet_01v8_lvt 4/20 each | Ib, 0.5 Ib, 2 Ib |
+| bias | pfet diode; return, tail, port sources | pfet_01v8 15/5; 30/5, 52.5/5, 30/5 | 0.5 Ib; Ib, 1.75 Ib, Ib |
+| bias | cascode feed into an nfet_01v8 4/20 diode | pfet_01v8 3.75/5 | 0.125 Ib |
+| input | common gate | nfet_01v8_lvt 1/0.15 | 2 Ib |
+| input | damping triode, capacitor | nfet_01v8 3/0.6, MIM 60 by 60 (7 pF) | none |
+| amplifier | pair, own n-well at tail | pfet_01v8 32/0.5 | 0.875 Ib each |
+| amplifier | load diode and copy | nfet_01v8_lvt 1/10 | 0.875 Ib |
+| amplifier | zero diode; zero sink; reference sink | nfet_01v8_lvt 0.42/0.5; two 0.42/20 in series; 1.2/20 | 0.02 Ib; 0.12 Ib |
+| amplifier | zero capacitor | MIM 80 by 80 (12.8 pF) | none |
+| pfet mirror | diode and copy, low-voltage cascodes | pfet_01v8 60/0.5, cascodes 100/0.5 | Ib |
+| nfet mirror | diode and four copies, low-voltage cascodes | nfet_01v8_lvt 2/2, cascodes 40/1 | Ib each |
+| port 3 | delay capacitor on the cascode source | MIM 22.2 by 22.2 (1 pF) | none |
+| logic | switches, inverters, gates | minimum static CMOS | none |
+
+The follower draws 8.5 Ib in high-pass and all-pass at code 10, without the DAC's Ib into its bias diode.
+
+## Results
+
+Every figure is from the schematic, from `signoff sim` on a copy of signoff/rakiq.toml that holds the new benches
+and rows, at code 10 unless stated. The follower bench meters each port into the core's own node, and a second copy
+with no source capacitance gives the copy chain alone.
+
+| Figure | tt | ss_cold | ff_hot | Target | Run |
+|---|---|---|---|---|---|
+| Port 1 and 2, phase at 100 kHz | -5.0, -5.1 deg | -5.2, -5.2 deg | -5.0, -5.1 deg | within 3 deg | follower |
+| Port 3, phase at 100 kHz | -6.8 deg | -7.2 deg | -6.5 deg | within 3 deg | follower |
+| Largest gain error at 100 kHz | 0.13 dB | 0.13 dB | 0.12 dB | 0.3 dB | follower |
+| Largest gain error at 1 MHz | 0.12 dB | 0.18 dB | 0.45 dB | 0.5 dB | follower |
+| Copy chain and port 3's delay at 1 MHz, largest | 0.28 dB | 0.36 dB | 0.12 dB | 0.5 dB | follower |
+| Port 1 and 2 second harmonic at 0.46 Ib, 50 pF | 0.51% | 0.50% | 0.46% | 0.4% | follower |
+| Port 3 second harmonic at 0.46 Ib, 50 pF | 1.33% | 1.38% | 1.15% | 0.4% | follower |
+| Port 1 and 2 second harmonic, no source | 0.43% | 0.45% | 0.39% | 0.25% | follower |
+| Port 3 second harmonic, no source | 1.24% | 1.33% | 1.08% | 0.25% | follower |
+| Loop gain at 100 kHz, 50 pF | 10.0 | 10.0 | 9.8 | | loop |
+| Phase margin, 50 pF, codes 1, 10, 31 | 67.8 deg | 66.5 deg | 71.6 deg | 45 deg | loop |
+| Phase margin, no source, codes 1, 10, 31 | 67.9 deg | 64.4 deg | 64.1 deg | 45 deg | loop |
+| Phase margin, 100 pF, codes 1, 10, 31 | 76.0 deg | 75.4 deg | 79.7 deg | 45 deg | loop |
+| iin against vcm, no source | 0.50 mV | -0.54 mV | 1.82 mV | 5 mV | step |
+| Functions meeting their template | 5 | 5 | 5 | 5 | functions |
+| Filter power, worst function | 23.78 uW | | | 24 uW | power |
+| Band-pass dynamic range | 41.4 dB | 39.4 dB | 42.2 dB | 38 dB | dynamic_range, amplitudes to 1.2 Ib |
+| Band-stop notch depth | 36.6 dB | | | 30 dB | notch |
+| Band-pass f0 and Q, no mismatch | 98.1 kHz, 1.014 | | | | bandpass |
+| Power-up settling | 747 us | 867 us | 713 us | 2000 us | powerup |
+
+The dynamic range comes from a copy of the dynamic_range deck whose amplitude list runs on to 0.85, 1.0 and 1.2 Ib
+(build/follower2/dynamic_range_wide.sp). The bench itself stops at 0.7 Ib, where the band-pass THD is still 0.45%
+at ff_hot, so its post script finds no 1% crossing and the row has no value. The margins are the smallest over
+codes 1, 10 and 31. Scratch operating points (build/follower2/op.py, schematic)
+put iin within 4.1 mV of vcm at codes 1, 10 and 31 over the three corners. A scratch operating point at ss_cold,
+code 31, with 0.46 Ib and -0.46 Ib of DC input (build/follower2/sat.py) leaves every analog device in saturation,
+the least margins being 19 mV on the common gate and 19 mV on the tail source. The lower half of the zero sink's
+stacked pair runs in triode, as the lower half of any stacked long device does.
+
+## Open points
+
+The phase at 100 kHz misses by 2 degrees. The loop gain of 10 at f0 sets 3.5 degrees of it, and the on-chip input
+capacitance and the copy chain add 1.5 degrees. A loop gain of 18 needs about twice the product of the common gate's and the
+pair's transconductance, which the power row does not leave.
+
+The second harmonic of ports 1 and 2 comes mostly from the pfet mirror's gate line (0.31% of the 0.43% with no
+source, scratch transient on the pfet copy's current, tt). Running the whole 2 Ib through the pfet mirror brought
+the ports to 0.35% with the source and 0.28% without, met the functions at every corner, and drew 25.25 uW at tt
+(follower and power benches, schematic), so it was not kept. Port 3's delay capacitor sits on a node whose
+resistance is 1/gm of a class-A device, and it adds about 0.8% of second harmonic to port 3. Without it the
+all-pass ripple was 1.59 dB at tt against 1.5 dB (functions, schematic, before the final sizes).
+
+The small copies cost matching. A scratch run of 30 mismatch samples at tt (build/follower2/mm.py, schematic, the
+follower with the DAC and the core, 50 pF source, 100 kHz) gives the figures below against the first cut's follower
+in the same deck. The notch and all-pass templates were not run with samples.
+
+| Sigma over 30 samples | This follower | First cut |
+|---|---|---|
+| Port 1 against port 2, gain at 100 kHz | 0.57 dB | 0.18 dB |
+| Port 1 against port 3, gain at 100 kHz | 0.44 dB | 0.19 dB |
+| Port 1 against the electrode current | 0.58 dB | 0.25 dB |
+| Port 1 DC current | 67 nA | 29 nA |
+| iin against vcm | 2.7 mV | 0.8 mV |
+
+Copies of 2/4 halve the port-to-port spread (0.31 dB and 0.24 dB, same run) and add 0.08% of second harmonic, but
+port 1 then reads -0.53 dB at 1 MHz at ff_hot and port 3's copy chain +0.63 dB at 1 MHz at ss_cold (scratch AC,
+schematic), so they were not kept. The pair of 32/0.5 sets the spread of iin, whose 3 sigma of 8 mV exceeds the
+5 mV that holds at the nominal point.
