@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := build/signoff/rakiq.sim.functions/spec/functions/tt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup functions plots test check signoff pending clean
+.PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings
 
 all: functions plots
 
@@ -10,7 +12,7 @@ setup: build/.setup
 
 build/.setup: requirements.txt
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	touch $@
 
 functions: setup
@@ -24,11 +26,41 @@ test: check signoff pending
 check: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# magic goes on after a script error, so the gds is removed first and must come back
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/rakiq_ccfta.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rakiq_ccfta.tcl > build/layout/magic.log 2>&1 </dev/null
+	@test -s build/layout/rakiq_ccfta.gds || { grep -i error build/layout/magic.log; exit 1; }
+
+layout_plot: layout
+	$(KLAYOUT_PYTHON) layout/png.py build/layout/rakiq_ccfta.gds doc/layout.png
+
+# design records that gate nothing: the device table of doc/devices.md and the crossings of doc/crossings.md
+devices: setup layout
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/rakiq.toml devices --corner $$corner || exit 1; done
+
+CROSSINGS := ff_hot_low_supply ss_cold_cap_low ff_hot_cap_high
+crossings: setup layout
+	for corner in $(CROSSINGS); do for bench in functions bandpass testmode core follower powerup; do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner.$$bench || exit 1; \
+	done; done
+
 pending:
-	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
+	@echo "signoff/# design records that gate nothing: the device table of doc/devices.md and the crossings of doc/crossings.md
+devices: setup layout
+	for corner in tt ss_cold ff_hot; do signoff sim signoff/rakiq.toml devices --corner $$corner || exit 1; done
+
+CROSSINGS := ff_hot_low_supply ss_cold_cap_low ff_hot_cap_high
+crossings: setup layout
+	for corner in $(CROSSINGS); do for bench in functions bandpass testmode core follower powerup; do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner.$$bench || exit 1; \
+	done; done
+
+pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 
 clean:
 	rm -rf build

@@ -67,18 +67,4 @@ xcx z f sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73 $ 3 pF, top plate on z
 xmr1 r1 r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ Ib/3, also the gate of the sinks
 xmr2 vz vz r1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ body at vss adds lift
 
-* wire loads
-cwy y vss 2f
-cwdn dn vss 2f
-cwtsn tsn vss 10f
-cwtsp tsp vss 10f
-cwvbc vbc vss 10f
-cwr1 r1 vss 10f
-cwzp zp vss 2f
-cwzn zn vss 2f
-cwcp cp vss 2f
-cwcn cn vss 2f
-cwtail tail vss 2f
-cwtail2 tail2 vss 2f
-cwd1 d1 vss 2f
 .ends
