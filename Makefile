@@ -50,17 +50,7 @@ crossings: setup layout
 	done; done
 
 pending:
-	@echo "signoff/# design records that gate nothing: the device table of doc/devices.md and the crossings of doc/crossings.md
-devices: setup layout
-	for corner in tt ss_cold ff_hot; do signoff sim signoff/rakiq.toml devices --corner $$corner || exit 1; done
-
-CROSSINGS := ff_hot_low_supply ss_cold_cap_low ff_hot_cap_high
-crossings: setup layout
-	for corner in $(CROSSINGS); do for bench in functions bandpass testmode core follower powerup; do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner.$$bench || exit 1; \
-	done; done
-
-pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
+	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 
 clean:
 	rm -rf build
