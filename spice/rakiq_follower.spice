@@ -77,8 +77,9 @@ xcopy_p3_cas p3 ncas mid_p3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=
 xsource_p3 p3 pgate_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
 
 * port 3 reaches out directly while the filtered current passes the f-stage's sensors, so p3 gets a matching lag.
-* the cap sits on the cascode source, whose 1/gm scales with Ib like the sensors' poles
-xdelay_p3 mid_p3 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, all-pass ripple and notch depth
+* the cap sits on the cascode source, whose 1/gm scales with Ib like the sensors' poles. it is sized on the
+* extracted core, and more than 1.4 pF takes the band-stop's 10 f0 level below its template at ff_hot
+xdelay_p3 mid_p3 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ 1.4 pF, all-pass ripple and notch depth
 
 * port switches
 * the switches and the select logic below are minimum-size static cmos

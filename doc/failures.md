@@ -158,3 +158,10 @@ the saving was taken from the cascode feed.
 Sending the common gate's whole 2 Ib through the pfet mirror, with the extra Ib returned at the nfet diode, brought
 the ports' second harmonic to 0.35% with the source, but the filter drew 25.25 uW at tt against the 24 uW left for
 it (power bench, schematic). The return source now feeds the common gate's drain, and the pfet mirror carries Ib.
+
+## All-pass ripple on the extracted core
+With the drawn core, whose sensor lines carry their extracted capacitance, the filtered path lags port 3's direct
+path by 3.4 to 7.5 degrees at f0, and the all-pass rose to 1.52 dB at 1.7 f0 at ff_hot against 1.5 dB (functions
+bench, extracted core, 1 pF delay). Port 3's delay on its cascode source is 1.4 pF, which brings the ripple to
+1.38 dB at ff_hot. A larger delay takes the band-stop's 10 f0 level past its 1 dB template at ff_hot, so the
+margin stays small on both sides.

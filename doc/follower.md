@@ -7,8 +7,8 @@ the core. An nfet_01v8_lvt common gate of 1/0.15 carries 2 Ib from the input sin
 capacitor sets the amplifier's gain to about 20 above 15 kHz, flat to a few MHz, so the source capacitance is the
 loop's dominant pole and the loop gain is 10 at 100 kHz. A series triode and 7 pF on iin damp the loop
 when no source capacitance is present. The pfet mirror feeds an nfet mirror with four copies, and each port pairs
-an nfet copy with a pfet source that cancels its bias. Port 3 carries a 1 pF delay on its cascode source, which
-matches the lag of the core's sensors and keeps the all-pass within its ripple.
+an nfet copy with a pfet source that cancels its bias. Port 3 carries a 1.4 pF delay on its cascode source, which
+matches the lag of the drawn core's sensors and keeps the all-pass within its ripple.
 
 The booster amplifier of the earlier plan was not built. Its nfet booster had no room under its source at ss_cold,
 code 31 (Design review, Follower plan, F1), and the first cut's pfet pair, made small and fast, gives the same gain
@@ -54,16 +54,16 @@ draws current.
 | amplifier | zero capacitor | MIM 80 by 80 (12.8 pF) | none |
 | pfet mirror | diode and copy, low-voltage cascodes | pfet_01v8 60/0.5, cascodes 100/0.5 | Ib |
 | nfet mirror | diode and four copies, low-voltage cascodes | nfet_01v8_lvt 2/2, cascodes 40/1 | Ib each |
-| port 3 | delay capacitor on the cascode source | MIM 22.2 by 22.2 (1 pF) | none |
+| port 3 | delay capacitor on the cascode source | MIM 26.3 by 26.3 (1.4 pF) | none |
 | logic | switches, inverters, gates | minimum static CMOS | none |
 
 The follower draws 8.5 Ib in high-pass and all-pass at code 10, without the DAC's Ib into its bias diode.
 
 ## Results
 
-Every figure is from the schematic, from `signoff sim` on a copy of signoff/rakiq.toml that holds the new benches
-and rows, at code 10 unless stated. The follower bench meters each port into the core's own node, and a second copy
-with no source capacitance gives the copy chain alone.
+The first table is from the schematic of the whole filter with port 3's earlier 1 pF delay, from `signoff sim` on
+a copy of signoff/rakiq.toml that holds the new benches and rows, at code 10 unless stated. The follower bench
+meters each port into the core's own node, and a second copy with no source capacitance gives the copy chain alone.
 
 | Figure | tt | ss_cold | ff_hot | Target | Run |
 |---|---|---|---|---|---|
@@ -97,18 +97,80 @@ code 31, with 0.46 Ib and -0.46 Ib of DC input (build/follower2/sat.py) leaves e
 the least margins being 19 mV on the common gate and 19 mV on the tail source. The lower half of the zero sink's
 stacked pair runs in triode, as the lower half of any stacked long device does.
 
+### Extracted core
+
+The second table is from `signoff sim` on a scratch copy of signoff/rakiq.toml (build/allpass/rakiq_allpass.toml),
+with the capacitance-only extraction of the drawn core, the schematic of the other blocks and the 1.4 pF delay, at
+code 10, no mismatch unless stated. The notch is from the notch bench, whose sweep is finer than the functions
+bench's. The dynamic range is the bench as it stands.
+
+| Figure | tt | ss_cold | ff_hot | Target | Run |
+|---|---|---|---|---|---|
+| Functions meeting their template | 5 | 5 | 5 | 5 | functions |
+| All-pass ripple | 1.14 dB | 1.03 dB | 1.38 dB | 1.5 dB | functions |
+| Band-stop level at 10 f0 | -0.22 dB | 0.17 dB | -0.84 dB | within 1 dB | functions |
+| Band-stop notch depth | 34.4 dB | 38.6 dB | 27.8 dB | 30 dB | notch |
+| Port 3, phase at 100 kHz | -7.5 deg | -8.0 deg | -7.1 deg | within 3 deg | follower |
+| Largest gain error at 100 kHz | 0.14 dB | 0.14 dB | 0.13 dB | 0.3 dB | follower |
+| Largest gain error at 1 MHz | 0.14 dB | 0.09 dB | 0.45 dB | 0.5 dB | follower |
+| Copy chain and port 3's delay at 1 MHz, largest | 0.14 dB | 0.27 dB | 0.06 dB | 0.5 dB | follower |
+| Port 3 second harmonic at 0.46 Ib, 50 pF | 1.63% | 1.71% | 1.42% | 0.4% | follower |
+| Port 3 second harmonic, no source | 1.54% | 1.66% | 1.34% | 0.25% | follower |
+| Phase margin, 50 pF, codes 1, 10, 31 | 67.8 deg | 66.4 deg | 71.6 deg | 45 deg | loop |
+| Phase margin, no source, codes 1, 10, 31 | 67.9 deg | 64.4 deg | 64.1 deg | 45 deg | loop |
+| Phase margin, 100 pF, codes 1, 10, 31 | 75.9 deg | 75.4 deg | 79.7 deg | 45 deg | loop |
+| iin against vcm, no source | 0.50 mV | -0.54 mV | 1.82 mV | 5 mV | step |
+| Filter power, worst function | 23.79 uW | | | 24 uW | power |
+| Band-pass dynamic range | 40.4 dB | 38.4 dB | 41.9 dB | 38 dB | dynamic_range |
+
+The bandpass bench with 30 mismatch samples at each corner puts f0 between 81.5 and 118.0 kHz and Q between 0.956
+and 1.085 at 3 sigma, against 75 to 125 kHz and 0.85 to 1.15. Port 3 is off in band-pass, so its delay does not
+enter this row.
+
+Ports 1 and 2 read -5.0 to -5.2 degrees and 0.45% to 0.51% of second harmonic, as in the first table. With the
+1 pF delay on the same extracted core the all-pass ripple was 1.29, 1.18 and 1.52 dB, the notch 33.0, 47.3 and
+26.6 dB, port 3's phase -7.2 degrees and its second harmonic 1.38% at ss_cold (functions, notch and follower
+benches).
+
 ## Open points
 
-The phase at 100 kHz misses by 2 degrees. The loop gain of 10 at f0 sets 3.5 degrees of it, and the on-chip input
-capacitance and the copy chain add 1.5 degrees. A loop gain of 18 needs about twice the product of the common gate's and the
-pair's transconductance, which the power row does not leave.
+The phase at 100 kHz misses by 2 degrees on ports 1 and 2, and by 5 degrees on port 3 with its delay. The loop
+gain of 10 at f0 sets 3.5 degrees of it, and the on-chip input capacitance and the copy chain add 1.5 degrees. A
+loop gain of 18 needs about twice the product of the common gate's and the pair's transconductance, which the power
+row does not leave.
 
 The second harmonic of ports 1 and 2 comes mostly from the pfet mirror's gate line (0.31% of the 0.43% with no
 source, scratch transient on the pfet copy's current, tt). Running the whole 2 Ib through the pfet mirror brought
 the ports to 0.35% with the source and 0.28% without, met the functions at every corner, and drew 25.25 uW at tt
 (follower and power benches, schematic), so it was not kept. Port 3's delay capacitor sits on a node whose
-resistance is 1/gm of a class-A device, and it adds about 0.8% of second harmonic to port 3. Without it the
-all-pass ripple was 1.59 dB at tt against 1.5 dB (functions, schematic, before the final sizes).
+resistance is 1/gm of a class-A device, and it adds about 0.8% of second harmonic to port 3 per picofarad. Without
+it the all-pass ripple was 1.59 dB at tt against 1.5 dB (functions, schematic, before the final sizes).
+
+On the extracted core the delay is a compromise between two templates at ff_hot. The filtered path lags port 3 by
+7.5, 3.4 and 5.0 degrees at f0 at tt, ss_cold and ff_hot with 1 pF, so no single value matches every corner, and
+each picofarad adds 1.6 degrees at f0 but takes about 1 dB off the band-stop at 10 f0 at ff_hot. The ss_cold
+notch, nearly exact with 1 pF, loses depth as the delay grows, while the others gain. The runs below are scratch
+runs on the extracted core (build/allpass, functions and notch benches, ff_hot where one corner is given).
+
+| Port 3 delay | All-pass ripple, tt, ss_cold, ff_hot | Band-stop at 10 f0, ff_hot | Notch, tt, ss_cold, ff_hot |
+|---|---|---|---|
+| 0.5 pF on the cascode source | 1.48, 1.32, 1.70 dB | | 29.9, 27.0, 28.4 dB (functions sweep) |
+| 1 pF on the cascode source | 1.29, 1.18, 1.52 dB | -0.49 dB | 33.0, 47.3, 26.6 dB |
+| 1.25 pF on the cascode source | 1.20, 1.09, 1.43 dB | -0.69 dB | 34.2, 42.0, 27.4 dB |
+| 1.4 pF on the cascode source | 1.14, 1.03, 1.38 dB | -0.84 dB | 34.4, 38.6, 27.8 dB |
+| 1.5 pF on the cascode source | 1.10, 0.99, 1.34 dB | -0.94 dB | 34.3, 36.9, 28.0 dB |
+| 1.75 pF on the cascode source | 1.00, 0.87, 1.25 dB | -1.21 dB | 33.3, 33.5, 28.4 dB |
+| 2 pF on the cascode source | ff_hot 1.16 dB | -1.50 dB | |
+| 3 pF on the cascode source | ff_hot 2.29 dB | -2.8 dB | |
+
+The other places tried did worse at ff_hot (functions bench, extracted core). A 0.42/10 triode in the port-3
+cascode's gate with 1 pF from gate to source and 2 pF on the source took the all-pass to -5.5 dB at 10 f0. A
+0.42/10 or 0.42/20 triode in series with 2 pF left the high-pass at -3.2 and -2.3 dB at 10 f0. A 0.42/10 switch
+into 0.3 pF on port 3's copy gate, which would add no second harmonic, gave the same phase at f0 as 1 pF on the
+source but -1.16 dB at 10 f0 on the high-pass, since the cap also loads the gate line that every port shares. A
+port-3 cascode of 10/1 or 4/1, for less second harmonic per degree, cost port 3 0.4 to 1.1 dB of gain at f0, as
+the copy loses its drain room. A lag that holds its level to 10 f0 needs a second-order section or an all-pass
+copy, and the power row leaves no current for either.
 
 The small copies cost matching. A scratch run of 30 mismatch samples at tt (build/follower2/mm.py, schematic, the
 follower with the DAC and the core, 50 pF source, 100 kHz) gives the figures below against the first cut's follower
