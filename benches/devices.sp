@@ -19,25 +19,25 @@ xp2 0 0 y31 y31 sky130_fd_pr__pfet_01v8 w=165 l=1.2 ad=47.85 as=47.85 pd=330.58 
 
 * sensor and mirror devices
 i3 vdd s10 {ib10}
-xs1 s10 s10 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=5
+xs1 s10 s10 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 i4 vdd s31 {ib31}
-xs2 s31 s31 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=5
+xs2 s31 s31 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 i5 vdd r10 {ib10}
-xr1 r10 r10 0 0 sky130_fd_pr__nfet_01v8 w=15 l=5
+xr1 r10 r10 0 0 sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 i6 vdd r31 {ib31}
-xr2 r31 r31 0 0 sky130_fd_pr__nfet_01v8 w=15 l=5
+xr2 r31 r31 0 0 sky130_fd_pr__nfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 i7 p10 0 {ib10}
-xq1 p10 p10 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5
+xq1 p10 p10 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 i8 p31 0 {ib31}
-xq2 p31 p31 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5
+xq2 p31 p31 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 i9 h10 0 {0.4*ib10}
-xh1 h10 h10 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1
+xh1 h10 h10 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
 i10 h31 0 {0.4*ib31}
-xh2 h31 h31 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1
+xh2 h31 h31 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58
 i11 k10 0 {ib10}
-xk1 k10 k10 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5
+xk1 k10 k10 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 i12 k31 0 {ib31}
-xk2 k31 k31 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5
+xk2 k31 k31 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 
 .control
 op
