@@ -88,18 +88,17 @@ meters each port into the core's own node, and a second copy with no source capa
 | Band-pass f0 and Q, no mismatch | 98.1 kHz, 1.014 | | | | bandpass |
 | Power-up settling | 747 us | 867 us | 713 us | 2000 us | powerup |
 
-The dynamic range comes from a copy of the dynamic_range deck whose amplitude list runs on to 0.85, 1.0 and 1.2 Ib
-(build/follower2/dynamic_range_wide.sp). The bench itself stops at 0.7 Ib, where the band-pass THD is still 0.45%
-at ff_hot, so its post script finds no 1% crossing and the row has no value. The margins are the smallest over
-codes 1, 10 and 31. Scratch operating points (build/follower2/op.py, schematic)
+The dynamic range comes from a copy of the dynamic_range deck whose amplitude list ran on to 0.85, 1.0 and 1.2
+Ib, the list that the bench itself now uses. The margins are the smallest over
+codes 1, 10 and 31. Scratch operating points (schematic, scripts not kept)
 put iin within 4.1 mV of vcm at codes 1, 10 and 31 over the three corners. A scratch operating point at ss_cold,
-code 31, with 0.46 Ib and -0.46 Ib of DC input (build/follower2/sat.py) leaves every analog device in saturation,
+code 31, with 0.46 Ib and -0.46 Ib of DC input (scratch script, not kept) leaves every analog device in saturation,
 the least margins being 19 mV on the common gate and 19 mV on the tail source. The lower half of the zero sink's
 stacked pair runs in triode, as the lower half of any stacked long device does.
 
 ### Extracted core
 
-The second table is from `signoff sim` on a scratch copy of signoff/rakiq.toml (build/allpass/rakiq_allpass.toml),
+The second table is from `signoff sim` on a scratch copy of signoff/rakiq.toml,
 with the capacitance-only extraction of the drawn core, the schematic of the other blocks and the 1.4 pF delay, at
 code 10, no mismatch unless stated. The notch is from the notch bench, whose sweep is finer than the functions
 bench's. The dynamic range is the bench as it stands.
@@ -150,7 +149,7 @@ On the extracted core the delay is a compromise between two templates at ff_hot.
 7.5, 3.4 and 5.0 degrees at f0 at tt, ss_cold and ff_hot with 1 pF, so no single value matches every corner, and
 each picofarad adds 1.6 degrees at f0 but takes about 1 dB off the band-stop at 10 f0 at ff_hot. The ss_cold
 notch, nearly exact with 1 pF, loses depth as the delay grows, while the others gain. The runs below are scratch
-runs on the extracted core (build/allpass, functions and notch benches, ff_hot where one corner is given).
+runs on the extracted core (functions and notch benches, ff_hot where one corner is given).
 
 | Port 3 delay | All-pass ripple, tt, ss_cold, ff_hot | Band-stop at 10 f0, ff_hot | Notch, tt, ss_cold, ff_hot |
 |---|---|---|---|
@@ -172,7 +171,7 @@ port-3 cascode of 10/1 or 4/1, for less second harmonic per degree, cost port 3 
 the copy loses its drain room. A lag that holds its level to 10 f0 needs a second-order section or an all-pass
 copy, and the power row leaves no current for either.
 
-The small copies cost matching. A scratch run of 30 mismatch samples at tt (build/follower2/mm.py, schematic, the
+The small copies cost matching. A scratch run of 30 mismatch samples at tt (a scratch deck, not kept, schematic, the
 follower with the DAC and the core, 50 pF source, 100 kHz) gives the figures below against the first cut's follower
 in the same deck. The notch and all-pass templates were not run with samples.
 
