@@ -28,7 +28,7 @@ that the follower's single gain stage cannot raise its gain at 100 to 300 kHz wi
 where the margin with no source capacitance is set, and that its faster mirrors still give 0.54 to 0.66% with no
 source. A follower with a second gain stage or class-AB copies is the next step; it was not tried.
 
-Output noise in the final run is 2.34 nA rms at ss_cold, 2.65 nA at tt and 3.07 nA at ff_hot, about 30 times 2q Ib
+Output noise after attempt 5 was 2.34 nA rms at ss_cold, 2.65 nA at tt and 3.07 nA at ff_hot, about 30 times 2q Ib
 over 1 MHz. The largest shares at tt are the follower amplifier's pair (7.2% and 6.7%), the f-stage's nfet follower,
 zc copy and sensor (5.3%, 5.1% and 5.1%), then the loop's diodes and the follower's loads. With this noise the
 1%-THD point has to move from 0.32 Ib to about 0.5 Ib for 38 dB.
@@ -36,5 +36,7 @@ zc copy and sensor (5.3%, 5.1% and 5.1%), then the loop's diodes and the followe
 Attempt 9, the second input follower, moved the 1%-THD input to 0.57 Ib at ss_cold, 0.71 Ib at tt and 0.76 Ib at
 ff_hot. The noise rose with it, from 2.19, 1.96 and 2.50 nA rms in attempt 8 to 2.86, 2.55 and 3.20 nA, because
 the smaller amplifier's pair and its 1/10 loads now carry about half of the output noise at ff_hot (per-device
-listing of the dynamic_range bench). The row needs the bench's amplitude list to reach past 0.7 Ib before it can
-read the figure.
+listing of the dynamic_range bench). The bench's amplitude list now runs to 1.2 Ib. In the sign-off run on the
+extracted core (`signoff run signoff/rakiq.toml`, port 3's delay at 1.4 pF) the row is met: 40.4 dB at tt, 38.4 dB
+at ss_cold and 41.9 dB at ff_hot, with 2.89, 2.59 and 3.22 nA rms of noise and the 1%-THD input at 0.42, 0.30 and
+0.54 uA.
