@@ -9,22 +9,32 @@ xmenbp enb test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * ibt reaches the diode through a switch, so tbn is held at vss in filter mode for every copy taken from it
 xmbiason tbn test_en ibt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode, 3 mV at 1.94 uA
 xmbiasoff tbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmbias tbn tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 Ib, long for copy accuracy
+xmbiasa tbn tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units, 1 Ib, long for copy accuracy
+xmbiasb tbn tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbiasc tbn tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbiasd tbn tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * first stage
 * cross-coupled loads of half the diode width double the gain and keep the stage poles far above the signal.
-* a wider cross load would give hysteresis, but its size would then be set by pfet mismatch, not by design
-xmtail tail tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 Ib
+* a wider cross load would give hysteresis, but its size would then be set by pfet mismatch, not by design.
+* diode and cross devices are built of one 1/2 unit, because a 1 um pfet carries 0.93 of a 2 um one's current at
+* the same gate voltage, which makes a single 1 um cross device a gain of 0.88 against a 2 um diode, not 0.5
+xmtaila tail tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 0.5 Ib
+xmtailb tail tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminp firstn z tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 9 um2, z load under 40 fF
 xminn firstp vz tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches xminp
-xmdiodea firstn firstn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2, 0.25 Ib
-xmdiodeb firstp firstp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmdiodea
-xmcrossa firstn firstp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the diode
+xmdiodea1 firstn firstn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 4 um2, two thirds of the 0.25 Ib branch
+xmdiodea2 firstn firstn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdiodeb1 firstp firstp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmdiodea1
+xmdiodeb2 firstp firstp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcrossa firstn firstp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, half the diode
 xmcrossb firstp firstn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmcrossa
 
 * second stage
-xmcopya copy firstn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies xmdiodea
-xmcopyb second firstp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies xmdiodeb
+xmcopya1 copy firstn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies xmdiodea1 and xmdiodea2
+xmcopya2 copy firstn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcopyb1 second firstp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies xmdiodeb1 and xmdiodeb2
+xmcopyb2 second firstp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcopy copy copy vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, low gm for offset
 xmcopyout second copy vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmcopy
 
@@ -34,28 +44,49 @@ xmoffb firstp test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xmoffsecond second test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * negative-damping copy
-* k (Ip2 - In2) is formed at node u with a 0.3 Ib offset, which is exact because the z integrator holds If at 0
-* at dc. the pfet diode floors it at 0 and the q branch takes away what passes 0.6 Ib, so after the offset is
-* removed at f the copy adds k If for small If and clips at 0.3 Ib, and the oscillation settles before the
-* pair saturates and pulls the frequency
-xmkn u tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=42 l=5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ k = 1.4 against the 30/5 sensor
+* k (Ip2 - In2) is formed at node u with a 0.25 Ib offset, which is exact because the z integrator holds If at 0
+* at dc. the pfet diode floors it at 0 and the q branch takes away what passes 0.75 Ib, so after the offset is
+* removed at f the copy adds k If for small If and clips at -0.25 and +0.5 Ib, and the oscillation settles
+* before the pair saturates and pulls the frequency
+* the copies use the sensors' own 7.5/5 finger and every tbn copy one 1/4 unit. the kit's narrow-width effect
+* gives a wide device 5 to 15% more current per um than a narrow one, so copies of another width miss their ratio
+* the nfet copies sit under a cascode because with their drains on u they ran 5% over their ratio
+* in filter mode u and kg are held at vdd and swp at vss, so the idle copies stay off and load tsn and tsp with
+* a fixed 0.38 and 0.15 pF instead of a level set by leakage
+xmkna kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ six 7.5/5 fingers, k = 1.5 against the four of the sensor
+xmknb kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmknc kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmknd kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmkne kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmknf kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmkcasc u kg kn vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ gate at vz in test mode holds kn near the sensor's v_gs, as in the core's copies
+xmkgon kg test_en vz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmkgoff kg test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmswn swn test_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in filter mode
-xmkp u tsp swp vdd sky130_fd_pr__pfet_01v8 w=21 l=5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ k = 1.4 against the 15/5 sensor, carries k (In2 + 0.17 Ib)
+xmkpa kp tsp swp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ three 7.5/5 fingers, k = 1.5 against the two of the sensor, carries k (In2 + 0.17 Ib)
+xmkpb kp tsp swp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmkpc kp tsp swp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmkpon u test_en kp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode, a few mV at code 31
+xmkpoff swp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmswp swp enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off in filter mode
-xmkoffset u tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.12 l=4 ad=0.6148 as=0.6148 pd=4.82 ps=4.82 $ 0.3 Ib offset plus k times the 0.17 Ib sensor loop current
+xmkoffseta u tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 0.25 Ib offset plus k times the 0.17 Ib sensor loop current
+xmkoffsetb u tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmuoff u test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmkd u u vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floor at 0
 xmko f u vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmkd
 xmkc q u vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmkd
-xmqsink q tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.6 Ib ceiling
+xmqsinka q tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, 0.75 Ib ceiling
+xmqsinkb q tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqsinkc q tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqd q q vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes what passes the ceiling
 xmqo f q vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmqd
-xmcancel f tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ removes the 0.3 Ib offset, an error only shifts f
+xmcancel f tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, removes the 0.25 Ib offset, an error only shifts f
 
 * frequency correction
 * the copy reaches f through the sensors' delay, which acts as extra capacitance on f and pulls the oscillation
 * below f0. a small pair adds to gm in test mode only and pulls it back. the delay and gm both scale with Ib,
 * so one ratio serves every code
-xmctail ctail tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=4 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.3 Ib, sets the correction
+xmctail ctail tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 0.25 Ib, sets the correction
 xmcz cd z ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate on z
 xmcvz f vz ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmcz
 xmcd cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load diode
@@ -76,7 +107,10 @@ cw_second second vss 2f
 cw_u u vss 2f
 cw_q q vss 2f
 cw_swn swn vss 2f
+cw_kn kn vss 2f
+cw_kg kg vss 2f
 cw_swp swp vss 2f
+cw_kp kp vss 2f
 cw_ctail ctail vss 2f
 cw_cd cd vss 2f
 .ends rakiq_test

@@ -165,3 +165,19 @@ path by 3.4 to 7.5 degrees at f0, and the all-pass rose to 1.52 dB at 1.7 f0 at 
 bench, extracted core, 1 pF delay). Port 3's delay on its cascode source is 1.4 pF, which brings the ripple to
 1.38 dB at ff_hot. A larger delay takes the band-stop's 10 f0 level past its 1 dB template at ff_hot, so the
 margin stays small on both sides.
+
+## Test mode silent on the extracted core
+With the drawn core the comparator went high once after test enable and then stayed low at tt and ff_hot. The
+oscillation was there, but z swung from -16.7 to -3.3 mV about vz and never crossed it (scratch transient at tt,
+extracted core). The layout draws the sensors as 7.5/5 fingers, while the test copies were single 42/5 and 21/5
+devices. The kit's narrow-width effect gives the wide device more current per um, so the pfet copy ratio fell from
+1.40 to 1.33 and the idle current at u rose from 0.35 to 0.48 Ib, 0.07 Ib under the ceiling, which shifted z by the
+extra dc into f and halved the swing (scratch operating point, extracted core against schematic core). The copies
+are now six and three of the sensors' own finger (k = 1.5), every tbn copy is one 1/4 unit, and a cascode at vz
+holds the nfet copies' drains at the sensor's level, which took a further 5% error out. The idle current at u is
+0.21 to 0.25 Ib across the corners, against a 0.25 Ib cancel and a 0.75 Ib ceiling. The comparator's 2 um diode
+and 1 um cross load had a cross gain of 0.88 rather than 0.5 for the same reason, and both are now 1/2 units.
+In filter mode the idle copies are held off, since their gate load on tsn and tsp had been set by leakage. The
+notch bench at tt reads 33.3 dB against 34.4 dB before, because the old pfet copy sat partly on and loaded tsp
+with 0.38 pF, against 0.15 pF now (notch bench, extracted core). The same load moves it to 46.3 dB at ss_cold
+(38.8 dB before) and 26.8 dB at ff_hot, where it already read 28.0 dB against 30 dB before the change.
