@@ -298,16 +298,20 @@ def main(argv):
         print(f"post {bench}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
+    return print_figures(f"post {bench}", BENCHES[bench], Path(os.environ["SIGNOFF_DIR"]))
+
+
+def print_figures(label, measure, run):
     try:
         with np.errstate(divide="raise", over="raise", invalid="raise"):
-            figures = BENCHES[bench](Path(os.environ["SIGNOFF_DIR"]))
+            figures = measure(run)
     except (MeasureError, FloatingPointError) as error:
-        print(f"post {bench}: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures:
         if not np.isfinite(value):
-            print(f"post {bench}: {name} is not finite", file=sys.stderr)
+            print(f"{label}: {name} is not finite", file=sys.stderr)
             return 1
     print("\n".join(f"{name} = {format_value(value)}" for name, value in figures))
     return 0

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from rakiq_meas.data import MeasureError
-from rakiq_meas.post import format_value, loop
+from rakiq_meas.post import loop, print_figures
 
 CELL = "rakiq_ccfta"
 PROBED = "rakiq_ccfta_probe"
@@ -87,13 +87,7 @@ def main(argv):
         print(f"probe: ngspice failed, see {directory / 'ngspice.log'}", file=sys.stderr)
         return 1
 
-    try:
-        figures = loop(directory)
-    except MeasureError as error:
-        print(f"probe: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(f"{name} = {format_value(value)}" for name, value in figures))
-    return 0
+    return print_figures("probe", loop, directory)
 
 
 if __name__ == "__main__":
