@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design, by reviewers who had only the specification, the locked limits and the
 plan, working concrete cases by reading and arithmetic. A second reading of the plan added cases S1 and S2. The
 table keeps each failing case, its severity, the fix (or the reason for none), and the test or run that covers it
-with its result. Results are from schematic runs of signoff/rakiq.toml.
+with its result. Results are from `signoff run signoff/rakiq.toml`, in which the CCFTA core is its extracted
+layout and the other blocks are schematics, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,79 +21,82 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
      - high
      - The doubled copy goes to port 1 in all-pass (Iin1 = 2 Iin3), a departure from one sentence of the
        specification.
-     - functions bench: all-pass meets its template at all three corners, phase at f0 -200 to -204 deg.
+     - functions bench, referred to the source current: the all-pass phase at f0 is within its 30 deg of -180
+       deg at every corner; its magnitude is on signoff/pending at ff_hot (C1 below).
    * - R2
      - A reversed zc copy or an inverting follower gives HP gain 2 at dc, BS 2 at f0, AP 3, and an all-pass
        phase of 0 at f0.
      - high
      - z and zc both remove If, x adds gm (v(z) - v(vz)) into f, every follower port pushes +Iin.
-     - polarity bench (dc steps into the core): z copy 0.981, zc copy 0.993 to 0.997 (both remove If), x
-       +9.6 to +9.9 uS, at tt, ss_cold and ff_hot. functions bench: 5 at tt. The planted fault
-       swapped_pair_inputs is caught by the functions row.
+     - polarity bench (dc steps into the core), rows z_copy_sign, zc_copy_sign and x_transconductance: z copy
+       0.980 to 0.983, zc copy 0.981 to 0.983, x +10.7 to +11.2 uS over the three corners. functions bench: 5
+       at tt. The planted fault swapped_pair_inputs (schematic and layout script alike) is caught by
+       x_transconductance.
    * - R3
      - The source returned to the 10 kOhm-fed vcm pin puts 1.9 mV on vcm, which the pair turns into current
        into f; the notch bottoms at -20.6 dB.
      - medium
      - The source returns to the ideal vcm node, vcm feeds only the follower amplifier's gate, the pair and
        comparator use vz.
-     - notch bench with the 10 kOhm in place: 32.3 to 35.8 dB at the three corners. coupling bench at code 31:
-       notch 24.8 to 27.5 dB, and 19 to 62 Ohm from Iin to v(vcm) at 300 kHz, so 0.3 Ib at code 31 puts under
-       40 uV on vcm.
+     - notch bench with the 10 kOhm in place: 26.6 to 47.3 dB over the corners (stretch row, 26.6 dB at
+       ff_hot). coupling bench at code 31, row vcm_coupling: 0.59 to 0.61 Ohm from the source current to
+       v(vcm) at 300 kHz.
    * - R4
      - Pair gates at vcm leave the tail 0.06 to 0.10 V at ss, 0 C, so Ib2 is 34% low at code 31.
      - high
      - vz comes from a two-diode replica, about V_GS + 0.3 V.
-     - headroom bench: tail 0.39 V (code 10) and 0.43 V (code 31) at ss_cold. span bench: 230.4 kHz at code 31,
-       ss_cold.
+     - headroom bench, row core_headroom: least drain room 190 mV at ss_cold (the pair's drain at code 31),
+       tail 0.40 and 0.44 V at codes 10 and 31. span bench: 239.6 kHz at code 31, ss_cold.
    * - R5
      - At code 31 the loop's diode branch needs 1.644 V at ss, 0 C.
      - medium
      - The pfet diode's gate and drain sit at vss, so the branch is two diodes under the ib1 source.
-     - devices bench: stack 1.259 V at ss_cold, code 31, 0.361 V left for the source (doc/devices.md).
+     - `make devices` (devices bench, schematic): stack 1.332 V at ss_cold, code 31, 0.288 V left for the
+       source (doc/devices.md).
    * - R6
      - The follower amplifier at 0.25 Ib has 96 to 135 nV/rtHz, which the 50 pF source turns into 44 to 89 times
        2q Ib of noise.
      - high
-     - The amplifier runs at 1.5 Ib, its loads in strong inversion.
-     - dynamic_range bench per-device listing: the amplifier pair and loads are about 19% of the output noise
-       at tt. The row is missed for distortion (doc/dynamic_range.md).
+     - The second follower's amplifier runs at 1.75 Ib with loads of 1/10 in strong inversion.
+     - dynamic_range bench per-device listing: the amplifier's pair and loads carry about half of the output
+       noise at ff_hot. The row is met, 38.4 dB at ss_cold (doc/dynamic_range.md).
    * - R7
      - The loop's own noise is high-passed and flat above f0; unfiltered sources and nfet_01v8 flicker take the
        range to 37.7 dB.
      - high
      - Low gm/I mirrors, no nfet_01v8 in the signal copies, noise budget from the per-device listing.
-     - dynamic_range bench at every corner: 2.3 to 3.1 nA rms; dynamic range 33.8 to 35.8 dB, pending.
+     - dynamic_range bench at every corner: 2.59 to 3.22 nA rms; dynamic range 38.4 to 41.9 dB, met.
    * - R8
      - Matching of the loop, the z copy and the pair load adds 6.2, 6.2 and 4.5% of Q at 3 sigma with 20 um2
        devices.
      - high
-     - The translinear quad, Ib1 and Ib2 branches at 150 um2 and more. The sensor, its copies and the pair load
-       are at 75 um2, because at 150 um2 their poles raised Q to 1.24, and the follower's copies are at 30 and 37.5
-       um2 for their speed; the lost matching is covered by the 30-sample runs.
-     - bandpass bench, 30 samples at each corner: Q from 0.929 to 1.090 (ss_cold, mean + 3 sigma). Not run: the
-       term-by-term split.
+     - The translinear quad, the Ib1 and Ib2 branches and the nfet sensor with its copies at 150 um2 and more.
+       The pfet sensor and its copies stay at 75 um2 and the pair load at 75 um2, and the follower's copies
+       are 2/2 for their speed; the lost matching is covered by the 30-sample runs.
+     - bandpass bench, 30 samples at each corner on the extracted core: Q from 0.956 to 1.085 (3 sigma about
+       the mean). Not run: the term-by-term split (pending q_budget_terms).
    * - R9
      - The MIM low corner with its perimeter term and mismatch give 26.7% f0 error at ff_hot.
      - high
-     - Same device areas, C1 and C2 from 3.78 pF units, f0 centred near 96 kHz at tt.
-     - bandpass bench, 30 samples: f0 from 77.1 kHz (ss_cold, mean - 3 sigma) to 122.2 kHz (ff_hot, mean +
-       3 sigma). The same bench reads C1 and C2 from the netlist: 60.4 and 15.1 pF at tt, 67.7 and 16.9 pF at cap
-       high (ss_cold), 53.5 and 13.4 pF at cap low (ff_hot).
+     - Same device areas, C1 and C2 from 3.78 pF units, f0 centred near 98 kHz at tt, the temperature drift
+       cut (C6).
+     - bandpass bench, 30 samples on the extracted core: f0 from 81.5 kHz (ss_cold, mean - 3 sigma) to 118.0
+       kHz (ff_hot, mean + 3 sigma), 8.7% and 5.9% inside the limits. C1 and C2 read from the netlist: 60.4 and
+       15.1 pF at tt, 67.7 and 16.9 pF at cap high, 53.5 and 13.4 pF at cap low.
    * - R10
      - A free-running counter clock and an f-stage under-counted at 4.5 Ib put power at 26 uW.
      - high
      - The counter's clock is gated by test_en (with the counter), the comparator output is tied low in filter
        mode, power budgeted branch by branch.
-     - power bench: 22.1 uW at tt (all-pass), branch currents in its log. The counter's gated netlist is not in
+     - power bench: 23.79 uW at tt (all-pass), branch currents in its log. The counter's gated netlist is not in
        the bench yet.
    * - R11
      - With the electrode removed, the follower's margin falls to 17 to 26 deg.
      - medium
-     - A 10 pF MIM on iin and a zero in the amplifier make the source capacitance the dominant pole.
-     - loop bench, codes 1, 10, 31, three corners: 70.2 to 99.5 deg with 50 pF, 46.7 to 81.5 deg with none
-       (lowest at ff_hot, code 31), 78.6 to 92.8 deg with 100 pF. step bench (0.3 Ib step, no source
-       capacitance, high-pass): iin peaks 3.2 to 6.1 mV above its final value and decays with no undershoot at
-       the three corners.
+     - A 7 pF MIM on iin through a triode that tracks Ib, and an amplifier gain flat to a few MHz, so the
+       source capacitance is the dominant pole.
+     - loop bench, codes 1, 10, 31, three corners: 66.5 to 71.6 deg with 50 pF (locked row), 64.1 deg or more
+       with none and 75.4 deg or more with 100 pF (rows follower_stability_no_source and _heavy).
    * - R12
      - The counter had no timeout, reset or synchronised test_en.
      - medium
@@ -107,12 +111,14 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
      - A 32-period wait lets a slow start be counted.
      - medium
      - The counter waits 64 periods.
-     - Comes with the counter; the testmode bench shows the oscillation settled within 1.1 periods.
+     - Comes with the counter; the testmode bench shows the oscillation settled within 2.2 periods, and
+       within 11.7 periods from a quiet start.
    * - R15
      - The test-mode transient with the counter in ngspice was not in the CPU budget.
      - low
      - Budget about 3 minutes a corner.
-     - Comes with the counter. The testmode transient alone takes about 35 s a corner.
+     - Comes with the counter. The whole rakiq.toml run, testmode with 10 samples included, took 24 minutes on
+       8 cores.
    * - S1
      - The counter's clock stops while test_en is low, so its synchronised clear never acts and a second test
        returns the first result.
@@ -123,7 +129,126 @@ with its result. Results are from schematic runs of signoff/rakiq.toml.
      - The f0 rows can pass on a schematic core although the specification asks for the extracted one.
      - medium
      - span and bandpass must run with the extracted rakiq_ccfta and fail when it is missing or stale.
-     - Not built yet (pending extracted_f0_rows); ss_cold sits at 77.1 kHz against 75 kHz on the schematic.
+     - rakiq_ccfta has its layout key in signoff/rakiq.toml, so span, bandpass and every other bench simulate
+       its extraction, which `signoff run` makes from the GDS that `make layout` builds; spec/table.md lists
+       rakiq_ccfta among the extracted cells. signoff/rakiq_ccfta.toml: DRC clean, LVS match.
+
+First cut
+---------
+
+The first cut was reviewed after it landed, by reading its netlists, benches and run and by rerunning benches with
+scratch decks, and the revised plan (P1 to P5) was read once more before the follower was rebuilt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - C1
+     - Every AC bench divided the output by the pin current, which hides the follower's lag against the 50 pF
+       source; referred to the source current one function of five passed at tt.
+     - high
+     - The decks meter the source's Norton current (vnorton) and write output, source and pin currents under
+       their names; rakiq_meas refuses any other order and divides by the source. Templates unchanged.
+     - pytest: a record whose pin current differs from the source in magnitude and phase gives the source's f0
+       and q, and the high-pass fails when divided by the pin. functions bench on the source current: 5 of 5 at tt, ss_cold and ff_hot.
+   * - C2
+     - The reference's 100 MOhm returned to vdd fed the pin 5% more than iref.
+     - high
+     - The 100 MOhm returns through a dc block to ground, which also holds the pin's level through a supply
+       ramp; f0 recentred (I_LSB = 0.26 iref).
+     - bandpass bench prints iref_pin_na: 250.0, 227.5 and 285.8 nA at tt, ss_cold and ff_hot. f0 window in R9.
+   * - C3
+     - Loop gain 3.5 at 100 kHz with the 50 pF source: 14.6 deg of lag and 1.65% port second harmonic.
+     - high
+     - The second follower (doc/follower.md): a 2 Ib common gate with 1 Ib returned at its drain, a pair at
+       1.75 Ib with a gain of 20 flat to a few MHz, fast copy lines.
+     - loop bench: loop gain 9.8 to 10.0 at 100 kHz (18 was the aim). follower bench: ports 1 and 2 lag 5.0 to
+       5.2 deg (row follower_phase, 3 deg, missed), gain within 0.13 dB at 100 kHz and 0.45 dB at 1 MHz (met).
+       functions bench on the source current: 5 of 5 at tt, ss_cold and ff_hot.
+   * - C4
+     - The core alone gave 0.96% second harmonic at 0.46 Ib at ss_cold.
+     - high
+     - The loop scaled four to one with 165/1.2 pfet units, so the two followers' slopes match near 30 C; ib1
+       held by 10 pF.
+     - core bench, row core_hd2: 0.24, 0.61 and 0.41% at tt, ss_cold and ff_hot, met.
+   * - C5
+     - The DAC's reference chain carried a fifth of the output noise.
+     - medium
+     - The output units' gates take the reference line through 0.5 MOhm of nfet links and 10 pF.
+     - dynamic_range per-device listing: output noise fell from 2.58, 2.35 and 2.88 nA to 2.19, 1.96 and 2.50
+       nA with the first follower (doc/dynamic_range.md, attempt 8, schematic).
+   * - C6
+     - f0 rose 6.6% from 0 to 70 C at tt with the PTAT reference.
+     - medium
+     - The four-to-one loop lets the followers' current fall against Ib1 as the pfet's slope falls.
+     - temperature bench, row f0_temperature_drift (span over 0 to 70 C): 96.6, 98.1 and 99.1 kHz, a span of
+       2.6% against 2%, missed and on signoff/pending (departure from the 27 C value -1.5% and +1.1%).
+   * - C7
+     - The f-stage's flipped-follower sensor loop had no bench, and the comparator's positive feedback was not
+       stated.
+     - medium
+     - sensor_loop bench with a Tian probe at tsp. The comparator's diode and cross-coupled loads are now built
+       of one pfet unit, one unit against two, so their positive-feedback gain is 0.5 and the first stage's gain
+       doubles with no latch or hysteresis. The earlier loads of 1 um against 2 um gave 0.85 to 0.89 through the
+       narrow-width effect (scratch operating points, not kept).
+     - sensor_loop bench, row sensor_stability: 58.1 to 62.8 deg at codes 1, 10 and 31 over the corners.
+       powerup bench, row powerup_settle: settled within 708 to 867 us of a 10 us supply ramp. No block is
+       self-biased: every current comes from iref through the DAC.
+   * - C8
+     - Departures from the block descriptions were not in the review: Ib2 = 7/6 Ib1, x and zc outputs without
+       cascode, a multi-tanh doublet, a test-mode correction pair.
+     - medium
+     - The zc output is cascoded (xmcnc at vz). The x output is not: its conductance is 0.5% of 1/Rf and a
+       cascode would leave about 0.1 V across the pair at ff_hot. Ib2 = 7/6 Ib1 stays because the loop's slope
+       is not n UT; the doublet and the correction pair stay for THD and the test-mode frequency.
+     - compliance bench, row iout_compliance: the band-pass peak gain moves 0.60 to 0.94% with iout from 0.2 to
+       1.4 V (6.9% before the cascode).
+   * - C9
+     - The test-mode frequency was never run with mismatch, and the start was counted from the kick at test_en.
+     - low
+     - A 10-sample run at tt and a quiet start from the test-mode operating point with a 1 nA kick.
+     - testmode bench, row osc_frequency_mismatch: 0.13 to 2.55% over 10 samples at tt. testmode_quiet bench,
+       row osc_start_quiet: 9.9 to 11.7 periods from the kick. The drawn core first silenced the test mode at tt
+       and ff_hot, because its 7.5 um sensor fingers moved the copy ratio; the copies now use the same finger
+       (doc/failures.md).
+   * - C10
+     - Documents drifted from the netlists and runs, and five design benches ran outside CI.
+     - low
+     - Each figure names its run. headroom, polarity, step and coupling have rows; devices and the crossings are
+       make targets (`make devices`, `make crossings`).
+     - README and datasheet figures against spec/table.md of the sign-off run.
+   * - P1
+     - A loop gain of 18 through the amplifier alone needs about 300 MHz of gain-bandwidth with no source.
+     - high
+     - Gain raised in the input device (2 Ib common gate) and the plan solved in one table (doc/follower.md).
+     - loop bench at 0, 50 and 100 pF: every margin 64.1 deg or more.
+   * - P2
+     - Gate-line poles near 3 MHz leave 0.77% copy-chain second harmonic with no source.
+     - high
+     - Copy lines of 2/2 nfets and a 60/0.5 pfet mirror.
+     - follower bench, row follower_copy_hd2: 0.39 to 0.45% on ports 1 and 2 and 1.08 to 1.33% on port 3,
+       missed. The notch and all-pass were not run with samples.
+   * - P3
+     - At 10 f0 the high-pass and band-stop are carried by port 3, so the follower's 1 MHz response is the
+       template.
+     - high
+     - Follower specified at 1 MHz.
+     - follower bench: 0.45 dB or less at 1 MHz, copy chain 0.35 dB or less, met.
+   * - P4
+     - A faster follower widens the band of its amplifier's noise.
+     - high
+     - Noise budget rebuilt from the per-device listing.
+     - dynamic_range: noise 2.59 to 3.22 nA rms, range 38.4 to 41.9 dB.
+   * - P5
+     - A pfet class-AB input has no headroom at ss_cold, code 31.
+     - medium
+     - nfet-only input.
+     - step bench and the scratch operating point of F1.
 
 Follower plan
 -------------
@@ -148,38 +273,46 @@ single stages at tt, ss_cold and ff_hot. The fixes below were taken into the bui
      - high
      - A pfet booster (gate on iin, source near 0.55 V + V_SG), or a grounded booster source with the servo on
        its load. The servo is closed in every deck.
-     - (follower build)
+     - No booster was built: the nfet common gate is driven by a small pfet pair whose gates sit on iin and
+       vcm. step bench, row follower_input_level: iin within 1.8 mV of vcm at every corner. A scratch operating
+       point (not kept) at ss_cold, code 31, with +-0.46 Ib of dc input left every analog device saturated.
    * - F2
      - A pfet_01v8 gate line of 0.3 pF has its pole at 5.8 MHz (gm 11 uS at 0.63 uA), not 10 MHz, and the copy
        chain alone gives 0.73% second harmonic at 0.46 Ib (0.71 to 0.74% over the corners) against 0.25%.
      - high
      - Gate lines of 0.1 pF or less including the devices (0.23% in the reviewer's run), a chain biased at 1.7
        Ib, or buffered gate lines.
-     - (follower build)
+     - follower bench, rows follower_hd2 and follower_copy_hd2: ports 1 and 2 read 0.46 to 0.51% with the
+       source and 0.39 to 0.45% without; port 3 reads 1.08 to 1.38%. Both rows are missed and on
+       signoff/pending.
    * - F3
      - With F2 the port and core second harmonics add to 1.48% at 0.46 Ib, and the booster adds 1.3 nA rms of
        noise, so the range at ss_cold is about 35 dB. The sink and source at 6 Ib and 5 Ib are missing from the
        noise budget.
      - high
      - Fix F2, take the 15 pF off iin, and count the sink, source and flicker in the budget.
-     - (follower build)
+     - dynamic_range bench: 38.4 dB at ss_cold, 40.4 dB at tt, 41.9 dB at ff_hot, met; the 1%-THD input moved
+       to 0.57 to 0.76 Ib while the noise rose to 2.59 to 3.22 nA rms.
    * - F4
      - 12.7 Ib in the follower is 14.4 uW, and the filter 27.6 uW at tt against 25 uW.
      - high
      - The low-power variant (common gate 4 Ib, booster 1 Ib) with current found in the first cut's overrun; the
        1 MHz target recorded as unmet if the power can't pay for it.
-     - (follower build)
+     - power bench: 23.79 uW at tt, with the follower at 8.5 Ib. The 1 MHz target was met without the booster
+       (next row).
    * - F5
      - The copy chain adds 1.7 deg and 0.2 dB, so the port lags 4.5 deg at 100 kHz (target 3 deg) and reads
        -1.07 dB at 1 MHz (target 0.5 dB).
      - medium
      - Remove the 15 pF and 10 kOhm from iin and set the crossover with no source at the drive node; faster gate
        lines.
-     - (follower build)
+     - follower bench, rows follower_gain_1m and follower_copy_1m: at most 0.45 dB and 0.35 dB at 1 MHz, met.
+       Row follower_phase: ports 1 and 2 lag 5.0 to 5.2 deg and port 3 6.5 to 7.2 deg at 100 kHz, missed.
    * - F6
      - A pfet diode at L 1 um or more needs 1.07 V at ss_cold, so the input stack reaches 1.72 V against 1.62 V,
        and the common gate's gate sits at 1.22 to 1.26 V, which leaves the booster's load 0.36 to 0.40 V.
      - medium
      - pfet diode at L 0.5 um with W/L of 80 or more, or a low-voltage cascode diode; the sizes written into the
        plan.
-     - (follower build)
+     - The pfet mirror is 60/0.5 with 100/0.5 low-voltage cascodes. Scratch operating point as in F1; headroom
+       of the core's branches in the headroom bench.

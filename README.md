@@ -7,7 +7,7 @@ over 200 kHz, and a test mode turns the filter into an oscillator at f0 with a c
 counter is to read (the counter is not built yet). It runs from 1.62 to 1.98 V over 0 to 70 C.
 
 ```
-              iref ──► DAC (5-bit, Ib = code·iref/4) ──► ib1, ib2, vz, ibf, ibt, output bias
+              iref ──► DAC (5-bit, Ib = 0.26·code·iref) ──► ib1, ib2, vz, ibf, ibt, output bias
                                                     │
  electrode ──► iin ─► input follower ─┬─ port 1 ──► f ──┬── C1 60 pF        ┌──► iout
  (1 MΩ ∥ 50 pF)      (fsel, test_en)  ├─ port 2 ──► z ──┼── C2 15 pF        │
@@ -21,42 +21,71 @@ counter is to read (the counter is not built yet). It runs from 1.62 to 1.98 V o
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rakiq.toml` on the schematic (no layout is drawn yet), at the
-corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low). A range gives the
-smallest and largest value over the three corners, and the mismatch rows give mean ± 3 sigma of 30 fixed-seed
-samples.
+Every figure below comes from `signoff run signoff/rakiq.toml` (part of `make test`). In that run the CCFTA core is
+the capacitance-only extraction of its drawn layout and the follower, DAC and test block are schematics, which is
+why signoff's table reads "on the schematic" for the whole-filter rows. The corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low). A range gives the smallest and largest value over the
+three corners, and the mismatch rows give mean ± 3 sigma of 30 fixed-seed samples (10 for the test-mode row).
+Every transfer figure is referred to the electrode source's Norton current. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Functions meeting their template, tt | 5 | 5 | met |
 | Functions meeting their template, every corner | 5 | 5 | met |
-| Band-pass f0 at code 1 | ≤ 20 kHz | 9.41 to 13.05 kHz | met |
-| Band-pass f0 at code 31 | ≥ 200 kHz | 230.4 to 329.2 kHz | met |
-| Band-pass f0 at code 10, with mismatch | 75 to 125 kHz | 77.07 to 122.18 kHz | met |
-| Band-pass Q at code 10, with mismatch | 0.85 to 1.15 | 0.929 to 1.090 | met |
-| Low-pass THD, 10 kHz at 0.3 Ib | ≤ 1% | 0.29 to 0.35% | met |
-| Band-pass dynamic range | ≥ 38 dB | 33.75 to 35.76 dB | pending |
-| Filter-mode power, tt | ≤ 25 uW | 22.1 uW | met |
-| Test-mode start | ≤ 50 periods | 1.02 to 1.08 | met |
-| Test-mode frequency against band-pass f0 | ≤ 5% | 0.24 to 1.32% | met |
-| Follower phase margin, 50 pF source | ≥ 45 deg | 70.2 to 99.5 deg | met |
-| Band-stop notch depth (stretch) | ≥ 30 dB | 32.3 to 35.8 dB | met |
-| Model against transistors, all-pass phase (stretch), counter, flow | | not built | pending |
+| Band-pass f0 at code 1 | ≤ 20 kHz | 9.36 to 12.24 kHz | met |
+| Band-pass f0 at code 31 | ≥ 200 kHz | 239.6 to 326.4 kHz | met |
+| Band-pass f0 at code 10, with mismatch | 75 to 125 kHz | 81.5 to 118.0 kHz | met |
+| Band-pass Q at code 10, with mismatch | 0.85 to 1.15 | 0.956 to 1.085 | met |
+| Low-pass THD, 10 kHz at 0.3 Ib | ≤ 1% | 0.026 to 0.078% | met |
+| Band-pass dynamic range | ≥ 38 dB | 38.45 to 41.88 dB | met |
+| Filter-mode power, tt | ≤ 25 uW | 23.79 uW | met |
+| Test-mode start from test enable | ≤ 50 periods | 0.15 to 2.16 | met |
+| Test-mode frequency against band-pass f0 | ≤ 5% | 0.81 to 1.01% | met |
+| Follower phase margin, 50 pF source, codes 1, 10, 31 | ≥ 45 deg | 66.4 to 71.6 deg | met |
+| Band-stop notch depth (stretch) | ≥ 30 dB | 28.0 to 38.8 dB | missed at ff_hot |
+| Model against transistors, all-pass phase (stretch), counter bench and checks, flow slack and routing | | not built | pending |
 
-![The five responses at the 100 kHz code, tt, schematic (made by make)](doc/functions.png)
+Rows of the project's own:
 
-The list of what is not met or not built is signoff/pending, which CI prints.
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| Power-up settling, codes 1, 10, 31 | ≤ 2000 us | 710 to 871 us | met |
+| f0 span over 0 to 70 C, PTAT reference, tt | ≤ 2% | 2.58% | missed |
+| Core-alone second harmonic at 0.46 Ib | ≤ 0.65% | 0.23 to 0.61% | met |
+| Test-mode start from a 1 nA kick | ≤ 50 periods | 9.9 to 11.7 | met |
+| Test-mode frequency, 10 samples at tt | ≤ 5% | 0.13 to 2.55% | met |
+| vcm pin signal per ampere, code 31, 300 kHz | ≤ 100 Ohm | 0.59 to 0.61 Ohm | met |
+| Peak-gain change, iout from 0.2 to 1.4 V | ≤ 2% | 0.60 to 0.94% | met |
+| Flipped-follower sensor margin, codes 1, 10, 31 | ≥ 45 deg | 58.1 to 61.2 deg | met |
+| Least drain room in the core | ≥ 120 mV | 190 mV | met |
+| z and zc copy gains | 0.9 to 1.1 | 0.980 to 0.983 | met |
+| Transconductance z to f | 5 to 20 uS | 10.7 to 11.2 uS | met |
+| Follower phase at 100 kHz | ≤ 3 deg | 7.1 to 8.0 deg | missed |
+| Follower gain at 100 kHz, at 1 MHz, copy chain at 1 MHz | ≤ 0.3, 0.5, 0.5 dB | 0.14, 0.45, 0.27 dB at most | met |
+| Follower port second harmonic, 50 pF and no source | ≤ 0.4%, 0.25% | 1.71%, 1.66% at most (port 3) | missed |
+| Follower margin, no source and 100 pF | ≥ 45 deg | 64.1 deg, 75.4 deg at least | met |
+| iin against vcm | ±5 mV | -0.54 to 1.82 mV | met |
+| rakiq_ccfta alone (signoff/rakiq_ccfta.toml): DRC, LVS, Rf at code 10 | 0 errors, match, 20 to 35 kOhm | clean, match, 24.2 to 25.9 kOhm | met |
+
+![The five responses at the 100 kHz code, tt, extracted core (made by make)](doc/functions.png)
+
+![Layout of the CCFTA core, 104 by 296 um (made by make layout_plot)](doc/layout.png)
+
+Everything that is missed or not built is on signoff/pending, which CI prints.
 
 ## Use
 
-The project needs the tool `signoff` (the project's sign-off command, installed on the machine), ngspice and the
-SKY130 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every
-failure is on the pending list.
+The project needs the tool `signoff` (the project's sign-off command, installed on the machine), ngspice, Magic,
+Netgen, KLayout and the SKY130 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
+`SIGNOFF OPEN` means that every failure is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages, simulates the five functions at the typical corner and plots them to doc/functions.png |
-| `make test` | runs the measurement tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | runs the measurement tests, builds the core's layout, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. It takes about half an hour; the verdict is the last line of each `signoff run`, before the pending list |
+| `make layout`, `make layout_plot` | builds build/layout/rakiq_ccfta.gds from layout/rakiq_ccfta.tcl, and its picture doc/layout.png |
+| `make devices`, `make crossings` | the device table of doc/devices.md and the corner crossings of doc/crossings.md |
 | `signoff sim signoff/rakiq.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 ## Layout of the repository
@@ -67,5 +96,6 @@ failure is on the pending list.
 | benches/ | ngspice decks, one for each bench, and rakiq_bench.spice with the source, reference, pin and load conventions |
 | rakiq_meas/ | measurement scripts (f0, Q, templates, THD, noise, dynamic range, phase margin, oscillation) and the bench post scripts |
 | tests/ | pytest tests of the measurement scripts, generated cases in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | rakiq.toml, the locked limits (a copy of the shared lock), and the pending list |
-| doc/ | datasheet, device table, design review, dynamic-range attempts, design failures |
+| signoff/ | rakiq.toml (the whole filter), rakiq_ccfta.toml (the drawn core alone), the locked limits (a copy of the shared lock), and the pending list |
+| layout/ | rakiq_ccfta.tcl, the Magic script that draws the core from the kit's device generators, and png.py for its picture |
+| doc/ | datasheet, follower note, device table, design review, dynamic-range attempts, design failures, corner crossings |
