@@ -4,7 +4,7 @@ RUN := build/signoff/rakiq.sim.functions/spec/functions/tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings
+.PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings counter flow edges
 
 all: functions plots
 
@@ -48,6 +48,20 @@ crossings: setup layout
 	for corner in $(CROSSINGS); do for bench in functions bandpass testmode core follower powerup; do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner.$$bench || exit 1; \
 	done; done
+
+# counter testbench in Icarus, and the stock OpenROAD flow of the counter in build/flow
+counter:
+	sh benches/counter/run.sh
+
+flow:
+	sh flow/run.sh
+
+# comparator rises of the testmode bench at tt, for the counter's recorded case
+EDGES_RUN := build/counter/testmode_tt
+edges: setup layout
+	signoff sim -j 1 signoff/rakiq.toml testmode --corner tt --samples 0 --out $(EDGES_RUN)
+	$(PYTHON) -m rakiq_meas.edges $(EDGES_RUN)/spec/testmode/tt tests/cases/counter/comp_edges.txt \
+	  --source "the testmode bench at tt with the extracted core (make edges)"
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true

@@ -17,7 +17,7 @@ set wr_vecnames
 option numdgt=8
 ac dec 40 1k 10meg
 wrdata ac_bp.txt i(vout) i(vnorton) i(vin)
-tran 20n 800u 0 20n
+tran 20n 1.2m 0 20n
 wrdata tran_test.txt v(comp)
 let v = v(vdd)[0]
 echo "vdd $&v" > params.txt

@@ -89,7 +89,8 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - The counter's clock is gated by test_en (with the counter), the comparator output is tied low in filter
        mode, power budgeted branch by branch.
      - power bench: 23.79 uW at tt (all-pass), branch currents in its log. The counter's gated netlist is not in
-       the bench yet.
+       the bench yet; OpenROAD's report_power on the routed counter (flow bench, tt) gives 0.285 uW in filter
+       mode, plus 0.488 uW for the clk pin's load (doc/counter.md).
    * - R11
      - With the electrode removed, the follower's margin falls to 17 to 26 deg.
      - medium
@@ -101,18 +102,23 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - The counter had no timeout, reset or synchronised test_en.
      - medium
      - Synchronised test_en clearing all state, timeout of 2^17 cycles.
-     - Comes with the counter (pending).
+     - counter bench (Icarus): comparator stuck low, stuck high and a single edge time out after 2^17 cycles;
+       test_en high at time zero, rising at six seeded clock phases and falling mid-count; a reset test that
+       fails on any unknown output. 0 failures of 126 checks.
    * - R13
      - Eight periods at 10 MHz into 12 bits floor at 19.5 kHz.
      - medium
-     - Repeat with the clock divided by 4 and set range.
-     - Comes with the counter (pending).
+     - Repeat with a count enable every fourth clock cycle and set range.
+     - counter bench: 8.9 kHz reads 2247 and 17.9 kHz 1117 with range set, 19.6 kHz 4081 (4081.6 exactly),
+       100 kHz 800, 310 kHz 258.
    * - R14
      - A 32-period wait lets a slow start be counted.
      - medium
      - The counter waits 64 periods.
-     - Comes with the counter; the testmode bench shows the oscillation settled within 2.2 periods, and
-       within 11.7 periods from a quiet start.
+     - The counter waits 64 periods (counter bench, recorded comparator edges of the testmode bench at tt: 823
+       against 822.48 from their periods); the testmode bench shows the oscillation settled within 2.2 periods,
+       and within 11.7 periods from a quiet start. The counter is not yet in ngspice with the transistors
+       (pending testmode_counter).
    * - R15
      - The test-mode transient with the counter in ngspice was not in the CPU budget.
      - low
@@ -124,7 +130,9 @@ layout and the other blocks are schematics, unless a row says otherwise.
        returns the first result.
      - high
      - Clear asynchronously from raw test_en, release through the synchroniser; two measurements in the bench.
-     - Not built yet (pending counter_clear).
+     - counter bench: 800 at 100 kHz, test_en low for 50 us with the clock running, then 258 at 310 kHz with
+       done low at the start; the gated clock does not toggle while test_en is low. The planted fault
+       clear_on_gated_clock gives 83 failures.
    * - S2
      - The f0 rows can pass on a schematic core although the specification asks for the extracted one.
      - medium

@@ -4,7 +4,7 @@ Rakiq is a current-mode tunable biquad for the bio-impedance channel of a wearab
 SKY130. One current-controlled current follower transconductance amplifier (CCFTA) and two grounded MIM capacitors
 give low-pass, band-pass, high-pass, band-stop and all-pass responses. A 5-bit code tunes f0 from about 10 kHz to
 over 200 kHz, and a test mode turns the filter into an oscillator at f0 with a comparator output, whose period a
-counter is to read (the counter is not built yet). It runs from 1.62 to 1.98 V over 0 to 70 C.
+counter reads as a 12-bit code (doc/counter.md). It runs from 1.62 to 1.98 V over 0 to 70 C.
 
 ```
               iref ──► DAC (5-bit, Ib = 0.26·code·iref) ──► ib1, ib2, vz, ibf, ibt, output bias
@@ -21,7 +21,8 @@ counter is to read (the counter is not built yet). It runs from 1.62 to 1.98 V o
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rakiq.toml` (part of `make test`). In that run the CCFTA core is
+Every figure below comes from `signoff run signoff/rakiq.toml` (part of `make test`), except the counter's rows,
+which come from `signoff sim` of the counter and flow benches named in them. In that run the CCFTA core is
 the capacitance-only extraction of its drawn layout and the follower, DAC and test block are schematics, which is
 why signoff's table reads "on the schematic" for the whole-filter rows. The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low). A range gives the smallest and largest value over the
@@ -44,7 +45,10 @@ Every transfer figure is referred to the electrode source's Norton current. The 
 | Test-mode frequency against band-pass f0 | ≤ 5% | 0.81 to 1.01% | met |
 | Follower phase margin, 50 pF source, codes 1, 10, 31 | ≥ 45 deg | 66.4 to 71.6 deg | met |
 | Band-stop notch depth (stretch) | ≥ 30 dB | 28.0 to 38.8 dB | missed at ff_hot |
-| Model against transistors, all-pass phase (stretch), counter bench and checks, flow slack and routing | | not built | pending |
+| Counter testbench failures, checks (Icarus, `signoff sim signoff/rakiq.toml counter`) | 0, ≥ 20 | 0 of 126 | met |
+| Counter setup and hold slack, slow and fast Liberty, 5% derate, routed (`signoff sim signoff/rakiq.toml flow`) | ≥ 0 ns | 39.642 ns, 0.173 ns | met |
+| Counter routing violations after detailed route (same run) | 0 | 0 | met |
+| Model against transistors, all-pass phase (stretch) | | not built | pending |
 
 Rows of the project's own:
 
@@ -77,7 +81,8 @@ Everything that is missed or not built is on signoff/pending, which CI prints.
 ## Use
 
 The project needs the tool `signoff` (the project's sign-off command, installed on the machine), ngspice, Magic,
-Netgen, KLayout and the SKY130 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
+Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, and the SKY130 kit under
+PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
 `SIGNOFF OPEN` means that every failure is on the pending list.
 
 | Command | What it does |
@@ -85,6 +90,7 @@ Netgen, KLayout and the SKY130 kit under PDK_ROOT. Only a last line of `SIGNOFF 
 | `make` | installs the Python packages, simulates the five functions at the typical corner and plots them to doc/functions.png |
 | `make test` | runs the measurement tests, builds the core's layout, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. It takes about half an hour; the verdict is the last line of each `signoff run`, before the pending list |
 | `make layout`, `make layout_plot` | builds build/layout/rakiq_ccfta.gds from layout/rakiq_ccfta.tcl, and its picture doc/layout.png |
+| `make counter`, `make flow`, `make edges` | the counter's Icarus testbench, its OpenROAD flow in build/flow, and the comparator edges of its recorded case from the testmode bench |
 | `make devices`, `make crossings` | the device table of doc/devices.md and the corner crossings of doc/crossings.md |
 | `signoff sim signoff/rakiq.toml BENCH --corner tt` | one bench at one corner, while designing |
 
@@ -93,9 +99,11 @@ Netgen, KLayout and the SKY130 kit under PDK_ROOT. Only a last line of `SIGNOFF 
 | Path | Content |
 |---|---|
 | spice/ | the hand-written blocks: rakiq_follower, rakiq_ccfta, rakiq_dac, rakiq_test, and rakiq_top with the capacitors |
-| benches/ | ngspice decks, one for each bench, and rakiq_bench.spice with the source, reference, pin and load conventions |
+| benches/ | ngspice decks, one for each bench, rakiq_bench.spice with the source, reference, pin and load conventions, and counter/ with the counter's testbench |
 | rakiq_meas/ | measurement scripts (f0, Q, templates, THD, noise, dynamic range, phase margin, oscillation) and the bench post scripts |
 | tests/ | pytest tests of the measurement scripts, generated cases in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | rakiq.toml (the whole filter), rakiq_ccfta.toml (the drawn core alone), the locked limits (a copy of the shared lock), and the pending list |
+| rtl/ | rakiq_counter.sv, the test mode's reciprocal counter |
+| flow/ | the counter's OpenROAD flow: run.sh, its configuration, SDC and timing and power script |
 | layout/ | rakiq_ccfta.tcl, the Magic script that draws the core from the kit's device generators, and png.py for its picture |
 | doc/ | datasheet, follower note, device table, design review, dynamic-range attempts, design failures, corner crossings |

@@ -1,0 +1,151 @@
+# Reciprocal counter
+
+The counter (rtl/rakiq_counter.sv, module rakiq_counter) reads the test-mode oscillation as a code. It counts
+10 MHz clock cycles over 8 periods of the comparator output after letting the oscillation settle for 64
+periods. Frequencies below the 12-bit range are measured again with a quarter of the clock rate. The block is
+synthesisable SystemVerilog with plain scalar and vector ports, and it carries a `timescale` so that it can be
+co-simulated in ngspice through d_cosim with Icarus.
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | 10 MHz clock, free-running in both modes |
+| test_en | input | 1 | high for test mode; low clears the counter and stops its clock |
+| comp | input | 1 | comparator output, asynchronous |
+| count | output | 12 | result, valid while done is high and timeout low |
+| range | output | 1 | the result was counted at a quarter of the clock rate |
+| done | output | 1 | a result or a timeout is ready; held until test_en falls |
+| overflow | output | 1 | the count at a quarter of the clock rate overflowed too; count reads 4095 |
+| timeout | output | 1 | 2^17 clock cycles passed without a result |
+
+Every output is 0 while test_en is low.
+
+## Operation
+
+The clock is gated inside the block. A latch takes test_en while clk is low, and its output is ANDed with clk,
+so the gated clock has no glitch and stays low in filter mode. Every flip-flop runs on the gated clock.
+
+All state clears asynchronously when test_en falls. The two release flip-flops are cleared by test_en itself,
+and their output clears the rest of the block, so that the clear acts at once and is released synchronously,
+two gated clock cycles after test_en rises. A clear that waited for a clock edge would never act, because the
+gated clock stops as soon as test_en is low. The comparator passes through two flip-flops, and a third one
+finds its rising edges. The synchroniser is cleared high, so that a comparator that is already high at the
+release is not taken for an edge.
+
+The controller has four one-hot states.
+
+| State | Action | Next |
+|---|---|---|
+| start | clears the counters and flags | wait, on the next clock |
+| wait | counts comparator rises; the first one starts 64 periods | count, on the 65th rise |
+| count | counts clock cycles until the 8th rise | hold with the result, or wait again after an overflow |
+| hold | keeps count and the flags | only a clear leaves it |
+
+The first count adds one every clock cycle. If it passes 4095, range is set and the count starts again from
+the next comparator rise, adding one every fourth clock cycle (a count enable, not a divided clock). If that
+count passes 4095 too, overflow is set and count saturates at 4095. A timer starts at the release and sets
+timeout and done after 2^17 cycles (13.1 ms) without a result. The frequency follows from the code:
+
+| range | Frequency | Counted range |
+|---|---|---|
+| 0 | 80 MHz / count | 19.54 kHz and above |
+| 1 | 20 MHz / count | 4.88 to 19.54 kHz |
+
+A code is exact to one count (0.125% at 100 kHz and 0.39% at 310 kHz). Below 4.88 kHz the 64 periods of waiting
+alone take longer than the timeout, so overflow is only seen when the frequency falls during a measurement.
+
+A measurement takes the time to the first rise, 64 periods of waiting and 8 of counting. With range set, the
+first count runs for 409.6 us and the second starts from the next rise.
+
+| Comparator | Code | range | Measurement time |
+|---|---|---|---|
+| 10 kHz | 2000 | 1 | 7.7 to 7.8 ms (77 periods) |
+| 100 kHz | 800 | 0 | 720 to 730 us (72 periods) |
+| 310 kHz | 258 | 0 | 232 to 236 us (72 periods) |
+
+### Power-up with test_en high
+
+With test_en high from power-up the asynchronous clear never comes. The controller's unused codes lead to the
+start state, which clears every counter and flag again, so in simulation every output is known two clock cycles
+after time zero and the first measurement is correct. A chip that powers up in a used state finishes that
+measurement, or times out, within 2^17 cycles and holds its result. A valid result after power-up therefore
+needs test_en low at power-up or toggled once.
+
+## Testbench
+
+benches/counter/rakiq_counter_tb.sv runs in Icarus (`make counter`, or `sh benches/counter/run.sh`, the command of
+the counter bench). It is run twice, once with test_en high from time zero and once with test_en low from time
+zero followed by every other case, and the two runs' figures are added. A code is checked against the exact
+count (8 periods at 10 MHz, or at 2.5 MHz with range) within one count. Unknown (X or Z) outputs are counted
+on every output change and every clock edge, from time zero in the reset test and after the second clock when
+test_en is high from time zero. Every case ends with test_en low, where the outputs must clear within 1 ns and
+the gated clock must not toggle.
+
+| Case | Checked |
+|---|---|
+| test_en high at time zero | 310 kHz reads 258, no unknown output after the second clock |
+| reset | outputs cleared and known from time zero, no gated clock edge in filter mode, then 800 at 100 kHz |
+| comparator stuck low, stuck high, single edge | no result before 2^17 cycles, then done and timeout within 8 more |
+| random phase | six measurements at 310 kHz with test_en rising at seeded random phases of the clock |
+| test_en falling mid-count | outputs cleared at once, then a fresh 258 at 310 kHz |
+| two measurements | 800 at 100 kHz, held, then test_en low for 50 us with the clock running, then 258 at 310 kHz with done low at the start |
+| frequencies | 8.9 kHz (2247, range), 17.9 kHz (1117, range), 19.6 kHz (4081 or 4082), 100 kHz (800), 310 kHz (258) |
+| overflow | 100 kHz during the wait, then 4 kHz: overflow, range and 4095 |
+| recorded edges | comparator rises from the transistor test-mode run, against the periods between them |
+
+The recorded case tests/cases/counter/comp_edges.txt holds the comparator's 117 rising edges after test_en
+from the testmode bench at tt with the extracted core (97.27 kHz), and it is made by `make edges`, which runs
+`signoff sim signoff/rakiq.toml testmode --corner tt` and `python -m rakiq_meas.edges`. The testbench replays
+them from the record's test_en time and expects 822.48 counts from the periods that the counter sees. It
+reads 823.
+
+`signoff sim signoff/rakiq.toml counter` gives failures = 0 and checks = 126 in 4.6 s of CPU time. The planted
+fault tests/faults/clear_on_gated_clock.patch moves the clear onto the gated clock. Applied with `patch -p1` to a
+copy of the project, the same command there gives failures = 83 of 126. Its [[fault]] entry in
+signoff/rakiq.toml has not been run through `signoff run --only faults`, which first runs every row on a clean
+copy.
+
+## Implementation
+
+flow/run.sh runs the stock OpenROAD flow for sky130hd in build/flow and then times the routed design
+(`make flow`, or the flow bench). The flow reads the RTL with the slang front end and repairs at two corners
+(CORNERS = slow fast). The SDC (flow/rakiq_counter.sdc) sets a 100 ns clock, 10 ns input and output delays and
+a 5% derate, early and late, on cells and nets. The flow uses HOLD_SLACK_MARGIN = 0.1 ns, NUM_CORES = 2 and
+OR_SEED = 7. The clock tree is built on the gated net alone, with clkbuf_4, because buffers between clk and the
+gate would toggle in filter mode.
+
+| Corner | Liberty | Setup slack | Hold slack |
+|---|---|---|---|
+| slow | ss, 100 C, 1.60 V | 39.642 ns | 0.410 ns |
+| fast | ff, -40 C, 1.95 V | 39.864 ns | 0.173 ns |
+
+Each corner is timed in an OpenROAD session of its own, with that Liberty file alone, the flow's extracted
+parasitics (6_final.spef), propagated clocks and the 5% derate. The worst setup path runs from test_en into the
+gate latch, which opens when clk falls. The worst hold check at the fast corner is the gate's own (the latch
+output against the fall of clk at the AND), and at the slow corner the removal of the clear. Detailed routing ends with
+0 violations. The block is 100.8 by 100.8 um with 3920 um2 of cells (506 instances with fill and taps, 63
+flip-flops and the gate latch). The flow bench took 113 s and 151 s of CPU time.
+
+## Power
+
+Power is estimated by OpenROAD's report_power on the routed design with the typical Liberty (tt, 25 C, 1.8 V)
+and the extracted parasitics, with activities set by hand (flow/sta.tcl). It is not a simulation.
+
+| Mode | Activities | Power |
+|---|---|---|
+| filter (test_en low, 10 MHz on clk) | inputs and registers static, clock stopped at the gate | 0.285 uW |
+| clk pin load in filter mode | 15.1 fF at 1.8 V and 10 MHz, charged by the clock's driver | 0.488 uW |
+| test mode at 100 kHz | timer bit n 2^-n per cycle, cycle counter 8/72 of that, comparator 0.02 per cycle | 49.9 uW |
+
+In filter mode the gate latch's clock pin takes 0.271 uW of the 0.285 uW and leakage is 1.7 nW. report_power
+counts no cell for the clk pin's wire and pin load, so that figure is computed from the net's capacitance.
+Test mode spends 26.6 uW in the flip-flops and 22.2 uW in the clock tree. In filter mode the clock's activity
+is stopped at the gate's output by set_sense, because OpenSTA otherwise carries it past the gate, and case
+analysis on the gate's enable crashed report_power in this OpenROAD build.
+
+## Not run
+
+The routed netlist has not been simulated at gate level. The counter has not yet been co-simulated with the
+transistors in ngspice, and the power bench does not include its gated netlist (design review, R10 and R14).
+DRC and LVS of the counter's layout were not run.
