@@ -48,3 +48,33 @@ def analyse_oscillation(time, voltage, vdd, t0, f0):
         start_periods=float((edges[first_steady] - t0) * f0),
         freq_error_pct=float(100 * abs(osc_hz - f0) / f0),
     )
+
+
+COUNTED_PERIODS = 8
+DIVIDED_CLOCK = 4
+DONE_LATENCY_CYCLES = 8
+
+
+@dataclass
+class CounterReading:
+    expected: float
+    error_counts: float
+    counter_hz: float
+
+
+def check_counter(edges, code, done_s, clock_s, divided):
+    # the counted window ends on the last comparator edge before done; done follows it by the synchroniser's
+    # few cycles, far less than a period
+    if code <= 0 or clock_s <= 0:
+        raise MeasureError("the code and the clock period must be positive")
+    before = edges[edges < done_s]
+    if len(before) < COUNTED_PERIODS + 1:
+        raise MeasureError(f"{len(before)} comparator edges before done, need {COUNTED_PERIODS + 1}")
+    if done_s - before[-1] > DONE_LATENCY_CYCLES * clock_s:
+        raise MeasureError(f"done comes {(done_s - before[-1]) / clock_s:.1f} clock cycles after the last "
+                           f"comparator edge, more than {DONE_LATENCY_CYCLES}")
+
+    tick = clock_s * (DIVIDED_CLOCK if divided else 1)
+    expected = (before[-1] - before[-1 - COUNTED_PERIODS]) / tick
+    return CounterReading(expected=float(expected), error_counts=float(code - expected),
+                          counter_hz=float(COUNTED_PERIODS / (code * tick)))

@@ -7,7 +7,7 @@ import numpy as np
 
 from rakiq_meas.data import (MeasureError, read_currents, read_loop, read_params, read_response, read_rows,
                              read_table)
-from rakiq_meas.oscillation import analyse_oscillation
+from rakiq_meas.oscillation import analyse_oscillation, check_counter, rising_edges
 from rakiq_meas.settling import settle_time
 from rakiq_meas.response import (TEMPLATES, bandpass_peak, check_functions, count_working,
                                  notch_depth_db, notch_frequency_near)
@@ -111,13 +111,35 @@ def power(run):
     return [("power_uw", worst)] + [(f"power_{name}_uw", powers[name]) for name in TEMPLATES]
 
 
-def testmode(run):
+def _oscillation(run):
     params = read_params(run / "params.txt")
     f0, _, _ = bandpass_peak(*read_response(run / "ac_bp.txt"))
     time, (comparator,) = read_table(run / "tran_test.txt", 2)
-    oscillation = analyse_oscillation(time, comparator, params.positive("vdd"), params.number("t0"), f0)
-    return [("f0_hz", f0), ("osc_hz", oscillation.osc_hz), ("start_periods", oscillation.start_periods),
-            ("freq_error_pct", oscillation.freq_error_pct)]
+    vdd = params.positive("vdd")
+    oscillation = analyse_oscillation(time, comparator, vdd, params.number("t0"), f0)
+    figures = [("f0_hz", f0), ("osc_hz", oscillation.osc_hz), ("start_periods", oscillation.start_periods),
+               ("freq_error_pct", oscillation.freq_error_pct)]
+    return figures, rising_edges(time, comparator, vdd / 2)
+
+
+def testmode(run):
+    figures, edges = _oscillation(run)
+    counter = read_params(run / "counter.txt")
+    flags = {name: counter.whole(name) for name in ("range", "timeout")}
+    for name, value in flags.items():
+        if value not in (0, 1):
+            raise MeasureError(f"counter.txt: {name} must be 0 or 1, got {value}")
+    if flags["timeout"]:
+        raise MeasureError("the counter timed out")
+    code = counter.whole("code")
+    reading = check_counter(edges, code, counter.positive("done_s"), counter.positive("clock_s"), flags["range"])
+    return figures + [("code", code), ("range", flags["range"]), ("code_expected", reading.expected),
+                      ("count_error_counts", reading.error_counts), ("counter_hz", reading.counter_hz),
+                      ("done_us", 1e6 * counter.positive("done_s"))]
+
+
+def testmode_samples(run):
+    return _oscillation(run)[0]
 
 
 def loop(run):
@@ -228,7 +250,7 @@ def powerup(run):
 
 def testmode_quiet(run):
     # started from the test-mode operating point, so the start counts the growth from a small kick
-    return testmode(run)
+    return _oscillation(run)[0]
 
 
 FOLLOWER_PORTS = ("p1", "p2", "p3")
@@ -280,7 +302,7 @@ def follower(run):
 
 BENCHES = {bench.__name__: bench for bench in
            (functions, span, bandpass, thd, dynamic_range, power, testmode, loop, notch,
-            temperature, core, compliance, powerup, testmode_quiet, follower)}
+            temperature, core, compliance, powerup, testmode_quiet, testmode_samples, follower)}
 
 
 def format_value(value):

@@ -19,7 +19,8 @@ INPUTS = {
     "dynamic_range": ("dynamic_range", ["noise.txt", "ac_bp.txt", "tran_amp_0.txt", "tran_amp_3.txt", "params.txt",
                                         "noise_devices.txt"]),
     "power": ("power", ["power.txt"]),
-    "testmode": ("testmode", ["ac_bp.txt", "tran_test.txt", "params.txt"]),
+    "testmode": ("testmode", ["ac_bp.txt", "tran_test.txt", "params.txt", "counter.txt"]),
+    "testmode_samples": ("testmode", ["ac_bp.txt", "tran_test.txt", "params.txt"]),
     "loop": ("loop", ["loop_light.txt", "loop_heavy.txt", "params.txt"]),
     "notch": ("functions", ["ac_bp.txt", "ac_bs.txt"]),
 }
@@ -126,6 +127,53 @@ def test_testmode(monkeypatch, capsys):
     assert figures["osc_hz"] == pytest.approx(1 / 10.2e-6, rel=1e-5)
     assert figures["start_periods"] == pytest.approx(6.31, rel=2e-3)
     assert figures["freq_error_pct"] == pytest.approx(1.9608, abs=0.01)
+
+
+def test_testmode_counter(monkeypatch, capsys):
+    figures = passes("testmode", CASES / "testmode", monkeypatch, capsys)
+    assert figures["code"] == 816
+    assert figures["code_expected"] == pytest.approx(816, abs=1e-6)
+    assert figures["count_error_counts"] == pytest.approx(0, abs=1e-6)
+    assert figures["counter_hz"] == pytest.approx(1 / 10.2e-6, rel=1e-6)
+    assert figures["range"] == 0
+
+
+def write_counter(directory, **changes):
+    entries = {"code": "816", "done_s": "2.774e-04", "range": "0", "timeout": "0", "clock_s": "1e-07"}
+    entries.update(changes)
+    (directory / "counter.txt").write_text("".join(f"{name} {value}\n" for name, value in entries.items()))
+
+
+@pytest.mark.parametrize("changes, error", [({"code": "818"}, 2), ({"code": "408"}, -408)])
+def test_counter_error_has_its_sign(monkeypatch, capsys, tmp_path, changes, error):
+    directory = copy_case("testmode", tmp_path)
+    write_counter(directory, **changes)
+    figures = passes("testmode", directory, monkeypatch, capsys)
+    assert figures["count_error_counts"] == pytest.approx(error, abs=1e-6)
+
+
+def test_counter_divided_clock(monkeypatch, capsys, tmp_path):
+    directory = copy_case("testmode", tmp_path)
+    write_counter(directory, code="204", range="1")
+    figures = passes("testmode", directory, monkeypatch, capsys)
+    assert figures["code_expected"] == pytest.approx(204, abs=1e-6)
+    assert figures["counter_hz"] == pytest.approx(1 / 10.2e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("changes", [{"timeout": "1"}, {"range": "2"}, {"done_s": "2.79e-04"},
+                                     {"done_s": "1e-04"}, {"code": "0"}, {"code": "816.5"}])
+def test_wrong_counter_fails(monkeypatch, capsys, tmp_path, changes):
+    directory = copy_case("testmode", tmp_path)
+    write_counter(directory, **changes)
+    fails("testmode", directory, monkeypatch, capsys)
+
+
+def test_testmode_samples_needs_no_counter(monkeypatch, capsys, tmp_path):
+    directory = copy_case("testmode", tmp_path)
+    (directory / "counter.txt").unlink()
+    figures = passes("testmode_samples", directory, monkeypatch, capsys)
+    assert figures["freq_error_pct"] == pytest.approx(1.9608, abs=0.01)
+    fails("testmode", directory, monkeypatch, capsys)
 
 
 def test_testmode_quiet_reads_as_testmode(monkeypatch, capsys):

@@ -150,6 +150,10 @@ def testmode():
     write_table(directory / "tran_test.txt", ["time", "v(comp)"], [time, voltage])
     write_lines(directory / "params.txt", ["vdd 1.8", "t0 1e-05"])
 
+    # done 0.3 us after the edge at 277.1 us, which closes eight periods of 10.2 us: 816 cycles of 100 ns
+    write_lines(directory / "counter.txt", ["code 816", "done_s 2.774e-04", "range 0", "timeout 0",
+                                            "clock_s 1e-07"])
+
 
 def two_pole_loop(frequency, dc_gain, pole1, pole2):
     s = 1j * frequency
