@@ -4,7 +4,8 @@ RUN := build/signoff/rakiq.sim.functions/spec/functions/tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings
+.PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings model \
+	model_records model_spectrum
 
 all: functions plots
 
@@ -26,7 +27,7 @@ test: check signoff pending
 check: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # magic goes on after a script error, so the gds is removed first and must come back
@@ -48,6 +49,27 @@ crossings: setup layout
 	for corner in $(CROSSINGS); do for bench in functions bandpass testmode core follower powerup; do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner.$$bench || exit 1; \
 	done; done
+
+# the Verilog-A model, which the model bench loads
+model: build/model/rakiq.osdi
+
+build/model/rakiq.osdi: model/rakiq.va
+	mkdir -p build/model
+	openvaf model/rakiq.va -o $@
+
+# records from the model that CI does not run (doc/model.md): each corner's model bench gives the card that the
+# records run on
+MODEL_CORNERS := tt ss_cold ff_hot
+model_records: setup layout model
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/rakiq.toml model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+	  $(PYTHON) -m rakiq_meas.records linearity build/model/$$corner/spec/model/$$corner build/model/records/$$corner \
+	    || exit 1; \
+	done
+
+model_spectrum: setup layout model
+	signoff sim signoff/rakiq.toml model --corner tt --samples 0 --out build/model/tt
+	$(PYTHON) -m rakiq_meas.records spectrum build/model/tt/spec/model/tt build/model/spectrum/tt doc/model_spectrum.png
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true

@@ -26,8 +26,9 @@ the capacitance-only extraction of its drawn layout and the follower, DAC and te
 why signoff's table reads "on the schematic" for the whole-filter rows. The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low). A range gives the smallest and largest value over the
 three corners, and the mismatch rows give mean ± 3 sigma of 30 fixed-seed samples (10 for the test-mode row).
-Every transfer figure is referred to the electrode source's Norton current. The datasheet is
-[doc/datasheet.md](doc/datasheet.md).
+Every transfer figure is referred to the electrode source's Norton current. The two model rows come from
+`signoff sim signoff/rakiq.toml model` at each corner, model against the transistors with the extracted core, and
+are described in [doc/model.md](doc/model.md). The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -44,7 +45,9 @@ Every transfer figure is referred to the electrode source's Norton current. The 
 | Test-mode frequency against band-pass f0 | ≤ 5% | 0.81 to 1.01% | met |
 | Follower phase margin, 50 pF source, codes 1, 10, 31 | ≥ 45 deg | 66.4 to 71.6 deg | met |
 | Band-stop notch depth (stretch) | ≥ 30 dB | 28.0 to 38.8 dB | missed at ff_hot |
-| Model against transistors, all-pass phase (stretch), counter bench and checks, flow slack and routing | | not built | pending |
+| Model against transistors on band-pass f0 | ≤ 3% | 0.05 to 1.04% | met |
+| All-pass phase at f0 from the model (stretch) | ≤ 10 deg | 15.6 to 20.6 deg | missed |
+| Counter bench and checks, flow slack and routing | | not built | pending |
 
 Rows of the project's own:
 
@@ -76,8 +79,8 @@ Everything that is missed or not built is on signoff/pending, which CI prints.
 
 ## Use
 
-The project needs the tool `signoff` (the project's sign-off command, installed on the machine), ngspice, Magic,
-Netgen, KLayout and the SKY130 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
+The project needs the tool `signoff` (the project's sign-off command, installed on the machine), ngspice, OpenVAF,
+Magic, Netgen, KLayout and the SKY130 kit under PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
 `SIGNOFF OPEN` means that every failure is on the pending list.
 
 | Command | What it does |
@@ -86,6 +89,8 @@ Netgen, KLayout and the SKY130 kit under PDK_ROOT. Only a last line of `SIGNOFF 
 | `make test` | runs the measurement tests, builds the core's layout, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. It takes about half an hour; the verdict is the last line of each `signoff run`, before the pending list |
 | `make layout`, `make layout_plot` | builds build/layout/rakiq_ccfta.gds from layout/rakiq_ccfta.tcl, and its picture doc/layout.png |
 | `make devices`, `make crossings` | the device table of doc/devices.md and the corner crossings of doc/crossings.md |
+| `make model` | compiles the Verilog-A model model/rakiq.va with OpenVAF into build/model/rakiq.osdi |
+| `make model_records`, `make model_spectrum` | the model's THD and dynamic range against amplitude at each corner, and its long spectrum (doc/model.md, doc/model_spectrum.png) |
 | `signoff sim signoff/rakiq.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 ## Layout of the repository
@@ -98,4 +103,5 @@ Netgen, KLayout and the SKY130 kit under PDK_ROOT. Only a last line of `SIGNOFF 
 | tests/ | pytest tests of the measurement scripts, generated cases in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | rakiq.toml (the whole filter), rakiq_ccfta.toml (the drawn core alone), the locked limits (a copy of the shared lock), and the pending list |
 | layout/ | rakiq_ccfta.tcl, the Magic script that draws the core from the kit's device generators, and png.py for its picture |
-| doc/ | datasheet, follower note, device table, design review, dynamic-range attempts, design failures, corner crossings |
+| model/ | rakiq.va, the Verilog-A model of the filter |
+| doc/ | datasheet, follower note, device table, design review, dynamic-range attempts, design failures, corner crossings, model |
