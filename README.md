@@ -27,8 +27,9 @@ the capacitance-only extraction of its drawn layout and the follower, DAC and te
 why signoff's table reads "on the schematic" for the whole-filter rows. The corners are tt (1.8 V, 27 C), ss_cold
 (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low). A range gives the smallest and largest value over the
 three corners, and the mismatch rows give mean ± 3 sigma of 30 fixed-seed samples (10 for the test-mode row).
-Every transfer figure is referred to the electrode source's Norton current. The datasheet is
-[doc/datasheet.md](doc/datasheet.md).
+Every transfer figure is referred to the electrode source's Norton current. The two model rows come from
+`signoff sim signoff/rakiq.toml model` at each corner, model against the transistors with the extracted core, and
+are described in [doc/model.md](doc/model.md). The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -45,10 +46,11 @@ Every transfer figure is referred to the electrode source's Norton current. The 
 | Test-mode frequency against band-pass f0 | ≤ 5% | 0.81 to 1.01% | met |
 | Follower phase margin, 50 pF source, codes 1, 10, 31 | ≥ 45 deg | 66.4 to 71.6 deg | met |
 | Band-stop notch depth (stretch) | ≥ 30 dB | 28.0 to 38.8 dB | missed at ff_hot |
+| Model against transistors on band-pass f0 | ≤ 3% | 0.05 to 1.04% | met |
+| All-pass phase at f0 from the model (stretch) | ≤ 10 deg | 15.6 to 20.6 deg | missed |
 | Counter testbench failures, checks (Icarus, `signoff sim signoff/rakiq.toml counter`) | 0, ≥ 20 | 0 of 126 | met |
 | Counter setup and hold slack, slow and fast Liberty, 5% derate, routed (`signoff sim signoff/rakiq.toml flow`) | ≥ 0 ns | 39.642 ns, 0.173 ns | met |
 | Counter routing violations after detailed route (same run) | 0 | 0 | met |
-| Model against transistors, all-pass phase (stretch) | | not built | pending |
 
 Rows of the project's own:
 
@@ -80,9 +82,9 @@ Everything that is missed or not built is on signoff/pending, which CI prints.
 
 ## Use
 
-The project needs the tool `signoff` (the project's sign-off command, installed on the machine), ngspice, Magic,
-Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, and the SKY130 kit under
-PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
+The project needs the tool `signoff` (the project's sign-off command, installed on the machine), ngspice, OpenVAF,
+Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, and the SKY130 kit
+under PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
 `SIGNOFF OPEN` means that every failure is on the pending list.
 
 | Command | What it does |
@@ -92,6 +94,8 @@ PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
 | `make layout`, `make layout_plot` | builds build/layout/rakiq_ccfta.gds from layout/rakiq_ccfta.tcl, and its picture doc/layout.png |
 | `make counter`, `make flow`, `make edges` | the counter's Icarus testbench, its OpenROAD flow in build/flow, and the comparator edges of its recorded case from the testmode bench |
 | `make devices`, `make crossings` | the device table of doc/devices.md and the corner crossings of doc/crossings.md |
+| `make model` | compiles the Verilog-A model model/rakiq.va with OpenVAF into build/model/rakiq.osdi |
+| `make model_records`, `make model_spectrum` | the model's THD and dynamic range against amplitude at each corner, and its long spectrum (doc/model.md, doc/model_spectrum.png) |
 | `signoff sim signoff/rakiq.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 ## Layout of the repository
@@ -106,4 +110,5 @@ PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
 | rtl/ | rakiq_counter.sv, the test mode's reciprocal counter |
 | flow/ | the counter's OpenROAD flow: run.sh, its configuration, SDC and timing and power script |
 | layout/ | rakiq_ccfta.tcl, the Magic script that draws the core from the kit's device generators, and png.py for its picture |
-| doc/ | datasheet, follower note, device table, design review, dynamic-range attempts, design failures, corner crossings |
+| model/ | rakiq.va, the Verilog-A model of the filter |
+| doc/ | datasheet, follower note, device table, design review, dynamic-range attempts, design failures, corner crossings, model |
