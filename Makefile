@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings counter flow \
-	edges model model_records model_spectrum
+	edges model rtl cells testmode_clock model_records model_spectrum
 
 all: functions plots
 
@@ -27,7 +27,7 @@ test: check signoff pending
 check: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout model
+signoff: setup layout model rtl cells
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # magic goes on after a script error, so the gds is removed first and must come back
@@ -53,6 +53,26 @@ crossings: setup layout
 # counter testbench in Icarus, and the stock OpenROAD flow of the counter in build/flow
 counter:
 	sh benches/counter/run.sh
+
+# the counter as ngspice's d_cosim loads it in the testmode benches
+rtl: build/rtl/rakiq_counter.vvp
+
+build/rtl/rakiq_counter.vvp: rtl/rakiq_counter.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/rakiq_counter.sv
+
+# the kit's cells that the clock_gate bench runs, cut from the kit's library at build time
+GATE_CELLS := and2_1|dlxtn_1|clkbuf_4|clkdlybuf4s15_1
+cells: build/cells/clock_gate_cells.spice
+
+build/cells/clock_gate_cells.spice: $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+	mkdir -p build/cells
+	awk '/^\.subckt sky130_fd_sc_hd__($(GATE_CELLS)) /,/^\.ends/' $< > $@
+	test $$(grep -c '^\.subckt' $@) -eq 4
+
+# the testmode bench with a real-edged clock, once at tt: over half an hour of CPU, so outside CI
+testmode_clock: setup layout rtl
+	signoff sim -j 1 signoff/rakiq.toml testmode_clock --corner tt --samples 0 --out build/testmode_clock
 
 flow:
 	sh flow/run.sh

@@ -15,16 +15,20 @@ vnorton norton src 0
 vin src iin 0
 vout out outd 0
 
-* 10 MHz clock with 1 ns edges through 1 kOhm into the counter's pin
-vclk clks 0 pulse(0 {vdd} 0 1n 1n {tclock/2-1n} {tclock})
-rclk clks clk 1k
-cclk clk 0 20f
+* 10 MHz clock as events with 1 ns edges
+* an analog clock keeps the time step near a nanosecond for the whole run, which took over 30 minutes at tt, so
+* the real-edged clock is run through the gate's cells in the clock_gate bench and over this whole run by
+* make testmode_clock
+vclock_control clock_control 0 0
+aclock clock_control clk_d clock_source
+.model clock_source d_osc(cntl_array=[0 1] freq_array=[{1/tclock} {1/tclock}] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n)
 
 * counter, its clock gated inside by test_en
 .model pin_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model pin_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rakiq_counter.vvp"]
-apins [clk ten comp] [clk_d ten_d comp_d] pin_in
+apins [ten comp] [ten_d comp_d] pin_in
 acounter [clk_d ten_d comp_d] [count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + range overflow_d done timeout] counter
 aout [count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 range done timeout]

@@ -7,6 +7,7 @@ import numpy as np
 
 from rakiq_meas.data import (MeasureError, read_currents, read_loop, read_params, read_response, read_rows,
                              read_table)
+from rakiq_meas.gate import check_gate
 from rakiq_meas.oscillation import analyse_oscillation, check_counter, rising_edges
 from rakiq_meas.settling import settle_time
 from rakiq_meas.response import (TEMPLATES, bandpass_peak, check_functions, count_working,
@@ -253,6 +254,21 @@ def testmode_quiet(run):
     return _oscillation(run)[0]
 
 
+def clock_gate(run):
+    params = read_params(run / "params.txt")
+    vdd = params.positive("vdd")
+    time, (clock, enable, gated) = read_table(run / "tran_gate.txt", 4)
+    check = check_gate(time, clock, enable, gated, vdd)
+    # the clock pin's charge per cycle (the mean of |i| is 2 C vdd f) is what the chip's clock driver pays for
+    filter_power = params.positive("filter_power")
+    clock_hz = params.positive("clock_hz")
+    clock_pin_cap = params.positive("clock_pin_current") / (2 * vdd * clock_hz)
+    return [("pulse_errors", check.errors), ("expected_pulses", check.expected), ("passed_pulses", check.passed),
+            ("missing_pulses", check.missing), ("extra_pulses", check.extra), ("runt_pulses", check.runts),
+            ("filter_power_uw", 1e6 * filter_power), ("clock_pin_cap_ff", 1e15 * clock_pin_cap),
+            ("clock_driver_power_uw", 1e6 * clock_pin_cap * vdd ** 2 * clock_hz)]
+
+
 FOLLOWER_PORTS = ("p1", "p2", "p3")
 
 
@@ -302,7 +318,8 @@ def follower(run):
 
 BENCHES = {bench.__name__: bench for bench in
            (functions, span, bandpass, thd, dynamic_range, power, testmode, loop, notch,
-            temperature, core, compliance, powerup, testmode_quiet, testmode_samples, follower)}
+            temperature, core, compliance, powerup, testmode_quiet, testmode_samples, follower,
+            clock_gate)}
 
 
 def format_value(value):
