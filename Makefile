@@ -77,12 +77,12 @@ testmode_clock: setup layout rtl
 flow:
 	sh flow/run.sh
 
-# comparator rises of the testmode bench at tt, for the counter's recorded case
+# comparator rises of the testmode_counter bench at tt, for the counter's recorded case
 EDGES_RUN := build/counter/testmode_tt
-edges: setup layout
-	signoff sim -j 1 signoff/rakiq.toml testmode --corner tt --samples 0 --out $(EDGES_RUN)
-	$(PYTHON) -m rakiq_meas.edges $(EDGES_RUN)/spec/testmode/tt tests/cases/counter/comp_edges.txt \
-	  --source "the testmode bench at tt with the extracted core (make edges)"
+edges: setup layout rtl
+	signoff sim -j 1 signoff/rakiq.toml testmode_counter --corner tt --samples 0 --out $(EDGES_RUN)
+	$(PYTHON) -m rakiq_meas.edges $(EDGES_RUN)/spec/testmode_counter/tt tests/cases/counter/comp_edges.txt \
+	  --source "the testmode_counter bench at tt with the extracted core (make edges)"
 
 # the Verilog-A model, which the model bench loads
 model: build/model/rakiq.osdi

@@ -1,11 +1,7 @@
-testmode: oscillation start, comparator frequency against band-pass f0, and the counter's code, 100 kHz code
+testmode: oscillation start and comparator frequency against band-pass f0, 100 kHz code
 .include spice/rakiq_top.spice
 .include benches/rakiq_bench.spice
 .param t0=5u
-.param tclock=100n
-.csparam tclock={tclock}
-.csparam vhalf={vdd/2}
-.csparam vstop={0.9*vdd}
 
 vdd vdd 0 {vdd}
 vten ten 0 pwl(0 0 {t0} 0 {t0+10n} {vdd})
@@ -15,52 +11,14 @@ vnorton norton src 0
 vin src iin 0
 vout out outd 0
 
-* 10 MHz clock as events with 1 ns edges
-* an analog clock keeps the time step near a nanosecond for the whole run, which took over 30 minutes at tt, so
-* the real-edged clock is run through the gate's cells in the clock_gate bench and over this whole run by
-* make testmode_clock
-vclock_control clock_control 0 0
-aclock clock_control clk_d clock_source
-.model clock_source d_osc(cntl_array=[0 1] freq_array=[{1/tclock} {1/tclock}] duty_cycle=0.5 init_phase=0
-+ rise_delay=1n fall_delay=1n)
-
-* counter, its clock gated inside by test_en
-.model pin_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
-.model pin_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rakiq_counter.vvp"]
-apins [ten comp] [ten_d comp_d] pin_in
-acounter [clk_d ten_d comp_d] [count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
-+ range overflow_d done timeout] counter
-aout [count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 range done timeout]
-+ [c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vrange vdone vtimeout] pin_out
-
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 ac dec 40 1k 10meg
 wrdata ac_bp.txt i(vout) i(vnorton) i(vin)
-
-stop when v(vdone) > $&vstop
-tran 20n 1.2m 0 20n
+tran 20n 800u 0 20n
 wrdata tran_test.txt v(comp)
-let half = v(vdd)[0] / 2
-let last = length(time) - 1
-let code = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-  let code = code + weight * (v(c$bit)[last] gt half)
-  let weight = 2 * weight
-end
-let range_bit = v(vrange)[last] gt half
-let timeout_bit = v(vtimeout)[last] gt half
-meas tran done_s when v(vdone)=vhalf rise=1
-echo "code $&code" > counter.txt
-echo "done_s $&done_s" >> counter.txt
-echo "range $&range_bit" >> counter.txt
-echo "timeout $&timeout_bit" >> counter.txt
-echo "clock_s $&tclock" >> counter.txt
-rusage totaltime
 let v = v(vdd)[0]
 echo "vdd $&v" > params.txt
 echo "t0 5e-06" >> params.txt

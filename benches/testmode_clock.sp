@@ -1,4 +1,4 @@
-testmode_clock: the testmode bench with a real-edged 10 MHz clock into the counter, 100 kHz code
+testmode_clock: the testmode_counter bench with a real-edged 10 MHz clock into the counter, 100 kHz code
 .include spice/rakiq_top.spice
 .include benches/rakiq_bench.spice
 .param t0=5u
@@ -10,7 +10,7 @@ testmode_clock: the testmode bench with a real-edged 10 MHz clock into the count
 vdd vdd 0 {vdd}
 vten ten 0 pwl(0 0 {t0} 0 {t0+10n} {vdd})
 xbp vdd vcmi src iin out outd ten comp rakiq_bench code=10 fsel=1
-isig vcmi norton dc 0 ac 1
+isig vcmi norton dc 0
 vnorton norton src 0
 vin src iin 0
 vout out outd 0
@@ -34,8 +34,7 @@ aout [count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 co
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-ac dec 40 1k 10meg
-wrdata ac_bp.txt i(vout) i(vnorton) i(vin)
+* no ac analysis here: d_cosim's Icarus simulation runs once and can't be set up again for a second analysis
 
 stop when v(vdone) > $&vstop
 tran 20n 1.2m 0 20n
@@ -56,7 +55,6 @@ echo "done_s $&done_s" >> counter.txt
 echo "range $&range_bit" >> counter.txt
 echo "timeout $&timeout_bit" >> counter.txt
 echo "clock_s $&tclock" >> counter.txt
-rusage totaltime
 let v = v(vdd)[0]
 echo "vdd $&v" > params.txt
 echo "t0 5e-06" >> params.txt

@@ -124,7 +124,16 @@ def _oscillation(run):
 
 
 def testmode(run):
-    figures, edges = _oscillation(run)
+    return _oscillation(run)[0]
+
+
+def testmode_counter(run):
+    # no f0 here: the counter's code is checked against the comparator's own periods
+    params = read_params(run / "params.txt")
+    vdd = params.positive("vdd")
+    time, (comparator,) = read_table(run / "tran_test.txt", 2)
+    edges = rising_edges(time, comparator, vdd / 2)
+    edges = edges[edges >= params.number("t0")]
     counter = read_params(run / "counter.txt")
     flags = {name: counter.whole(name) for name in ("range", "timeout")}
     for name, value in flags.items():
@@ -134,9 +143,9 @@ def testmode(run):
         raise MeasureError("the counter timed out")
     code = counter.whole("code")
     reading = check_counter(edges, code, counter.positive("done_s"), counter.positive("clock_s"), flags["range"])
-    return figures + [("code", code), ("range", flags["range"]), ("code_expected", reading.expected),
-                      ("count_error_counts", reading.error_counts), ("counter_hz", reading.counter_hz),
-                      ("done_us", 1e6 * counter.positive("done_s"))]
+    return [("code", code), ("range", flags["range"]), ("code_expected", reading.expected),
+            ("count_error_counts", reading.error_counts), ("counter_hz", reading.counter_hz),
+            ("done_us", 1e6 * counter.positive("done_s"))]
 
 
 def testmode_samples(run):
@@ -318,8 +327,8 @@ def follower(run):
 
 BENCHES = {bench.__name__: bench for bench in
            (functions, span, bandpass, thd, dynamic_range, power, testmode, loop, notch,
-            temperature, core, compliance, powerup, testmode_quiet, testmode_samples, follower,
-            clock_gate)}
+            temperature, core, compliance, powerup, testmode_quiet, testmode_samples, testmode_counter,
+            follower, clock_gate)}
 
 
 def format_value(value):

@@ -19,8 +19,9 @@ INPUTS = {
     "dynamic_range": ("dynamic_range", ["noise.txt", "ac_bp.txt", "tran_amp_0.txt", "tran_amp_3.txt", "params.txt",
                                         "noise_devices.txt"]),
     "power": ("power", ["power.txt"]),
-    "testmode": ("testmode", ["ac_bp.txt", "tran_test.txt", "params.txt", "counter.txt"]),
+    "testmode": ("testmode", ["ac_bp.txt", "tran_test.txt", "params.txt"]),
     "testmode_samples": ("testmode", ["ac_bp.txt", "tran_test.txt", "params.txt"]),
+    "testmode_counter": ("testmode", ["tran_test.txt", "params.txt", "counter.txt"]),
     "loop": ("loop", ["loop_light.txt", "loop_heavy.txt", "params.txt"]),
     "notch": ("functions", ["ac_bp.txt", "ac_bs.txt"]),
 }
@@ -130,7 +131,7 @@ def test_testmode(monkeypatch, capsys):
 
 
 def test_testmode_counter(monkeypatch, capsys):
-    figures = passes("testmode", CASES / "testmode", monkeypatch, capsys)
+    figures = passes("testmode_counter", CASES / "testmode", monkeypatch, capsys)
     assert figures["code"] == 816
     assert figures["code_expected"] == pytest.approx(816, abs=1e-6)
     assert figures["count_error_counts"] == pytest.approx(0, abs=1e-6)
@@ -148,14 +149,14 @@ def write_counter(directory, **changes):
 def test_counter_error_has_its_sign(monkeypatch, capsys, tmp_path, changes, error):
     directory = copy_case("testmode", tmp_path)
     write_counter(directory, **changes)
-    figures = passes("testmode", directory, monkeypatch, capsys)
+    figures = passes("testmode_counter", directory, monkeypatch, capsys)
     assert figures["count_error_counts"] == pytest.approx(error, abs=1e-6)
 
 
 def test_counter_divided_clock(monkeypatch, capsys, tmp_path):
     directory = copy_case("testmode", tmp_path)
     write_counter(directory, code="204", range="1")
-    figures = passes("testmode", directory, monkeypatch, capsys)
+    figures = passes("testmode_counter", directory, monkeypatch, capsys)
     assert figures["code_expected"] == pytest.approx(204, abs=1e-6)
     assert figures["counter_hz"] == pytest.approx(1 / 10.2e-6, rel=1e-6)
 
@@ -165,15 +166,15 @@ def test_counter_divided_clock(monkeypatch, capsys, tmp_path):
 def test_wrong_counter_fails(monkeypatch, capsys, tmp_path, changes):
     directory = copy_case("testmode", tmp_path)
     write_counter(directory, **changes)
-    fails("testmode", directory, monkeypatch, capsys)
+    fails("testmode_counter", directory, monkeypatch, capsys)
 
 
-def test_testmode_samples_needs_no_counter(monkeypatch, capsys, tmp_path):
+def test_counter_needs_its_record(monkeypatch, capsys, tmp_path):
     directory = copy_case("testmode", tmp_path)
     (directory / "counter.txt").unlink()
     figures = passes("testmode_samples", directory, monkeypatch, capsys)
     assert figures["freq_error_pct"] == pytest.approx(1.9608, abs=0.01)
-    fails("testmode", directory, monkeypatch, capsys)
+    fails("testmode_counter", directory, monkeypatch, capsys)
 
 
 def test_testmode_quiet_reads_as_testmode(monkeypatch, capsys):
