@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings counter flow \
-	edges model model_records model_spectrum
+	edges model model_records model_spectrum q_budget
 
 all: functions plots
 
@@ -84,6 +84,16 @@ model_records: setup layout model
 model_spectrum: setup layout model
 	signoff sim signoff/rakiq.toml model --corner tt --samples 0 --out build/model/tt
 	$(PYTHON) -m rakiq_meas.records spectrum build/model/tt/spec/model/tt build/model/spectrum/tt doc/model_spectrum.png
+
+# Q budget term by term (doc/q_budget.md): the model bench at three corners, the bandpass bench's 30 samples at tt,
+# then the tables in build/qbudget/tables.md
+QBUDGET := build/qbudget
+q_budget: setup layout model
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim -j 1 signoff/rakiq.toml model --corner $$corner --samples 0 --out $(QBUDGET)/$$corner || exit 1; \
+	done
+	signoff sim -j 2 signoff/rakiq.toml bandpass --corner tt --out $(QBUDGET)/bandpass_tt
+	$(PYTHON) -m rakiq_meas.q_budget $(QBUDGET) $(QBUDGET)/bandpass_tt $(QBUDGET)/tables.md
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true

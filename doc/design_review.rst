@@ -74,7 +74,9 @@ layout and the other blocks are schematics, unless a row says otherwise.
        The pfet sensor and its copies stay at 75 um2 and the pair load at 75 um2, and the follower's copies
        are 2/2 for their speed; the lost matching is covered by the 30-sample runs.
      - bandpass bench, 30 samples at each corner on the extracted core: Q from 0.956 to 1.085 (3 sigma about
-       the mean). Not run: the term-by-term split (pending q_budget_terms).
+       the mean). Term by term (`make q_budget`, doc/q_budget.md): corner spread 2.6% from the model (2.2% on
+       the transistors) against 5%, mismatch 6.4% at 3 sigma from the kit's coefficients against 5.2% from 30
+       samples at tt, both against 7%.
    * - R9
      - The MIM low corner with its perimeter term and mismatch give 26.7% f0 error at ff_hot.
      - high
