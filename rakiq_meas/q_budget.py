@@ -223,7 +223,7 @@ def mismatch_terms(sensitivity, devices, coefficients, scales, terms=MISMATCH):
             weights[key] = weights.get(key, 0.0) + sensitivity[parameter] * coefficient * scales[kind]
         variance = 0.0
         for instances, weight in weights.items():
-            sigma, model = group_sigma(devices, coefficients, list(instances))
+            sigma, _ = group_sigma(devices, coefficients, list(instances))
             variance += (weight * sigma) ** 2
         rows.append((label, members, 3 * math.sqrt(variance)))
     return rows
