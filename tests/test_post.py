@@ -21,7 +21,7 @@ INPUTS = {
     "power": ("power", ["power.txt"]),
     "testmode": ("testmode", ["ac_bp.txt", "tran_test.txt", "params.txt"]),
     "testmode_samples": ("testmode", ["ac_bp.txt", "tran_test.txt", "params.txt"]),
-    "testmode_counter": ("testmode", ["tran_test.txt", "params.txt", "counter.txt"]),
+    "testmode_counter": ("testmode_counter", ["tran_test.txt", "params.txt"]),
     "loop": ("loop", ["loop_light.txt", "loop_heavy.txt", "params.txt"]),
     "notch": ("functions", ["ac_bp.txt", "ac_bs.txt"]),
 }
@@ -131,49 +131,51 @@ def test_testmode(monkeypatch, capsys):
 
 
 def test_testmode_counter(monkeypatch, capsys):
-    figures = passes("testmode_counter", CASES / "testmode", monkeypatch, capsys)
+    figures = passes("testmode_counter", CASES / "testmode_counter", monkeypatch, capsys)
     assert figures["code"] == 816
     assert figures["code_expected"] == pytest.approx(816, abs=1e-6)
     assert figures["count_error_counts"] == pytest.approx(0, abs=1e-6)
     assert figures["counter_hz"] == pytest.approx(1 / 10.2e-6, rel=1e-6)
+    assert figures["done_us"] == pytest.approx(277.4)
     assert figures["range"] == 0
 
 
-def write_counter(directory, **changes):
-    entries = {"code": "816", "done_s": "2.774e-04", "range": "0", "timeout": "0", "clock_s": "1e-07"}
-    entries.update(changes)
-    (directory / "counter.txt").write_text("".join(f"{name} {value}\n" for name, value in entries.items()))
+def write_counter(directory, code=816, done_s=277.4e-6, range_bit=0, extra=()):
+    sys.path.insert(0, str(CASES))
+    from make_cases import write_counter_vcd
+    write_counter_vcd(directory / "counter.vcd", code, done_s, range_bit, extra)
 
 
-@pytest.mark.parametrize("changes, error", [({"code": "818"}, 2), ({"code": "408"}, -408)])
-def test_counter_error_has_its_sign(monkeypatch, capsys, tmp_path, changes, error):
-    directory = copy_case("testmode", tmp_path)
-    write_counter(directory, **changes)
+@pytest.mark.parametrize("code, error", [(818, 2), (408, -408)])
+def test_counter_error_has_its_sign(monkeypatch, capsys, tmp_path, code, error):
+    directory = copy_case("testmode_counter", tmp_path)
+    write_counter(directory, code=code)
     figures = passes("testmode_counter", directory, monkeypatch, capsys)
     assert figures["count_error_counts"] == pytest.approx(error, abs=1e-6)
 
 
 def test_counter_divided_clock(monkeypatch, capsys, tmp_path):
-    directory = copy_case("testmode", tmp_path)
-    write_counter(directory, code="204", range="1")
+    directory = copy_case("testmode_counter", tmp_path)
+    write_counter(directory, code=204, range_bit=1)
     figures = passes("testmode_counter", directory, monkeypatch, capsys)
     assert figures["code_expected"] == pytest.approx(204, abs=1e-6)
     assert figures["counter_hz"] == pytest.approx(1 / 10.2e-6, rel=1e-6)
 
 
-@pytest.mark.parametrize("changes", [{"timeout": "1"}, {"range": "2"}, {"done_s": "2.79e-04"},
-                                     {"done_s": "1e-04"}, {"code": "0"}, {"code": "816.5"}])
+@pytest.mark.parametrize("changes", [{"done_s": 279e-6}, {"done_s": 100e-6}, {"code": 0},
+                                     {"extra": ["#300000000", "0."]}, {"extra": ["#300000000", "x!"]},
+                                     {"extra": ["#300000000", "1/"]}, {"extra": ["#300000000", "10"]},
+                                     {"extra": ["#30000000a"]}, {"extra": ["1~"]}])
 def test_wrong_counter_fails(monkeypatch, capsys, tmp_path, changes):
-    directory = copy_case("testmode", tmp_path)
+    # late or early done, no code, done falling, an unknown bit, timeout or overflow set, garbled lines
+    directory = copy_case("testmode_counter", tmp_path)
     write_counter(directory, **changes)
     fails("testmode_counter", directory, monkeypatch, capsys)
 
 
 def test_counter_needs_its_record(monkeypatch, capsys, tmp_path):
-    directory = copy_case("testmode", tmp_path)
-    (directory / "counter.txt").unlink()
-    figures = passes("testmode_samples", directory, monkeypatch, capsys)
-    assert figures["freq_error_pct"] == pytest.approx(1.9608, abs=0.01)
+    directory = copy_case("testmode_counter", tmp_path)
+    (directory / "counter.vcd").unlink()
     fails("testmode_counter", directory, monkeypatch, capsys)
 
 
