@@ -42,13 +42,13 @@ set wr_vecnames
 option numdgt=8
 tran 0.2n 28u 0 1n
 let gate_power = v(vdd) * i(vgate)
-let clock_charge = abs(i(vclk))
 meas tran filter_power avg gate_power from=5u to=20u
-meas tran clock_pin_current avg clock_charge from=5u to=20u
+* charge that the clock source gives to the pin over one rising edge and its high phase
+meas tran clock_pin_charge integ i(vclk) from=10u to=10.049u
 echo "vdd $&vhigh" > params.txt
 echo "clock_hz $&fclock" >> params.txt
 echo "filter_power $&filter_power" >> params.txt
-echo "clock_pin_current $&clock_pin_current" >> params.txt
+echo "clock_pin_charge $&clock_pin_charge" >> params.txt
 wrdata tran_gate.txt v(clk) v(ten) v(gated)
 .endc
 .end

@@ -278,10 +278,13 @@ def clock_gate(run):
     vdd = params.positive("vdd")
     time, (clock, enable, gated) = read_table(run / "tran_gate.txt", 4)
     check = check_gate(time, clock, enable, gated, vdd)
-    # the clock pin's charge per cycle (the mean of |i| is 2 C vdd f) is what the chip's clock driver pays for
+    # the pin's charge for one rising edge, as a capacitance, is what the chip's clock driver pays for; ngspice
+    # counts a source's delivered current as negative
     filter_power = params.positive("filter_power")
     clock_hz = params.positive("clock_hz")
-    clock_pin_cap = params.positive("clock_pin_current") / (2 * vdd * clock_hz)
+    clock_pin_cap = -params.number("clock_pin_charge") / vdd
+    if clock_pin_cap <= 0:
+        raise MeasureError("the clock source must deliver charge on its rising edge")
     return [("pulse_errors", check.errors), ("expected_pulses", check.expected), ("passed_pulses", check.passed),
             ("missing_pulses", check.missing), ("extra_pulses", check.extra), ("runt_pulses", check.runts),
             ("filter_power_uw", 1e6 * filter_power), ("clock_pin_cap_ff", 1e15 * clock_pin_cap),

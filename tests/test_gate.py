@@ -81,7 +81,7 @@ def write_case(directory, **params):
         handle.write(" time v(clk) v(ten) v(gated)\n")
         for row in zip(time, clock, enable, gated):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    entries = {"vdd": "1.8", "clock_hz": "1e7", "filter_power": "1.2e-07", "clock_pin_current": "7.2e-07"}
+    entries = {"vdd": "1.8", "clock_hz": "1e7", "filter_power": "1.2e-07", "clock_pin_charge": "-3.6e-14"}
     entries.update(params)
     (directory / "params.txt").write_text("".join(f"{name} {value}\n" for name, value in entries.items()))
 
@@ -99,12 +99,13 @@ def test_post(monkeypatch, capsys, tmp_path):
     assert code == 0
     assert figures["pulse_errors"] == 0
     assert figures["filter_power_uw"] == pytest.approx(0.12)
-    # 0.72 uA of mean |i| at 10 MHz and 1.8 V is 20 fF
+    # 36 fC delivered on a 1.8 V edge is 20 fF
     assert figures["clock_pin_cap_ff"] == pytest.approx(20.0)
     assert figures["clock_driver_power_uw"] == pytest.approx(20e-15 * 1.8 ** 2 * 1e7 * 1e6)
 
 
-@pytest.mark.parametrize("params", [{"filter_power": "-1e-7"}, {"clock_hz": "0"}, {"vdd": "x"}])
+@pytest.mark.parametrize("params", [{"filter_power": "-1e-7"}, {"clock_hz": "0"}, {"vdd": "x"},
+                                    {"clock_pin_charge": "3.6e-14"}])
 def test_post_wrong_params_fail(monkeypatch, capsys, tmp_path, params):
     write_case(tmp_path, **params)
     code, figures = run_post(tmp_path, monkeypatch, capsys)
