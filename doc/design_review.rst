@@ -90,9 +90,12 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - high
      - The counter's clock is gated by test_en (with the counter), the comparator output is tied low in filter
        mode, power budgeted branch by branch.
-     - power bench: 23.79 uW at tt (all-pass), branch currents in its log. The counter's gated netlist is not in
-       the bench yet; OpenROAD's report_power on the routed counter (flow bench, tt) gives 0.285 uW in filter
-       mode, plus 0.488 uW for the clk pin's load (doc/counter.md).
+     - power bench: 23.79 uW at tt (all-pass), branch currents in its log. The counter is not in the power
+       bench, whose transient would then carry the clock's edges. The clock_gate bench runs the cells that the
+       flow placed on clk and test_en (input buffer, latch, and gate, the tree's root and leaves) on the kit's
+       transistors with the 10 MHz clock running: 0.096 to 0.352 uW in filter mode (row counter_filter_power,
+       0.5 uW), and the clk pin takes 12 fF from the chip's clock driver. OpenROAD's report_power on the
+       routed counter (flow bench, tt) gives 0.285 uW in filter mode (doc/counter.md).
    * - R11
      - With the electrode removed, the follower's margin falls to 17 to 26 deg.
      - medium
@@ -117,16 +120,21 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - A 32-period wait lets a slow start be counted.
      - medium
      - The counter waits 64 periods.
-     - The counter waits 64 periods (counter bench, recorded comparator edges of the testmode bench at tt: 823
-       against 822.48 from their periods); the testmode bench shows the oscillation settled within 2.2 periods,
-       and within 11.7 periods from a quiet start. The counter is not yet in ngspice with the transistors
-       (pending testmode_counter).
+     - The counter waits 64 periods. The testmode_counter bench co-simulates it with the transistors through
+       d_cosim at every corner and compares its code with the comparator's eight periods before done (row
+       testmode_counter, within one count): 823 against 822.46 at tt. The counter bench replays the comparator
+       edges recorded from that run. The testmode bench shows the oscillation settled within 2.2 periods, and
+       within 11.7 periods from a quiet start.
    * - R15
      - The test-mode transient with the counter in ngspice was not in the CPU budget.
      - low
      - Budget about 3 minutes a corner.
-     - Comes with the counter. The whole rakiq.toml run, testmode with 10 samples included, took 24 minutes on
-       8 cores.
+     - A real-edged clock holds the time step near a nanosecond for the whole run. 30 us of the test mode took
+       110 s against 17 s with the clock as events (scratch decks at tt), and the full run had not ended after
+       signoff's 30 minutes at tt. The testmode_counter bench therefore gives the counter its clock as events
+       (3.8 minutes of CPU at tt), the clock_gate bench runs the real-edged clock through the gate's cells at
+       every corner (30 s), and `make testmode_clock` runs the whole measurement with the real-edged clock
+       outside CI.
    * - S1
      - The counter's clock stops while test_en is low, so its synchronised clear never acts and a second test
        returns the first result.

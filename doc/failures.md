@@ -181,3 +181,21 @@ In filter mode the idle copies are held off, since their gate load on tsn and ts
 notch bench at tt reads 33.3 dB against 34.4 dB before, because the old pfet copy sat partly on and loaded tsp
 with 0.38 pF, against 0.15 pF now (notch bench, extracted core). The same load moves it to 46.3 dB at ss_cold
 (38.8 dB before) and 26.8 dB at ff_hot, where it already read 28.0 dB against 30 dB before the change.
+
+## Counter in ngspice: a second analysis and analog outputs
+The first test-mode deck with the counter ran the band-pass ac analysis and then the transient. d_cosim's Icarus
+simulation runs once per process, so the transient set it up again with no ports ("This VVP simulation has already
+run and can not be reused") and the counter saw no inputs. The counter now runs in a deck of its own
+(testmode_counter) with the transient alone, and testmode keeps the ac analysis. The next deck bridged the counter's
+outputs back to analog nodes for reading. When done and the code changed, the bridge's breakpoint made the analog
+step retreat behind Icarus's time and ngspice stopped with "time reversal in Icarus Shim VPI" 0.1 us before the
+end of the count (scratch run at tt). The outputs now stay events and are written by eprvcd to a VCD file that the
+post script reads. In the same deck the output list had range, overflow and done out of the module's order, which
+put overflow on the node read as done. The list follows the port order of rakiq_counter.
+
+## Real-edged clock in the whole test-mode run
+With the counter's 10 MHz clock as a pulse source with 1 ns edges, every edge is a breakpoint, and the transient
+took about 40 time points a clock period against 4 with the clock as events. 30 us of the test mode took 110 s
+against 17 s (scratch decks at tt), and the full run had not ended after signoff's 30 minutes at tt. The
+testmode_counter bench gives the counter its clock as events, the clock_gate bench runs the real-edged clock
+through the gate's cells, and `make testmode_clock` keeps the whole real-edged run outside CI.
