@@ -94,17 +94,16 @@ the gated clock must not toggle.
 | overflow | 100 kHz during the wait, then 4 kHz: overflow, range and 4095 |
 | recorded edges | comparator rises from the transistor test-mode run, against the periods between them |
 
-The recorded case tests/cases/counter/comp_edges.txt holds the comparator's 117 rising edges after test_en
-from the testmode bench at tt with the extracted core (97.27 kHz), and it is made by `make edges`, which runs
-`signoff sim signoff/rakiq.toml testmode --corner tt` and `python -m rakiq_meas.edges`. The testbench replays
-them from the record's test_en time and expects 822.48 counts from the periods that the counter sees. It
-reads 823.
+The recorded case tests/cases/counter/comp_edges.txt holds the comparator's 92 rising edges after test_en from
+the testmode_counter bench at tt with the extracted core (97.31 kHz mean), and it is made by `make edges`, which
+runs `signoff sim signoff/rakiq.toml testmode_counter --corner tt` and `python -m rakiq_meas.edges`. The
+testbench replays them from the record's test_en time and checks the code against the periods that the counter
+sees, within one count.
 
 `signoff sim signoff/rakiq.toml counter` gives failures = 0 and checks = 126 in 4.6 s of CPU time. The planted
 fault tests/faults/clear_on_gated_clock.patch moves the clear onto the gated clock. Applied with `patch -p1` to a
 copy of the project, the same command there gives failures = 83 of 126. Its [[fault]] entry in
-signoff/rakiq.toml has not been run through `signoff run --only faults`, which first runs every row on a clean
-copy.
+signoff/rakiq.toml is run by `signoff run`.
 
 ## Implementation
 
@@ -144,8 +143,40 @@ Test mode spends 26.6 uW in the flip-flops and 22.2 uW in the clock tree. In fil
 is stopped at the gate's output by set_sense, because OpenSTA otherwise carries it past the gate, and case
 analysis on the gate's enable crashed report_power in this OpenROAD build.
 
+## With the transistors
+
+The testmode_counter bench runs the counter with the whole filter on transistors in one ngspice transient, at
+every corner. d_cosim runs rtl/rakiq_counter.sv in Icarus (build/rtl/rakiq_counter.vvp, made by `make rtl`).
+test_en and comp reach it through bridges at vdd/2 from the analog pins, and its 10 MHz clock is an event source
+with 1 ns edges. The outputs stay events and are written to a VCD file. The post script takes the last eight
+comparator periods before done from the analog waveform and compares the code with their length in clock cycles
+(row testmode_counter, within one count).
+
+Figures from `signoff sim signoff/rakiq.toml testmode_counter --corner C`, extracted core, 3.8 to 6 minutes of
+CPU a corner.
+
+| Corner | Code | From the comparator's periods | done after test_en |
+|---|---|---|---|
+| tt | 823 | 822.46 | 741.6 us |
+| ss_cold | 951 | 950.83 | 857.6 us |
+| ff_hot | 715 | 714.75 | 644.5 us |
+
+The clock_gate bench runs a real-edged clock (1 ns edges through 1 kOhm) through the cells that the flow placed on
+clk and test_en, on the kit's transistors: test_en's input buffer, the gate's latch and AND, and the tree's root
+with its eight leaves. test_en rises and falls once in a low and once in a high phase of the clock, and each of
+the 40 pulses that the gate must pass is checked whole, with none missing or added (row clock_gate_pulses).
+
+| Corner | Pulse errors | Filter-mode supply power | clk pin load |
+|---|---|---|---|
+| tt | 0 of 40 | 0.128 uW | 12.0 fF |
+| ss_cold | 0 of 40 | 0.096 uW | 11.7 fF |
+| ff_hot | 0 of 40 | 0.352 uW | 12.0 fF |
+
+The filter-mode power is held by the row counter_filter_power (0.5 uW). The pin load is charged by the chip's
+clock driver, 0.31 to 0.47 uW at 10 MHz. `make testmode_clock` runs the testmode_counter bench with the
+real-edged clock in place of the event source, once at tt, outside CI.
+
 ## Not run
 
-The routed netlist has not been simulated at gate level. The counter has not yet been co-simulated with the
-transistors in ngspice, and the power bench does not include its gated netlist (design review, R10 and R14).
-DRC and LVS of the counter's layout were not run.
+The routed netlist has not been simulated at gate level, and only its clock entry runs on transistors. DRC and
+LVS of the counter's layout were not run.
