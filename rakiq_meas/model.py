@@ -1,4 +1,3 @@
-import os
 import re
 import resource
 import subprocess
@@ -10,7 +9,7 @@ import numpy as np
 from rakiq_meas.data import MeasureError, read_named_table, read_params, read_response, read_table
 from rakiq_meas.extract import (core_parameters, follower_parameters, fstage_harmonics, group_noise,
                                 noise_densities, pair_shape, read_complex, read_noise_listing)
-from rakiq_meas.post import format_value
+from rakiq_meas.post import command_environment, print_figures
 from rakiq_meas.response import at_frequency, bandpass_peak, phase_deg, phase_error_deg
 from rakiq_meas.spectrum import noise_rms
 
@@ -217,30 +216,16 @@ def main(argv):
     if argv:
         print("usage: python3 -m rakiq_meas.model", file=sys.stderr)
         return 2
-    try:
-        directory = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set", file=sys.stderr)
+    environment = command_environment("model")
+    if environment is None:
         return 2
+    directory, header, netlist = environment
 
     try:
-        with np.errstate(divide="raise", over="raise", invalid="raise"):
-            result = measure(directory, header, netlist)
-    except (MeasureError, FloatingPointError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
+        return print_figures("model", lambda run: measure(run, header, netlist), directory)
     finally:
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"model: {used.ru_utime + used.ru_stime:.1f} s of simulator time", file=sys.stderr)
-
-    for name, value in result:
-        if not np.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-    print("\n".join(f"{name} = {format_value(value)}" for name, value in result))
-    return 0
 
 
 if __name__ == "__main__":

@@ -362,6 +362,16 @@ def main(argv):
     return print_figures(f"post {bench}", BENCHES[bench], Path(os.environ["SIGNOFF_DIR"]))
 
 
+def command_environment(label):
+    # a command bench's folder, corner header and netlist, as signoff hands them over
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    except KeyError as error:
+        print(f"{label}: {error.args[0]} is not set", file=sys.stderr)
+        return None
+
+
 def print_figures(label, measure, run):
     try:
         with np.errstate(divide="raise", over="raise", invalid="raise"):

@@ -1,11 +1,10 @@
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 from rakiq_meas.data import MeasureError
-from rakiq_meas.post import loop, print_figures
+from rakiq_meas.post import command_environment, loop, print_figures
 
 CELL = "rakiq_ccfta"
 PROBED = "rakiq_ccfta_probe"
@@ -61,13 +60,10 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m rakiq_meas.probe DECK", file=sys.stderr)
         return 2
-    try:
-        directory = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except KeyError as error:
-        print(f"probe: {error.args[0]} is not set", file=sys.stderr)
+    environment = command_environment("probe")
+    if environment is None:
         return 2
+    directory, header, netlist = environment
     deck = Path(argv[0]).read_text().splitlines()
 
     try:
