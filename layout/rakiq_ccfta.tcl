@@ -1,10 +1,11 @@
 # device sizes: w and l in um, w over all nf fingers. xmn1 and xmp2 stand for the schematic's
-# four parallel units each (xmn1a to xmn1d, xmp2a to xmp2d), which lvs merges
+# five parallel units each (xmn1a to xmn1e, xmp2a to xmp2e), which lvs merges. their finger counts divide over
+# the four and eight common-centroid places, so their fingers are slightly narrower than the single units'
 set sizes {
-    xmn1  nlvt 400   1.5  40
+    xmn1  nlvt 500   1.5  48
     xmn2  nlvt 100   1.5  10
     xmp1  p    165   1.2  12
-    xmp2  p    660   1.2  48
+    xmp2  p    825   1.2  64
     xmsn  nlvt 30    5    4
     xms   p    15    5    2
     xmc   p    20    0.5  2

@@ -8,20 +8,22 @@
 * both pfets sit in one n-well at y. a follower whose well stays still while its source moves has a steeper
 * slope than one whose well moves with it, and that brings the pfet's slope to the nfet's, so If against v(f)
 * stays odd and the band-pass loses most of its second harmonic
-* the pfet's subthreshold slope falls about 17% from 0 to 70 C while the nfet's holds. with the nfet diode four times
-* its follower and the pfet follower four times its diode, the followers' current falls against Ib1 as the pfet's
-* share grows, so Rf and f0 hold with the ptat reference. the pfet's size sets where the two slopes match (near
+* the pfet's subthreshold slope falls about 17% from 0 to 70 C while the nfet's holds. with the nfet diode five times
+* its follower and the pfet follower five times its diode, the followers' current falls against Ib1 as the pfet's
+* share grows, so Rf and f0 hold with the ptat reference (four to one left 2.6% of drift over 0 to 70 C). the pfet's size sets where the two slopes match (near
 * 30 C, where the second harmonic is least), and its drain junctions load tsn, so a wider pfet raises q
-xmn1a ib1 ib1 y y sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58 $ diode, four units of the follower
+xmn1a ib1 ib1 y y sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58 $ diode, five units of the follower
 xmn1b ib1 ib1 y y sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
 xmn1c ib1 ib1 y y sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
 xmn1d ib1 ib1 y y sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
+xmn1e ib1 ib1 y y sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58
 xmp1 vss vss y y sky130_fd_pr__pfet_01v8 w=165 l=1.2 ad=47.85 as=47.85 pd=330.58 ps=330.58 $ diode, 198 um2
 xmn2 dn ib1 f f sky130_fd_pr__nfet_01v8_lvt w=100 l=1.5 ad=29 as=29 pd=200.58 ps=200.58 $ follower, 150 um2, deep n-well
-xmp2a tsn vss f y sky130_fd_pr__pfet_01v8 w=165 l=1.2 ad=47.85 as=47.85 pd=330.58 ps=330.58 $ follower, four units of the diode, one n-well with it
+xmp2a tsn vss f y sky130_fd_pr__pfet_01v8 w=165 l=1.2 ad=47.85 as=47.85 pd=330.58 ps=330.58 $ follower, five units of the diode, one n-well with it
 xmp2b tsn vss f y sky130_fd_pr__pfet_01v8 w=165 l=1.2 ad=47.85 as=47.85 pd=330.58 ps=330.58
 xmp2c tsn vss f y sky130_fd_pr__pfet_01v8 w=165 l=1.2 ad=47.85 as=47.85 pd=330.58 ps=330.58
 xmp2d tsn vss f y sky130_fd_pr__pfet_01v8 w=165 l=1.2 ad=47.85 as=47.85 pd=330.58 ps=330.58
+xmp2e tsn vss f y sky130_fd_pr__pfet_01v8 w=165 l=1.2 ad=47.85 as=47.85 pd=330.58 ps=330.58
 
 * follower current sensors
 xmsn tsn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ senses the pfet follower, 150 um2 for matching
