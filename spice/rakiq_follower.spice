@@ -21,11 +21,11 @@ xsink_b iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=
 xsink_c iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 2 Ib, low gm/I for noise
 xsink_d iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 2 Ib, low gm/I for noise
 xreturn pdiode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1 Ib, long for low noise
-xcommon_gate pdiode drive iin vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ smallest gate keeps the drive pole high
+xcommon_gate pdiode drive iin vss sky130_fd_pr__nfet_01v8_lvt w=1.375 l=0.15 ad=0.39875 as=0.39875 pd=3.33 ps=3.33 $ lower v_gs gives the pair 25 mV more drain at 1.62 V, ff, for its gain
 * the series triode damps the input capacitor against the rising input impedance with no source capacitance.
 * its gate on tail makes its resistance fall with Ib, as the input impedance does
-xinput_damp iin tail input_rc vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 13 kOhm at code 10
-xinput_cap input_rc vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF keeps 60 degrees or more with no source capacitance
+xinput_damp iin tail input_rc vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 26 kOhm at code 10, steals less of iin at 1 MHz, ff
+xinput_cap input_rc vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF keeps 50 degrees or more with no source capacitance
 
 * regulation amplifier
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=52.5 l=5 ad=15.225 as=15.225 pd=105.58 ps=105.58 $ 1.75 Ib, the most the power row leaves

@@ -8,13 +8,110 @@ outside CI. Slow and cold is the ss_cold corner itself.
 
 | Crossing | functions | Band-pass f0, Q | Test-mode error, start | Core HD2 at 0.46 Ib | Follower at 1 MHz, HD2 | Power-up settling |
 |---|---|---|---|---|---|---|
-| fast and hot at low supply (ff, 70 C, 1.62 V, cap low) | 4 (band-stop -1.17 dB at 10 f0) | 110.0 kHz, 1.057 | 0.87%, 2.1 periods | 0.45% | -0.82 dB, 1.34% | 626 us |
-| slow and cold, low capacitance (ss, 0 C, 1.62 V, cap low) | 5 | 106.4 kHz, 1.058 | 1.99%, 1.2 periods | 0.66% | 0.28 dB, 1.48% | 738 us |
-| fast and hot, high capacitance (ff, 70 C, 1.98 V, cap high) | 5 | 90.2 kHz, 0.987 | 0.01%, 2.1 periods | 0.38% | -0.68 dB, 1.70% | 839 us |
+| fast and hot at low supply (ff, 70 C, 1.62 V, cap low) | 5 (band-stop -0.71 dB at 10 f0) | 110.0 kHz, 1.057 | 0.87%, 2.1 periods | 0.45% | -0.44 dB, 1.39% | 626 us |
+| slow and cold, low capacitance (ss, 0 C, 1.62 V, cap low) | 5 (band-stop +0.43 dB at 10 f0, all-pass ripple 1.47 dB) | 106.4 kHz, 1.058 | 1.99%, 1.2 periods | 0.66% | +0.61 dB, 1.53% | 738 us |
+| fast and hot, high capacitance (ff, 70 C, 1.98 V, cap high) | 5 (band-stop -0.34 dB at 10 f0) | 90.2 kHz, 0.987 | 0.01%, 2.1 periods | 0.38% | -0.36 dB, 1.72% | 839 us |
 
-Three figures miss at the crossings. At fast and hot with 1.62 V the follower's ports fall 0.82 dB at 1 MHz
-(against 0.5 dB), and the band-stop, carried by port 3 alone at 10 f0, falls 1.17 dB against its 1 dB template. The
-follower's common gate and amplifier tail have the least drain room at the low supply, and the fast devices' larger
-junction capacitance then lowers the follower's bandwidth. At fast and hot with high capacitance the ports fall
-0.68 dB at 1 MHz. At slow and cold with low capacitance the core's second harmonic is 0.66% against the 0.65% of its
-row. These cases are listed on signoff/pending as crossing rows; they are not yet mended.
+The functions and follower columns, and the band-pass of the first row, are from the follower with its present input
+sizes (common gate 1.375/0.15, damping triode 1.5/0.6), each from
+`signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1 --samples 0`. The other columns are from
+`make crossings` with the former input sizes (1/0.15 and 3/0.6). The core bench has no follower, so its column
+holds. The test mode, the band-pass at the other two crossings and the power-up settling were not rerun.
+
+Two figures miss at the crossings, both at slow and cold with low capacitance. The core's second harmonic is 0.66%
+against the 0.65% of its row, and the follower's ports now peak 0.61 dB at 1 MHz against 0.5 dB (0.28 dB with the
+former input sizes). They are listed on signoff/pending as crossing_slow_cap_low and crossing_slow_cap_low_follower.
+
+## Follower at 1 MHz
+
+With the former input sizes the follower's ports fell 0.82 dB at 1 MHz at fast and hot with 1.62 V, and 0.68 dB
+with high capacitance, against 0.5 dB. The band-stop, which port 3 alone carries at 10 f0, then fell 1.17 dB at
+the low supply against its 1 dB template. The figures below are from operating points and AC runs on copies of the
+follower bench's deck (port 1, 50 pF source).
+
+| Quantity at 1 MHz | ff, 1.98 V (ff_hot) | ff, 1.62 V | ss, 1.62 V, 0 C (ss_cold) |
+|---|---|---|---|
+| common gate drain room | 0.72 V | 0.36 V | 0.18 V |
+| pair input device drain room | 0.187 V | 0.158 V | 0.145 V |
+| amplifier gain, drive against iin | 17.2 | 15.8 | 17.5 |
+| input impedance | 2.15 kOhm at 16 deg | 2.35 kOhm at 15 deg | 2.30 kOhm at 20 deg |
+| pin against the Norton current | -0.39 dB | -0.72 dB | -0.18 dB |
+| common gate against the pin (the damping branch's share) | -0.19 dB | -0.23 dB | +0.12 dB |
+
+The common gate's drain sits one pfet v_sg under vdd, so at 1.62 V it keeps 0.36 V. Its short channel then
+loses part of its drain-induced threshold drop, its v_gs grows by 26 mV, and the drive node rises with it. The
+pair's input device, between the tail and the drive node, keeps 29 mV less, its output conductance grows by 18% and
+the amplifier's gain falls by 8%. The input impedance is then 10% higher against the 3.2 kOhm of the 50 pF source,
+and at fast and hot the damping branch (about 18 kOhm with 7 pF) takes a further 0.2 dB from the common gate. With
+high capacitance the 7 pF and port 3's 1.4 pF grow, and port 3's copy chain reads -0.28 dB at 1 MHz. At ss_cold
+the amplifier lags more, the input impedance is more inductive, and the same network peaks instead. Every gain
+that lowers the input impedance raises the ss_cold peak nearly twice as fast as it lifts the low-supply droop, so
+the mend combines a wider common gate with a damping triode of twice the resistance, which takes less from iin at
+fast and hot and gives less peaking at ss_cold.
+
+## Core second harmonic at slow and cold, low capacitance
+
+The core's second harmonic comes mostly from the loop's quadratic term, because the pfet follower's slope is above
+the nfet's when cold (the design failures, core second harmonic at ss_cold). It reads 0.61% at ss_cold and 0.66%
+at ss, 0 C with low capacitance, where the capacitors are smaller by the same ratio and f0 rises from 85 to
+106 kHz. The bias-side changes below moved it by 0.03% or less, and none brought it below 0.65%. The pfet follower's
+size, which sets the temperature where the slopes match, is in the drawn core and was not changed.
+
+## Attempts
+
+Each attempt was made once with the figure named. Scratch runs are ngspice on a copy of the bench's own deck
+(`build/crossings/.../run.sp` from the base run, extracted core, schematic blocks) with the block's lines edited,
+and the same rakiq_meas post-processing; they were not kept. The base runs were
+`signoff sim benches/crossings.toml follower --corner ff_hot_low_supply -j 1 --samples 0` (0.824 dB) and
+`signoff sim benches/crossings.toml core --corner ss_cold_cap_low -j 1 --samples 0` (0.660%).
+
+| Crossing | Attempt | Change | Figure at the crossing | Sign-off corners | Run | Result |
+|---|---|---|---|---|---|---|
+| fast, low supply and cap high | 1 | common gate 2/0.15, for 50 mV more drain on the pair | 0.397 dB at 1.62 V, 0.42 dB with cap high (scratch AC) | follower at 1 MHz 0.841 dB at ss_cold, 0.20 dB at ff_hot (scratch AC) | `signoff sim benches/crossings.toml follower --corner ff_hot_low_supply`, `signoff sim signoff/rakiq.toml follower --corner ss_cold`, both `-j 1 --samples 0`, on a scratch copy of the worktree | ss_cold peaks, not kept |
+| fast, low supply and cap high | 2 | damping triode 1/0.6 with common gate 1.25/0.15 | 0.393 dB at 1.62 V, 0.27 dB with cap high (scratch AC) | no-source margin 45.4 deg at ff_hot, code 31 (was 64.1 deg); 50 pF, no source and 100 pF 63.3, 54.2, 73.6 deg at tt and 64.1, 71.9, 73.7 deg at ss_cold; follower at 1 MHz +0.35 dB at ss_cold (scratch AC) | `signoff sim benches/crossings.toml follower --corner ff_hot_low_supply`, `signoff sim signoff/rakiq.toml loop --corner C`, `-j 1 --samples 0` | 0.4 deg of margin, not kept |
+| fast, low supply and cap high | 3 | damping triode 1.5/0.6 with common gate 1.375/0.15 | 0.444 dB at 1.62 V, 0.356 dB with cap high, band-stop -0.71 and -0.34 dB at 10 f0 | in the table below | `signoff sim benches/crossings.toml follower` and `functions` at both crossings, the sign-off benches below | kept |
+| slow, cap low | 1 | ib1 decoupling in the DAC 15 pF and 20 pF (10 pF) | 0.660%, 0.682% | | scratch core deck | no change, not kept |
+| slow, cap low | 2 | loop current ibr three quarters and one quarter (two) | 0.686%, 0.672% | | scratch core deck | worse, not kept |
+| slow, cap low | 3 | ib2 eight quarters (seven), for a lower Q | 0.663%, f0 112.8 kHz | | scratch core deck | no change, not kept |
+
+Scratch AC runs before the attempts showed the trade. Three zero-sink units in series (two) took the low-supply
+crossing to +0.04 dB but ff_hot to +0.42 dB. Two-finger pair devices, which halve the drive node's junction, cut
+the lag and with it the peaking, and left the low supply at -1.08 dB. A common gate of 1/0.3 read -1.30 dB.
+
+The kept sizes give the figures below at the sign-off corners, each from
+`signoff sim signoff/rakiq.toml BENCH --corner C -j 1 --samples 0`, extracted core and schematic blocks. The
+figures before the change are those of the follower note (extracted core table).
+
+| Figure | tt | ss_cold | ff_hot | Before, tt, ss_cold, ff_hot | Limit | Bench |
+|---|---|---|---|---|---|---|
+| Largest gain error at 1 MHz | 0.08 dB | 0.43 dB | 0.20 dB | 0.14, 0.09, 0.45 dB | 0.5 dB | follower |
+| Largest gain error at 100 kHz | 0.14 dB | 0.14 dB | 0.13 dB | 0.14, 0.14, 0.13 dB | 0.3 dB | follower |
+| Copy chain and port 3's delay at 1 MHz | 0.07 dB | 0.08 dB | 0.12 dB | 0.14, 0.27, 0.06 dB | 0.5 dB | follower |
+| Port phase at 100 kHz, largest | 7.2 deg | 7.6 deg | 6.9 deg | 7.5, 8.0, 7.1 deg | 3 deg | follower |
+| Port 3 second harmonic, 50 pF | 1.66% | 1.76% | 1.44% | 1.63, 1.71, 1.42% | 0.4% | follower |
+| Port 3 second harmonic, no source | 1.54% | 1.67% | 1.34% | 1.54, 1.66, 1.34% | 0.25% | follower |
+| Phase margin, 50 pF | 63.7 deg | 63.7 deg | 67.6 deg | 67.8, 66.4, 71.6 deg | 45 deg | loop |
+| Phase margin, no source | 61.6 deg | 75.3 deg | 51.9 deg | 67.9, 64.4, 64.1 deg | 45 deg | loop |
+| Phase margin, 100 pF | 73.3 deg | 72.6 deg | 77.5 deg | 75.9, 75.4, 79.7 deg | 45 deg | loop |
+| Functions meeting their template | 5 | 5 | 5 | 5, 5, 5 | 5 | functions |
+| Band-stop level at 10 f0 | -0.04 dB | 0.38 dB | -0.51 dB | -0.22, 0.17, -0.84 dB | within 1 dB | functions |
+| All-pass ripple | 1.12 dB | 1.08 dB | 1.36 dB | 1.14, 1.03, 1.38 dB | 1.5 dB | functions |
+| Band-stop notch depth | 34.7 dB | 38.9 dB | 28.2 dB | 34.4, 38.6, 27.8 dB | 30 dB, stretch | notch |
+| Filter power, worst function | 23.80 uW | | | 23.79 uW | 25 uW, about 0.8 uW of it for the counter | power |
+| Band-pass dynamic range | 40.4 dB | 38.3 dB | 42.0 dB | 40.4, 38.4, 41.9 dB | 38 dB | dynamic_range |
+| Low-pass THD | 0.053% | 0.025% | 0.079% | | 1% | thd |
+| Band-pass f0, Q | 98.1 kHz, 1.017 | 85.0 kHz, 1.010 | 113.0 kHz, 1.033 | | | bandpass |
+| Core second harmonic | 0.23% | 0.61% | 0.41% | | 0.65% | core |
+
+The no-source margin at ff_hot falls to 51.9 deg, at code 31, and the ss_cold dynamic range keeps 0.3 dB. Port 3's
+second harmonic, already a listed miss, rises by up to 0.05% with the source, and the no-source figures do not move.
+
+The same sizes move the slow, low-capacitance crossing from +0.28 to +0.61 dB at 1 MHz
+(`signoff sim benches/crossings.toml follower --corner ss_cold_cap_low -j 1 --samples 0`). The smaller capacitors
+there leave the input network with less damping, and it peaks as ss_cold does. Scratch AC runs of the same deck read
++0.28, +0.61, +0.35 and +0.51 dB there for the former sizes, the kept sizes, a 0.42/0.6 triode with the 1/0.15 common
+gate, and a 1.5/0.6 triode with a 1.25/0.15 common gate. The 0.42/0.6 triode meets all four corners at 1 MHz in
+scratch AC (+0.30 dB at ss_cold, -0.46 dB at the low supply), but the no-source margin at ff_hot fell with every
+step in triode resistance (64.1, 57.0, 51.9 and 45.4 deg for 3, 2, 1.5 and 1 um, with common gates of 1 to 1.5 um, scratch and signoff loop
+runs), so it
+was not run further. None of the sizes tried meets every crossing with a no-source margin above 50 deg.

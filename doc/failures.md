@@ -181,3 +181,14 @@ In filter mode the idle copies are held off, since their gate load on tsn and ts
 notch bench at tt reads 33.3 dB against 34.4 dB before, because the old pfet copy sat partly on and loaded tsp
 with 0.38 pF, against 0.15 pF now (notch bench, extracted core). The same load moves it to 46.3 dB at ss_cold
 (38.8 dB before) and 26.8 dB at ff_hot, where it already read 28.0 dB against 30 dB before the change.
+
+## Follower falling 0.82 dB at 1 MHz at 1.62 V, fast and hot
+At ff, 70 C and 1.62 V the ports fell 0.82 dB at 1 MHz against 0.5 dB, and 0.68 dB at 1.98 V with high
+capacitance (`signoff sim benches/crossings.toml follower`, extracted core). The common gate's drain sits one pfet
+v_sg under vdd, so at 1.62 V its short channel keeps less of its drain-induced threshold drop. The drive node rose
+by 26 mV, the pair's input device lost drain room and gain, and the input impedance rose 10% against the 50 pF
+source, while the damping triode took a further 0.2 dB from iin. A wider common gate alone, or less zero-diode
+current, lifted the droop but made ss_cold peak past +0.5 dB, since the amplifier lags most there. A common gate of
+1.375/0.15 with a damping triode of 1.5/0.6 (3/0.6) gives -0.44 and -0.36 dB at the two crossings and 0.43 dB at
+ss_cold. The no-source margin at ff_hot falls from 64.1 to 51.9 deg. The attempts are listed in Crossings of
+the corners, Attempts.

@@ -1,7 +1,7 @@
 # Input follower
 
 The follower holds iin at vcm with a regulated common gate and copies the electrode current into the three ports of
-the core. An nfet_01v8_lvt common gate of 1/0.15 carries 2 Ib from the input sink, and a pfet return source feeds
+the core. An nfet_01v8_lvt common gate of 1.375/0.15 carries 2 Ib from the input sink, and a pfet return source feeds
 1 Ib of it at its drain, so the pfet mirror above still carries Ib minus the electrode current. A pfet pair at
 1.75 Ib compares iin with vcm and drives the common gate's gate. A diode from the drive node into a 12.8 pF
 capacitor sets the amplifier's gain to about 20 above 15 kHz, flat to a few MHz, so the source capacitance is the
@@ -46,8 +46,8 @@ draws current.
 | bias | ibf diode, feed, input sink units | nfet_01v8_lvt 4/20 each | Ib, 0.5 Ib, 2 Ib |
 | bias | pfet diode; return, tail, port sources | pfet_01v8 15/5; 30/5, 52.5/5, 30/5 | 0.5 Ib; Ib, 1.75 Ib, Ib |
 | bias | cascode feed into an nfet_01v8 4/20 diode | pfet_01v8 3.75/5 | 0.125 Ib |
-| input | common gate | nfet_01v8_lvt 1/0.15 | 2 Ib |
-| input | damping triode, capacitor | nfet_01v8 3/0.6, MIM 60 by 60 (7 pF) | none |
+| input | common gate | nfet_01v8_lvt 1.375/0.15 | 2 Ib |
+| input | damping triode, capacitor | nfet_01v8 1.5/0.6, MIM 60 by 60 (7 pF) | none |
 | amplifier | pair, own n-well at tail | pfet_01v8 32/0.5 | 0.875 Ib each |
 | amplifier | load diode and copy | nfet_01v8_lvt 1/10 | 0.875 Ib |
 | amplifier | zero diode; zero sink; reference sink | nfet_01v8_lvt 0.42/0.5; two 0.42/20 in series; 1.2/20 | 0.02 Ib; 0.12 Ib |
@@ -130,6 +130,15 @@ Ports 1 and 2 read -5.0 to -5.2 degrees and 0.45% to 0.51% of second harmonic, a
 1 pF delay on the same extracted core the all-pass ripple was 1.29, 1.18 and 1.52 dB, the notch 33.0, 47.3 and
 26.6 dB, port 3's phase -7.2 degrees and its second harmonic 1.38% at ss_cold (functions, notch and follower
 benches).
+
+### Present input sizes
+
+Both tables above were run with a common gate of 1/0.15 and a damping triode of 3/0.6. At ff and 1.62 V that
+follower fell 0.82 dB at 1 MHz, so the common gate is now 1.375/0.15 and the triode 1.5/0.6 (the design failures,
+follower falling at 1.62 V). With these sizes the largest gain error at 1 MHz is 0.08, 0.43 and 0.20 dB at tt,
+ss_cold and ff_hot, and the smallest phase margin with no source 61.6, 75.3 and 51.9 deg. The functions, power,
+dynamic range, THD, core and band-pass rows stay met, and the notch reads 34.7, 38.9 and 28.2 dB
+(`signoff sim signoff/rakiq.toml BENCH --corner C -j 1 --samples 0`, extracted core). Crossings of the corners, Attempts, gives every figure.
 
 ## Open points
 
