@@ -111,4 +111,4 @@ under PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
 | flow/ | the counter's OpenROAD flow: run.sh, its configuration, SDC and timing and power script |
 | layout/ | rakiq_ccfta.tcl, the Magic script that draws the core from the kit's device generators, and png.py for its picture |
 | model/ | rakiq.va, the Verilog-A model of the filter |
-| doc/ | datasheet, follower note, device table, design review, dynamic-range attempts, design failures, corner crossings, model |
+| doc/ | datasheet, follower note, device table, design review, dynamic-range attempts, design failures, corner crossings, model, open rows |
