@@ -9,7 +9,7 @@ outside CI. Slow and cold is the ss_cold corner itself.
 | Crossing | functions | Band-pass f0, Q | Test-mode error, start | Core HD2 at 0.46 Ib | Follower at 1 MHz, HD2 | Power-up settling |
 |---|---|---|---|---|---|---|
 | fast and hot at low supply (ff, 70 C, 1.62 V, cap low) | 5 (band-stop -0.71 dB at 10 f0) | 110.0 kHz, 1.057 | 0.87%, 2.1 periods | 0.45% | -0.44 dB, 1.39% | 626 us |
-| slow and cold, low capacitance (ss, 0 C, 1.62 V, cap low) | 5 (band-stop +0.43 dB at 10 f0, all-pass ripple 1.47 dB) | 106.4 kHz, 1.058 | 1.99%, 1.2 periods | 0.66% | +0.61 dB, 1.53% | 738 us |
+| slow and cold, low capacitance (ss, 0 C, 1.62 V, cap low) | 5 (band-stop +0.43 dB at 10 f0, all-pass ripple 1.47 dB) | 106.4 kHz, 1.058 | 1.99%, 1.2 periods | 0.51% | +0.61 dB, 1.53% | 738 us |
 | fast and hot, high capacitance (ff, 70 C, 1.98 V, cap high) | 5 (band-stop -0.34 dB at 10 f0) | 90.2 kHz, 0.987 | 0.01%, 2.1 periods | 0.38% | -0.36 dB, 1.72% | 839 us |
 
 The functions and follower columns, and the band-pass of the first row, are from the follower with its present input
@@ -18,9 +18,14 @@ sizes (common gate 1.375/0.15, damping triode 1.5/0.6), each from
 `make crossings` with the former input sizes (1/0.15 and 3/0.6). The core bench has no follower, so its column
 holds. The test mode, the band-pass at the other two crossings and the power-up settling were not rerun.
 
-Two figures miss at the crossings, both at slow and cold with low capacitance. The core's second harmonic is 0.66%
-against the 0.65% of its row, and the follower's ports now peak 0.61 dB at 1 MHz against 0.5 dB (0.28 dB with the
-former input sizes). They are listed on signoff/pending as crossing_slow_cap_low and crossing_slow_cap_low_follower.
+The core's column at slow and cold with low capacitance is from the core with its loop scaled five to one
+(`signoff sim benches/crossings.toml core --corner ss_cold_cap_low -j 1 --samples 0`); the core's other
+figures are from the former four-to-one loop.
+
+One figure misses at the crossings. At slow and cold with low capacitance the follower's ports peak 0.61 dB at 1 MHz
+against 0.5 dB (0.28 dB with the former input sizes). It is listed on signoff/pending as
+crossing_slow_cap_low_follower. The core's second harmonic there read 0.66% against the 0.65% of its row with the
+four-to-one loop and reads 0.51% with five to one.
 
 ## Follower at 1 MHz
 
@@ -54,8 +59,9 @@ fast and hot and gives less peaking at ss_cold.
 The core's second harmonic comes mostly from the loop's quadratic term, because the pfet follower's slope is above
 the nfet's when cold (the design failures, core second harmonic at ss_cold). It reads 0.61% at ss_cold and 0.66%
 at ss, 0 C with low capacitance, where the capacitors are smaller by the same ratio and f0 rises from 85 to
-106 kHz. The bias-side changes below moved it by 0.03% or less, and none brought it below 0.65%. The pfet follower's
-size, which sets the temperature where the slopes match, is in the drawn core and was not changed.
+106 kHz. The bias-side changes below moved it by 0.03% or less, and none brought it below 0.65%. The loop's
+scaling, which sets how the followers' currents move against Ib1 as the slopes part, was then taken from four to
+one to five to one for the f0 drift over temperature, and that brought the figure to 0.51% at this crossing.
 
 ## Attempts
 
