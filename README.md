@@ -86,6 +86,7 @@ Netgen, KLayout and the SKY130 kit under PDK_ROOT. Only a last line of `SIGNOFF 
 | `make test` | runs the measurement tests, builds the core's layout, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. It takes about half an hour; the verdict is the last line of each `signoff run`, before the pending list |
 | `make layout`, `make layout_plot` | builds build/layout/rakiq_ccfta.gds from layout/rakiq_ccfta.tcl, and its picture doc/layout.png |
 | `make devices`, `make crossings` | the device table of doc/devices.md and the corner crossings of doc/crossings.md |
+| `make datasheet` | the runs, tables and plots of doc/datasheet.md (about 17 minutes with two simulations at a time; not part of CI) |
 | `signoff sim signoff/rakiq.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 ## Layout of the repository
