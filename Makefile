@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings counter flow \
-	edges model rtl cells testmode_clock model_records model_spectrum q_budget
+	edges model rtl cells testmode_clock model_records model_spectrum q_budget datasheet
 
 all: functions plots
 
@@ -114,6 +114,34 @@ q_budget: setup layout model
 	done
 	signoff sim -j 2 signoff/rakiq.toml bandpass --corner tt --out $(QBUDGET)/bandpass_tt
 	$(PYTHON) -m rakiq_meas.q_budget $(QBUDGET) $(QBUDGET)/bandpass_tt $(QBUDGET)/tables.md
+
+# datasheet runs, outside CI: about 17 minutes with two simulations at a time. each run's cpu time goes to
+# build/datasheet/cpu, beside the run folders, because signoff empties its own folder first
+DATASHEET := build/datasheet
+DATASHEET_RUNS := testmode.tt testmode.ss_cold testmode.ff_hot powerup.tt powerup.ss_cold powerup.ff_hot \
+  testmode_quiet.tt distortion.tt tuning.tt tuning.ss_cold tuning.ff_hot output.tt output.ss_cold output.ff_hot \
+  compliance.tt compliance.ss_cold compliance.ff_hot power_modes.tt temperature.tt noise.tt input_impedance.tt \
+  supply.tt
+TIMED = /usr/bin/time -o $(DATASHEET)/cpu/$(notdir $@).txt -f "%U %S %e"
+
+datasheet: setup layout
+	rm -rf $(DATASHEET)
+	mkdir -p $(DATASHEET)/cpu
+	$(MAKE) -j2 $(DATASHEET_RUNS:%=$(DATASHEET)/%)
+	$(PYTHON) -m rakiq_meas.datasheet $(DATASHEET) doc > $(DATASHEET)/tables.md
+	@echo "tables in $(DATASHEET)/tables.md"
+
+# the temperature row is missed (signoff/pending) and signoff sim then exits 1, so this run counts when its
+# figure reached values.csv, which a void run never does
+$(DATASHEET)/temperature.%:
+	$(TIMED) signoff sim -j 1 signoff/rakiq.toml temperature --corner $* --out $@ \
+	  || grep -Eq "^f0_temperature_drift,$*,-?[0-9]" $@/spec/values.csv
+
+$(DATASHEET)/supply.%:
+	$(TIMED) signoff sim -j 1 signoff/rakiq.toml bandpass --corner $* --samples 0 --at vdd=1.62,1.8,1.98 --out $@
+
+$(DATASHEET)/%:
+	$(TIMED) signoff sim -j 1 signoff/rakiq.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 --out $@
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true

@@ -96,6 +96,7 @@ under PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
 | `make devices`, `make crossings` | the device table of doc/devices.md and the corner crossings of doc/crossings.md |
 | `make model` | compiles the Verilog-A model model/rakiq.va with OpenVAF into build/model/rakiq.osdi |
 | `make model_records`, `make model_spectrum` | the model's THD and dynamic range against amplitude at each corner, and its long spectrum (doc/model.md, doc/model_spectrum.png) |
+| `make datasheet` | the runs, tables and plots of doc/datasheet.md (about 17 minutes with two simulations at a time; not part of CI) |
 | `signoff sim signoff/rakiq.toml BENCH --corner tt` | one bench at one corner, while designing |
 
 ## Layout of the repository
