@@ -57,9 +57,9 @@ counter:
 # the counter as ngspice's d_cosim loads it in the testmode benches
 rtl: build/rtl/rakiq_counter.vvp
 
-build/rtl/rakiq_counter.vvp: rtl/rakiq_counter.sv
+build/rtl/rakiq_counter.vvp: rtl/rakiq_counter.sv benches/counter/rakiq_counter_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/rakiq_counter.sv
+	iverilog -g2012 -s rakiq_counter_cosim -o $@ rtl/rakiq_counter.sv benches/counter/rakiq_counter_cosim.sv
 
 # the kit's cells that the clock_gate bench runs, cut from the kit's library at build time
 GATE_CELLS := and2_1|dlxtn_1|clkbuf_4|clkdlybuf4s15_1

@@ -27,9 +27,8 @@ aclock clock_control clk_d clock_source
 .model pin_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rakiq_counter.vvp"]
 apins [ten comp] [ten_d comp_d] pin_in
-* the outputs stay events: a bridge back into the analog net made the analog step retreat behind Icarus at done
-acounter [clk_d ten_d comp_d] [count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
-+ range done overflow timeout] counter
+* the counter writes its result to counter.txt itself (rakiq_counter_cosim), so no event comes back at done
+acounter [clk_d ten_d comp_d] [idle] counter
 
 .control
 set wr_singlescale
@@ -40,7 +39,6 @@ option numdgt=8
 * long enough for 72 periods at the slowest corner
 tran 20n 950u 0 20n
 wrdata tran_test.txt v(comp)
-eprvcd count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 range done overflow timeout > counter.vcd
 let v = v(vdd)[0]
 echo "vdd $&v" > params.txt
 echo "t0 5e-06" >> params.txt

@@ -15,7 +15,6 @@ from rakiq_meas.response import (TEMPLATES, bandpass_peak, check_functions, coun
 from rakiq_meas.spectrum import (device_noise, dynamic_range_db, harmonic_amplitudes, noise_rms,
                                  one_percent_amplitude, thd_pct)
 from rakiq_meas.stability import phase_margin
-from rakiq_meas.vcd import read_vcd
 from rakiq_meas.worst import largest, smallest
 
 NAME = re.compile(r"[a-z0-9_]+$")
@@ -136,24 +135,19 @@ def testmode_counter(run):
     edges = rising_edges(time, comparator, vdd / 2)
     edges = edges[edges >= params.number("t0")]
 
-    values, changes = read_vcd(run / "counter.vcd")
-    names = [f"count{bit}" for bit in range(12)] + ["range", "done", "overflow", "timeout"]
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"counter.vcd: no {', '.join(missing)}")
-    unknown = [name for name in names if values[name] not in "01"]
-    if unknown:
-        raise MeasureError(f"counter.vcd: {', '.join(unknown)} end unknown")
-    if values["done"] != "1" or [value for _, value in changes["done"]] != ["1"]:
-        raise MeasureError("done must rise once and stay high")
+    # written by the counter itself when done rises
+    counter = read_params(run / "counter.txt")
+    flags = {name: counter.whole(name) for name in ("range", "overflow", "timeout")}
+    for name, value in flags.items():
+        if value not in (0, 1):
+            raise MeasureError(f"counter.txt: {name} must be 0 or 1, got {value}")
     for name in ("timeout", "overflow"):
-        if values[name] == "1":
+        if flags[name]:
             raise MeasureError(f"the counter ends with {name} set")
-    code = sum(1 << bit for bit in range(12) if values[f"count{bit}"] == "1")
-    divided = values["range"] == "1"
-    done_s = changes["done"][0][0]
-    reading = check_counter(edges, code, done_s, params.positive("clock_s"), divided)
-    return [("code", code), ("range", int(divided)), ("code_expected", reading.expected),
+    code = counter.whole("code")
+    done_s = counter.positive("done_s")
+    reading = check_counter(edges, code, done_s, params.positive("clock_s"), flags["range"])
+    return [("code", code), ("range", flags["range"]), ("code_expected", reading.expected),
             ("count_error_counts", reading.error_counts), ("counter_hz", reading.counter_hz),
             ("done_us", 1e6 * done_s)]
 

@@ -140,13 +140,13 @@ def test_testmode_counter(monkeypatch, capsys):
     assert figures["range"] == 0
 
 
-def write_counter(directory, code=816, done_s=277.4e-6, range_bit=0, extra=()):
-    sys.path.insert(0, str(CASES))
-    from make_cases import write_counter_vcd
-    write_counter_vcd(directory / "counter.vcd", code, done_s, range_bit, extra)
+def write_counter(directory, **changes):
+    entries = {"code": "816", "range": "0", "overflow": "0", "timeout": "0", "done_s": "2.774e-04"}
+    entries.update(changes)
+    (directory / "counter.txt").write_text("".join(f"{name} {value}\n" for name, value in entries.items()))
 
 
-@pytest.mark.parametrize("code, error", [(818, 2), (408, -408)])
+@pytest.mark.parametrize("code, error", [("818", 2), ("408", -408)])
 def test_counter_error_has_its_sign(monkeypatch, capsys, tmp_path, code, error):
     directory = copy_case("testmode_counter", tmp_path)
     write_counter(directory, code=code)
@@ -156,18 +156,16 @@ def test_counter_error_has_its_sign(monkeypatch, capsys, tmp_path, code, error):
 
 def test_counter_divided_clock(monkeypatch, capsys, tmp_path):
     directory = copy_case("testmode_counter", tmp_path)
-    write_counter(directory, code=204, range_bit=1)
+    write_counter(directory, code="204", range="1")
     figures = passes("testmode_counter", directory, monkeypatch, capsys)
     assert figures["code_expected"] == pytest.approx(204, abs=1e-6)
     assert figures["counter_hz"] == pytest.approx(1 / 10.2e-6, rel=1e-6)
 
 
-@pytest.mark.parametrize("changes", [{"done_s": 279e-6}, {"done_s": 100e-6}, {"code": 0},
-                                     {"extra": ["#300000000", "0."]}, {"extra": ["#300000000", "x!"]},
-                                     {"extra": ["#300000000", "1/"]}, {"extra": ["#300000000", "10"]},
-                                     {"extra": ["#30000000a"]}, {"extra": ["1~"]}])
+@pytest.mark.parametrize("changes", [{"done_s": "2.79e-04"}, {"done_s": "1e-04"}, {"code": "0"}, {"code": "x"},
+                                     {"code": "816.5"}, {"timeout": "1"}, {"overflow": "1"}, {"range": "2"}])
 def test_wrong_counter_fails(monkeypatch, capsys, tmp_path, changes):
-    # late or early done, no code, done falling, an unknown bit, timeout or overflow set, garbled lines
+    # late or early done, no code, an unknown code, timeout or overflow set, a garbled flag
     directory = copy_case("testmode_counter", tmp_path)
     write_counter(directory, **changes)
     fails("testmode_counter", directory, monkeypatch, capsys)
@@ -175,7 +173,7 @@ def test_wrong_counter_fails(monkeypatch, capsys, tmp_path, changes):
 
 def test_counter_needs_its_record(monkeypatch, capsys, tmp_path):
     directory = copy_case("testmode_counter", tmp_path)
-    (directory / "counter.vcd").unlink()
+    (directory / "counter.txt").unlink()
     fails("testmode_counter", directory, monkeypatch, capsys)
 
 

@@ -148,7 +148,8 @@ analysis on the gate's enable crashed report_power in this OpenROAD build.
 The testmode_counter bench runs the counter with the whole filter on transistors in one ngspice transient, at
 every corner. d_cosim runs rtl/rakiq_counter.sv in Icarus (build/rtl/rakiq_counter.vvp, made by `make rtl`).
 test_en and comp reach it through bridges at vdd/2 from the analog pins, and its 10 MHz clock is an event source
-with 1 ns edges. The outputs stay events and are written to a VCD file. The post script takes the last eight
+with 1 ns edges. A wrapper (benches/counter/rakiq_counter_cosim.sv) writes the result to counter.txt when done
+rises, so no event comes back into ngspice. The post script takes the last eight
 comparator periods before done from the analog waveform and compares the code with their length in clock cycles
 (row testmode_counter, within one count).
 

@@ -189,9 +189,11 @@ run and can not be reused") and the counter saw no inputs. The counter now runs 
 (testmode_counter) with the transient alone, and testmode keeps the ac analysis. The next deck bridged the counter's
 outputs back to analog nodes for reading. When done and the code changed, the bridge's breakpoint made the analog
 step retreat behind Icarus's time and ngspice stopped with "time reversal in Icarus Shim VPI" 0.1 us before the
-end of the count (scratch run at tt). The outputs now stay events and are written by eprvcd to a VCD file that the
-post script reads. In the same deck the output list had range, overflow and done out of the module's order, which
-put overflow on the node read as done. The list follows the port order of rakiq_counter.
+end of the count (scratch run at tt). Events alone, written by eprvcd, did the same in the sign-off run at tt,
+where done fell at another point of the step history. The counter now runs inside a wrapper
+(benches/counter/rakiq_counter_cosim.sv) that writes its result to counter.txt when done rises, and d_cosim's one
+output is a constant, so nothing comes back into ngspice. In the same deck the output list had range, overflow and
+done out of the module's order, which put overflow on the node read as done.
 
 ## Real-edged clock in the whole test-mode run
 With the counter's 10 MHz clock as a pulse source with 1 ns edges, every edge is a breakpoint, and the transient
