@@ -90,7 +90,7 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - high
      - The counter's clock is gated by test_en (with the counter), the comparator output is tied low in filter
        mode, power budgeted branch by branch.
-     - power bench: 23.79 uW at tt (all-pass), branch currents in its log. The counter is not in the power
+     - power bench: 23.84 uW at tt (all-pass), branch currents in its log. The counter is not in the power
        bench, whose transient would then carry the clock's edges. The clock_gate bench runs the cells that the
        flow placed on clk and test_en (input buffer, latch, and gate, the tree's root and leaves) on the kit's
        transistors with the 10 MHz clock running: 0.096 to 0.352 uW in filter mode (row counter_filter_power,
@@ -122,7 +122,8 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - The counter waits 64 periods.
      - The counter waits 64 periods. The testmode_counter bench co-simulates it with the transistors through
        d_cosim at every corner and compares its code with the comparator's eight periods before done (row
-       testmode_counter, within one count): 823 against 822.46 at tt. The counter bench replays the comparator
+       testmode_counter, within one count): 816 against 816.36 at tt, 941 against 940.73 at ss_cold and 713
+       against 713.23 at ff_hot. The counter bench replays the comparator
        edges recorded from that run. The testmode bench shows the oscillation settled within 2.2 periods, and
        within 11.7 periods from a quiet start.
    * - R15
@@ -192,8 +193,9 @@ scratch decks, and the revised plan (P1 to P5) was read once more before the fol
      - The core alone gave 0.96% second harmonic at 0.46 Ib at ss_cold.
      - high
      - The loop scaled four to one with 165/1.2 pfet units, so the two followers' slopes match near 30 C; ib1
-       held by 10 pF.
-     - core bench, row core_hd2: 0.24, 0.61 and 0.41% at tt, ss_cold and ff_hot, met.
+       held by 10 pF. The loop was later taken to five to one for the f0 drift over temperature.
+     - core bench, row core_hd2: 0.10, 0.48 and 0.57% at tt, ss_cold and ff_hot with five to one (0.24, 0.61
+       and 0.41% with four to one), met; row f0_temperature_drift 1.64% against 2%.
    * - C5
      - The DAC's reference chain carried a fifth of the output noise.
      - medium

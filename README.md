@@ -21,62 +21,73 @@ counter reads as a 12-bit code (doc/counter.md). It runs from 1.62 to 1.98 V ove
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rakiq.toml` (part of `make test`), except the counter's rows,
-which come from `signoff sim` of the counter and flow benches named in them. In that run the CCFTA core is
-the capacitance-only extraction of its drawn layout and the follower, DAC and test block are schematics, which is
-why signoff's table reads "on the schematic" for the whole-filter rows. The corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low). A range gives the smallest and largest value over the
-three corners, and the mismatch rows give mean ± 3 sigma of 30 fixed-seed samples (10 for the test-mode row).
-Every transfer figure is referred to the electrode source's Norton current. The two model rows come from
-`signoff sim signoff/rakiq.toml model` at each corner, model against the transistors with the extracted core, and
-are described in [doc/model.md](doc/model.md). The datasheet is [doc/datasheet.md](doc/datasheet.md).
+Every figure below comes from `signoff run signoff/rakiq.toml` (part of `make test`), run on the present netlists
+before CI. In that run the CCFTA core is the capacitance-only extraction of its drawn layout and the follower, DAC
+and test block are schematics, which is why signoff's table reads "on the schematic" for the whole-filter rows. The
+corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low). A range gives the
+smallest and largest value over the three corners, and the mismatch rows give mean ± 3 sigma of 30 fixed-seed
+samples (10 for the test-mode row). Every transfer figure is referred to the electrode source's Norton current. The
+model rows compare the Verilog-A model with the transistors (doc/model.md). The counter rows come from Icarus and the
+OpenROAD flow, and the testmode_counter row from the counter co-simulated with the transistors; those three benches
+run at one corner or at every corner as the rows say. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Functions meeting their template, tt | 5 | 5 | met |
 | Functions meeting their template, every corner | 5 | 5 | met |
-| Band-pass f0 at code 1 | ≤ 20 kHz | 9.36 to 12.24 kHz | met |
-| Band-pass f0 at code 31 | ≥ 200 kHz | 239.6 to 326.4 kHz | met |
-| Band-pass f0 at code 10, with mismatch | 75 to 125 kHz | 81.5 to 118.0 kHz | met |
-| Band-pass Q at code 10, with mismatch | 0.85 to 1.15 | 0.956 to 1.085 | met |
-| Low-pass THD, 10 kHz at 0.3 Ib | ≤ 1% | 0.026 to 0.078% | met |
-| Band-pass dynamic range | ≥ 38 dB | 38.45 to 41.88 dB | met |
-| Filter-mode power, tt | ≤ 25 uW | 23.79 uW | met |
+| Band-pass f0 at code 1 | ≤ 20 kHz | 9.38 to 12.17 kHz | met |
+| Band-pass f0 at code 31 | ≥ 200 kHz | 242.7 to 328.7 kHz | met |
+| Band-pass f0 at code 10, with mismatch | 75 to 125 kHz | 83.2 to 117.6 kHz | met |
+| Band-pass Q at code 10, with mismatch | 0.85 to 1.15 | 0.953 to 1.088 | met |
+| Low-pass THD, 10 kHz at 0.3 Ib | ≤ 1% | 0.029 to 0.081% | met |
+| Band-pass dynamic range | ≥ 38 dB | 38.96 to 42.00 dB | met |
+| Filter-mode power, tt | ≤ 25 uW | 23.84 uW | met |
 | Test-mode start from test enable | ≤ 50 periods | 0.15 to 2.16 | met |
-| Test-mode frequency against band-pass f0 | ≤ 5% | 0.81 to 1.01% | met |
-| Follower phase margin, 50 pF source, codes 1, 10, 31 | ≥ 45 deg | 66.4 to 71.6 deg | met |
-| Band-stop notch depth (stretch) | ≥ 30 dB | 28.0 to 38.8 dB | missed at ff_hot |
-| Model against transistors on band-pass f0 | ≤ 3% | 0.05 to 1.04% | met |
-| All-pass phase at f0 from the model (stretch) | ≤ 10 deg | 15.6 to 20.6 deg | missed |
-| Counter testbench failures, checks (Icarus, `signoff sim signoff/rakiq.toml counter`) | 0, ≥ 20 | 0 of 126 | met |
-| Counter setup and hold slack, slow and fast Liberty, 5% derate, routed (`signoff sim signoff/rakiq.toml flow`) | ≥ 0 ns | 39.642 ns, 0.173 ns | met |
-| Counter routing violations after detailed route (same run) | 0 | 0 | met |
+| Test-mode frequency against band-pass f0 | ≤ 5% | 1.00 to 1.27% | met |
+| Follower phase margin, 50 pF source, codes 1, 10, 31 | ≥ 45 deg | 63.7 to 67.6 deg | met |
+| Model against transistors on band-pass f0 | ≤ 3% | 0.15 to 1.21% | met |
+| Counter testbench failures (Icarus) | 0 | 0 | met |
+| Counter testbench checks | ≥ 20 | 126 | met |
+| Counter setup slack, slow and fast Liberty, 5% derate, routed | ≥ 0 ns | 39.642 ns | met |
+| Counter hold slack, same | ≥ 0 ns | 0.173 ns | met |
+| Counter routing violations after detailed route | 0 | 0 | met |
+| Band-stop notch depth (stretch) | ≥ 30 dB | 27.8 to 32.2 dB | missed at ff_hot |
+| All-pass phase at f0 from the model (stretch) | ≤ 10 deg | 15.8 to 21.1 deg | missed |
 
 Rows of the project's own:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Power-up settling, codes 1, 10, 31 | ≤ 2000 us | 710 to 871 us | met |
-| f0 span over 0 to 70 C, PTAT reference, tt | ≤ 2% | 2.58% | missed |
-| Core-alone second harmonic at 0.46 Ib | ≤ 0.65% | 0.23 to 0.61% | met |
-| Test-mode start from a 1 nA kick | ≤ 50 periods | 9.9 to 11.7 | met |
-| Test-mode frequency, 10 samples at tt | ≤ 5% | 0.13 to 2.55% | met |
-| vcm pin signal per ampere, code 31, 300 kHz | ≤ 100 Ohm | 0.59 to 0.61 Ohm | met |
-| Peak-gain change, iout from 0.2 to 1.4 V | ≤ 2% | 0.60 to 0.94% | met |
-| Flipped-follower sensor margin, codes 1, 10, 31 | ≥ 45 deg | 58.1 to 61.2 deg | met |
+| Counter's code against the comparator's 8 periods, counter and transistors in one run | ±1 count | -0.36 to 0.27 counts (codes 816, 941, 713) | met in `signoff sim` at each corner |
+| Gated clock pulses missing, extra or cut short, real-edged 10 MHz clock | 0 | 0 of 40 | met |
+| Counter clock gate and tree root, filter-mode supply power | ≤ 0.5 uW | 0.096 to 0.352 uW | met |
+| Power-up settling, codes 1, 10, 31 | ≤ 2000 us | 709 to 869 us | met |
+| f0 span over 0 to 70 C, PTAT reference, tt | ≤ 2% | 1.64% | met |
+| Core-alone second harmonic at 0.46 Ib | ≤ 0.65% | 0.10 to 0.57% | met |
+| Test-mode start from a 1 nA kick | ≤ 50 periods | 10.6 to 13.0 | met |
+| Test-mode frequency, 10 samples at tt | ≤ 5% | 0.05 to 1.56% | met |
+| vcm pin signal per ampere, code 31, 300 kHz | ≤ 100 Ohm | 0.56 to 0.59 Ohm | met |
+| Peak-gain change, iout from 0.2 to 1.4 V | ≤ 2% | 0.61 to 0.95% | met |
+| Flipped-follower sensor margin, codes 1, 10, 31 | ≥ 45 deg | 58.0 to 61.1 deg | met |
 | Least drain room in the core | ≥ 120 mV | 190 mV | met |
 | z and zc copy gains | 0.9 to 1.1 | 0.980 to 0.983 | met |
 | Transconductance z to f | 5 to 20 uS | 10.7 to 11.2 uS | met |
-| Follower phase at 100 kHz | ≤ 3 deg | 7.1 to 8.0 deg | missed |
-| Follower gain at 100 kHz, at 1 MHz, copy chain at 1 MHz | ≤ 0.3, 0.5, 0.5 dB | 0.14, 0.45, 0.27 dB at most | met |
-| Follower port second harmonic, 50 pF and no source | ≤ 0.4%, 0.25% | 1.71%, 1.66% at most (port 3) | missed |
-| Follower margin, no source and 100 pF | ≥ 45 deg | 64.1 deg, 75.4 deg at least | met |
-| iin against vcm | ±5 mV | -0.54 to 1.82 mV | met |
-| rakiq_ccfta alone (signoff/rakiq_ccfta.toml): DRC, LVS, Rf at code 10 | 0 errors, match, 20 to 35 kOhm | clean, match, 24.2 to 25.9 kOhm | met |
+| Follower phase at 100 kHz | ≤ 3 deg | 6.9 to 7.6 deg | missed |
+| Follower gain at 100 kHz, at 1 MHz, copy chain at 1 MHz | ≤ 0.3, 0.5, 0.5 dB | 0.15, 0.43, 0.12 dB at most | met |
+| Follower port second harmonic, 50 pF and no source | ≤ 0.4%, 0.25% | 1.77%, 1.67% at most (port 3) | missed |
+| Follower margin, no source and 100 pF | ≥ 45 deg | 51.9 deg, 72.6 deg at least | met |
+| iin against vcm | ±5 mV | -0.05 to 2.37 mV | met |
+| rakiq_ccfta alone (signoff/rakiq_ccfta.toml): DRC, LVS, Rf at code 10 | 0 errors, match, 20 to 35 kOhm | clean, match, 23.9 to 25.2 kOhm | met |
+
+The testmode_counter row failed in that sign-off run at tt, where ngspice stopped with a time reversal in d_cosim
+as the counter's outputs came back at done (doc/failures.md). The counter now writes its own result, and the row's
+figures above come from `signoff sim signoff/rakiq.toml testmode_counter --corner C` at each corner after that
+change. The follower rows that are missed, and the stretch rows, are on signoff/pending with their analysis and
+attempts (doc/open_rows.md, doc/follower.md, doc/model.md).
 
 ![The five responses at the 100 kHz code, tt, extracted core (made by make)](doc/functions.png)
 
-![Layout of the CCFTA core, 104 by 296 um (made by make layout_plot)](doc/layout.png)
+![Layout of the CCFTA core, 104 by 297 um (made by make layout_plot)](doc/layout.png)
 
 Everything that is missed or not built is on signoff/pending, which CI prints.
 
@@ -92,7 +103,10 @@ under PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
 | `make` | installs the Python packages, simulates the five functions at the typical corner and plots them to doc/functions.png |
 | `make test` | runs the measurement tests, builds the core's layout, runs `signoff run` on each configuration in signoff/, and prints signoff/pending. It takes about half an hour; the verdict is the last line of each `signoff run`, before the pending list |
 | `make layout`, `make layout_plot` | builds build/layout/rakiq_ccfta.gds from layout/rakiq_ccfta.tcl, and its picture doc/layout.png |
-| `make counter`, `make flow`, `make edges` | the counter's Icarus testbench, its OpenROAD flow in build/flow, and the comparator edges of its recorded case from the testmode bench |
+| `make counter`, `make flow`, `make edges` | the counter's Icarus testbench, its OpenROAD flow in build/flow, and the comparator edges of its recorded case from the testmode_counter bench |
+| `make rtl`, `make cells` | the counter compiled for ngspice's d_cosim, and the kit's clock-gate cells cut from its library for the clock_gate bench |
+| `make testmode_clock` | the counter in the loop with a real-edged clock, once at tt (about 37 minutes of CPU; not part of CI) |
+| `make q_budget` | the Q spread term by term (doc/q_budget.md) |
 | `make devices`, `make crossings` | the device table of doc/devices.md and the corner crossings of doc/crossings.md |
 | `make model` | compiles the Verilog-A model model/rakiq.va with OpenVAF into build/model/rakiq.osdi |
 | `make model_records`, `make model_spectrum` | the model's THD and dynamic range against amplitude at each corner, and its long spectrum (doc/model.md, doc/model_spectrum.png) |

@@ -94,8 +94,8 @@ the gated clock must not toggle.
 | overflow | 100 kHz during the wait, then 4 kHz: overflow, range and 4095 |
 | recorded edges | comparator rises from the transistor test-mode run, against the periods between them |
 
-The recorded case tests/cases/counter/comp_edges.txt holds the comparator's 92 rising edges after test_en from
-the testmode_counter bench at tt with the extracted core (97.31 kHz mean), and it is made by `make edges`, which
+The recorded case tests/cases/counter/comp_edges.txt holds the comparator's 93 rising edges after test_en from
+the testmode_counter bench at tt with the extracted core (98.04 kHz mean), and it is made by `make edges`, which
 runs `signoff sim signoff/rakiq.toml testmode_counter --corner tt` and `python -m rakiq_meas.edges`. The
 testbench replays them from the record's test_en time and checks the code against the periods that the counter
 sees, within one count.
@@ -158,9 +158,9 @@ CPU a corner.
 
 | Corner | Code | From the comparator's periods | done after test_en |
 |---|---|---|---|
-| tt | 823 | 822.46 | 741.6 us |
-| ss_cold | 951 | 950.83 | 857.6 us |
-| ff_hot | 715 | 714.75 | 644.5 us |
+| tt | 816 | 816.36 | 736.1 us |
+| ss_cold | 941 | 940.73 | 848.5 us |
+| ff_hot | 713 | 713.23 | 643.1 us |
 
 The clock_gate bench runs a real-edged clock (1 ns edges through 1 kOhm) through the cells that the flow placed on
 clk and test_en, on the kit's transistors: test_en's input buffer, the gate's latch and AND, and the tree's root
@@ -175,7 +175,10 @@ the 40 pulses that the gate must pass is checked whole, with none missing or add
 
 The filter-mode power is held by the row counter_filter_power (0.5 uW). The pin load is charged by the chip's
 clock driver, 0.31 to 0.47 uW at 10 MHz. `make testmode_clock` runs the testmode_counter bench with the
-real-edged clock in place of the event source, once at tt, outside CI.
+real-edged clock in place of the event source, once at tt, outside CI. It was run once, on the netlist before the
+core's five-to-one loop and the present follower input sizes and with the outputs read as events: the code was 822
+against 822.46 from the comparator's periods, and the run took 36.6 minutes of CPU. It was not run again after the
+counter's result moved into its wrapper.
 
 ## Not run
 

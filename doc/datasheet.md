@@ -4,9 +4,9 @@ Rakiq realises Iout = Iin3 - (s C2 Iin1 + gm Iin2)/D(s) with D(s) = s² Rf C1 C2
 Iin3 are copies of the input current injected into f, z and the output. C1 (60.4 pF on f) and C2 (15.1 pF on z) are
 16 and 4 units of one 3.78 pF MIM, so their ratio is set by count. The bias code sets Ib1 = code × 0.26 iref and
 Ib2 = 7/6 Ib1, and every block takes its bias from these two. The performance table, with every row of the
-specification, is in the README. The CCFTA core is drawn (doc/layout.png, 104 by 296 um, 30,753 um²), and every
+specification, is in the README. The CCFTA core is drawn (doc/layout.png, 104 by 297 um, 30,840 um²), and every
 figure of the whole filter is simulated with its capacitance-only extraction and the other blocks as schematics.
-No figure in this datasheet comes from the model, which is not built yet.
+Every figure names its run. The Verilog-A model's figures are in their own section and say so.
 
 ## Ports of rakiq_top
 
@@ -16,7 +16,7 @@ No figure in this datasheet comes from the model, which is not built yet.
 | iin | current input | electrode current, held at vcm by the input follower (impedance under Input) |
 | vcm | voltage input | channel common mode, 0.55 V, loads only the follower amplifier's gate |
 | iref | current input | PTAT reference, 250 nA at 27 C, sunk by the DAC's diode at about 0.48 V |
-| code[4:0] | static digital | bias code, f0 is 98.1 kHz at code 10 at tt (bandpass bench) |
+| code[4:0] | static digital | bias code, f0 is 99.0 kHz at code 10 at tt (tuning bench) |
 | fsel[2:0] | static digital | function select, table below |
 | test_en | static digital | test mode |
 | iout | current output | 5/6 Ib1 of bias plus Iout, into a diode-connected nfet_01v8 (W 2 um, L 1 um), 541 nA at code 10 at tt (under Output) |
@@ -62,34 +62,34 @@ they use no mismatch samples.
 ### Tuning
 
 Band-pass f0 and Q follow the code as below (tuning bench, every code from 1 to 31 at each corner). At tt f0 is
-close to code × 10 kHz at low codes and falls 9.7% below it at code 31, while Q rises from 0.98 to 1.07.
+close to code × 10 kHz at low codes and falls 8.7% below it at code 31, while Q rises from 0.985 to 1.057.
 
 | Code | Nominal (kHz) | f0 tt (kHz) | f0 ss_cold (kHz) | f0 ff_hot (kHz) | Q tt | Q ss_cold | Q ff_hot |
 |---|---|---|---|---|---|---|---|
-| 1 | 10 | 10.7 | 9.4 | 12.2 | 0.978 | 0.978 | 0.980 |
-| 2 | 20 | 21.0 | 18.4 | 24.0 | 0.988 | 0.984 | 0.995 |
-| 3 | 30 | 31.1 | 27.2 | 35.6 | 0.993 | 0.988 | 1.003 |
-| 5 | 50 | 50.8 | 44.3 | 58.3 | 1.001 | 0.995 | 1.014 |
-| 10 | 100 | 98.1 | 85.0 | 113.0 | 1.017 | 1.010 | 1.032 |
-| 15 | 150 | 143.4 | 123.8 | 165.8 | 1.030 | 1.023 | 1.047 |
-| 20 | 200 | 187.2 | 161.1 | 217.2 | 1.042 | 1.034 | 1.060 |
-| 25 | 250 | 229.9 | 197.4 | 267.4 | 1.053 | 1.044 | 1.072 |
-| 31 | 310 | 279.9 | 239.6 | 326.4 | 1.065 | 1.054 | 1.086 |
+| 1 | 10 | 10.7 | 9.4 | 12.2 | 0.985 | 0.980 | 0.992 |
+| 2 | 20 | 21.0 | 18.5 | 24.0 | 0.991 | 0.982 | 1.005 |
+| 3 | 30 | 31.2 | 27.4 | 35.5 | 0.994 | 0.983 | 1.012 |
+| 5 | 50 | 51.1 | 44.8 | 58.3 | 1.000 | 0.988 | 1.021 |
+| 10 | 100 | 99.0 | 86.1 | 113.4 | 1.012 | 0.999 | 1.035 |
+| 15 | 150 | 144.9 | 125.5 | 166.6 | 1.023 | 1.011 | 1.048 |
+| 20 | 200 | 189.3 | 163.4 | 218.5 | 1.034 | 1.022 | 1.060 |
+| 25 | 250 | 232.5 | 200.0 | 269.1 | 1.045 | 1.032 | 1.071 |
+| 31 | 310 | 283.0 | 242.7 | 328.6 | 1.057 | 1.043 | 1.085 |
 
 ![Band-pass f0 and Q against code at tt, ss_cold and ff_hot, extracted core (tuning bench, make datasheet)](datasheet_tuning.png)
 
 At code 10 and tt, f0 moves with temperature and supply as below (temperature bench, with iref scaled as PTAT from
-250 nA at 27 C, and the bandpass bench run with `--at vdd=1.62,1.8,1.98`). The span over temperature is 2.58%,
-which misses the 2% of the project's own row f0_temperature_drift; that row is on signoff/pending. Over the supply
-range f0 moves by 3.0%.
+250 nA at 27 C, and the bandpass bench run with `--at vdd=1.62,1.8,1.98`). The span over temperature is 1.64%, within the 2% of the project's own row f0_temperature_drift. Over the supply
+range f0 moves by 2.9%.
 
 | Condition | f0 (kHz) | Q |
 |---|---|---|
-| 0 C, 1.8 V | 96.6 | 1.015 |
-| 27 C, 1.8 V | 98.1 | 1.017 |
-| 70 C, 1.8 V | 99.1 | 1.025 |
-| 27 C, 1.62 V | 96.5 | 1.029 |
-| 27 C, 1.98 V | 99.5 | 1.005 |
+| 0 C, 1.8 V, PTAT iref | 97.9 | 1.005 |
+| 27 C, 1.8 V, PTAT iref | 99.0 | 1.012 |
+| 70 C, 1.8 V, PTAT iref | 99.5 | 1.026 |
+| 27 C, 1.62 V | 97.5 | 1.024 |
+| 27 C, 1.8 V | 99.0 | 1.012 |
+| 27 C, 1.98 V | 100.4 | 1.000 |
 
 ### Supply power
 
@@ -99,17 +99,17 @@ diode. Power scales with the code, because every bias is a multiple of Ib.
 
 | Function | fsel | Code 1 (uW) | Code 10 (uW) | Code 31 (uW) |
 |---|---|---|---|---|
-| low-pass | 000 | 2.54 | 21.39 | 65.14 |
-| band-pass | 001 | 2.53 | 21.41 | 65.22 |
-| high-pass | 010 | 2.78 | 23.77 | 72.45 |
-| band-stop | 011 | 2.66 | 22.58 | 68.80 |
-| all-pass | 100 | 2.77 | 23.79 | 72.53 |
+| low-pass | 000 | 2.54 | 21.44 | 65.40 |
+| band-pass | 001 | 2.53 | 21.46 | 65.49 |
+| high-pass | 010 | 2.78 | 23.82 | 72.71 |
+| band-stop | 011 | 2.66 | 22.64 | 69.06 |
+| all-pass | 100 | 2.77 | 23.84 | 72.80 |
 
 | Case | fsel | test_en | Power (uW) |
 |---|---|---|---|
-| muted, code 10 | 101 | low | 20.20 |
-| code 0 | 001 | low | 0.46 |
-| test mode, code 10 | 001 | raised at 5 us | 25.97 |
+| mute, code 10 | 101 | 0 | 20.25 |
+| code 0 | 001 | 0 | 0.46 |
+| test mode, code 10 | 001 | 1 | 26.04 |
 
 At code 0 the supply delivers 255 nA, of which 250 nA is the reference current. The test-mode figure is averaged
 over the same window, which opens 45 us after test_en rises.
@@ -121,18 +121,18 @@ falls roughly as 1/Ib with the code, because the follower's common gate and ampl
 
 | Frequency | Code 1 | Code 10 | Code 31 |
 |---|---|---|---|
-| 100 Hz | 7.44 kOhm, 14 deg | 776 Ohm, 2 deg | 279 Ohm, 1 deg |
-| 1 kHz | 14.5 kOhm, 14 deg | 879 Ohm, 18 deg | 284 Ohm, 7 deg |
-| 10 kHz | 15.7 kOhm, 2 deg | 1.89 kOhm, 14 deg | 507 Ohm, 27 deg |
-| 100 kHz | 16.3 kOhm, 12 deg | 1.99 kOhm, 2 deg | 742 Ohm, 5 deg |
-| 1 MHz | 30.8 kOhm, 12 deg | 2.2 kOhm, 18 deg | 740 Ohm, 9 deg |
-| 10 MHz | 32.6 kOhm, -5 deg | 4.66 kOhm, 39 deg | 1.38 kOhm, 30 deg |
+| 100 Hz | 6.88 kOhm, 15 deg | 681 Ohm, 2 deg | 231 Ohm, 1 deg |
+| 1 kHz | 14 kOhm, 15 deg | 787 Ohm, 20 deg | 236 Ohm, 8 deg |
+| 10 kHz | 15.1 kOhm, 2 deg | 1.77 kOhm, 15 deg | 450 Ohm, 29 deg |
+| 100 kHz | 15.6 kOhm, 13 deg | 1.87 kOhm, 3 deg | 669 Ohm, 5 deg |
+| 1 MHz | 35.4 kOhm, 34 deg | 2.04 kOhm, 21 deg | 663 Ohm, 10 deg |
+| 10 MHz | 63.9 kOhm, -4 deg | 5.11 kOhm, 54 deg | 1.38 kOhm, 38 deg |
 
 ![Magnitude and phase of the impedance at iin, codes 1, 10 and 31, tt, extracted core (input_impedance bench, make datasheet)](datasheet_input.png)
 
-At code 10 the pin receives 99.9% of the electrode current at 100 kHz, lagging by 3.6 deg, and 97.5% at 1 MHz,
-lagging by 40 deg, because the source's 50 pF takes the rest (pin current over Norton current in the noise bench's
-ac record). This share is why every transfer figure is referred to the Norton current.
+At code 10 the pin receives a little less than the electrode current and lags it, more so as the frequency rises,
+because the source's 50 pF takes the share that the input impedance leaves it. This share is why every transfer
+figure is referred to the Norton current.
 
 ### Output
 
@@ -142,9 +142,9 @@ for band-pass at code 10 (output and compliance benches).
 
 | Corner | Bias (nA) | Diode level (V) | abs(Zout) at 1 kHz | abs(Zout) at 100 kHz | abs(Zout) at 1 MHz | Peak-gain change, 0.2 to 1.4 V (%) |
 |---|---|---|---|---|---|---|
-| tt | 541 | 0.589 | 49.6 MOhm | 11.3 MOhm | 729 kOhm | 0.81 |
-| ss_cold | 492 | 0.622 | 49.1 MOhm | 9.53 MOhm | 705 kOhm | 0.94 |
-| ff_hot | 619 | 0.549 | 48.4 MOhm | 11.9 MOhm | 732 kOhm | 0.60 |
+| tt | 541 | 0.589 | 49.5 MOhm | 11.4 MOhm | 729 kOhm | 0.81 |
+| ss_cold | 492 | 0.622 | 49 MOhm | 9.64 MOhm | 704 kOhm | 0.95 |
+| ff_hot | 619 | 0.549 | 48.4 MOhm | 11.9 MOhm | 732 kOhm | 0.61 |
 
 The bias current with iout held by a voltage source is below (output bench, dc sweep in 50 mV steps). It rises
 below 0.2 V. Less than about 0.2 V below vdd the output leaves saturation and the current falls steeply (at tt it is
@@ -153,7 +153,7 @@ below 0.2 V. Less than about 0.2 V below vdd the output leaves saturation and th
 | Corner | 0.1 V | 0.2 V | 0.6 V | 1.0 V | 1.2 V | 1.4 V |
 |---|---|---|---|---|---|---|
 | tt | 592 nA | 564 nA | 541 nA | 533 nA | 529 nA | 525 nA |
-| ss_cold | 546 nA | 520 nA | 493 nA | 485 nA | 480 nA | 475 nA |
+| ss_cold | 547 nA | 521 nA | 493 nA | 484 nA | 480 nA | 475 nA |
 | ff_hot | 669 nA | 637 nA | 618 nA | 610 nA | 606 nA | 602 nA |
 
 The project's row iout_compliance, at most 2% at every corner, is met.
@@ -166,15 +166,15 @@ distortion rises steeply above 0.8 Ib.
 
 | Amplitude (Ib peak) | THD (%) | HD2 (%) | HD3 (%) | abs(Iout/Iin) |
 |---|---|---|---|---|
-| 0.10 | 0.0169 | 0.0169 | 0.00116 | 1.0009 |
-| 0.20 | 0.0344 | 0.034 | 0.00494 | 1.0009 |
-| 0.30 | 0.0532 | 0.0518 | 0.0123 | 1.0008 |
-| 0.45 | 0.0882 | 0.0809 | 0.0347 | 1.0007 |
-| 0.60 | 0.144 | 0.117 | 0.0822 | 1.0004 |
-| 0.80 | 0.315 | 0.199 | 0.23 | 0.9997 |
-| 0.90 | 1.13 | 0.573 | 0.64 | 0.9963 |
-| 1.00 | 5.42 | 3.01 | 3.09 | 0.9780 |
-| 1.20 | 11.6 | 8.35 | 6.77 | 0.9231 |
+| 0.10 | 0.0178 | 0.0178 | 0.00115 | 1.0008 |
+| 0.20 | 0.0362 | 0.0359 | 0.00489 | 1.0008 |
+| 0.30 | 0.0559 | 0.0546 | 0.0122 | 1.0007 |
+| 0.45 | 0.092 | 0.085 | 0.0346 | 1.0006 |
+| 0.60 | 0.148 | 0.122 | 0.0821 | 1.0003 |
+| 0.80 | 0.319 | 0.206 | 0.229 | 0.9996 |
+| 0.90 | 1.1 | 0.568 | 0.628 | 0.9963 |
+| 1.00 | 5.39 | 2.99 | 3.07 | 0.9782 |
+| 1.20 | 11.6 | 8.33 | 6.75 | 0.9234 |
 
 ![Low-pass THD, HD2 and HD3 against amplitude, 10 kHz, code 10, tt, extracted core (distortion bench, make datasheet)](datasheet_distortion.png)
 
@@ -184,22 +184,22 @@ The dynamic range of the specification is a band-pass figure at f0 (dynamic_rang
 
 The band-pass output noise at code 10 and tt comes from .noise, and the input-referred density is the output
 density over abs(Iout/Iin) on the same frequency grid, so it is referred to the Norton current (noise bench). The
-output noise integrated from 1 kHz to 1 MHz is 2.89 nA rms. The figures include the source model's 1 MOhm, which
+output noise integrated from 1 kHz to 1 MHz is 2.91 nA rms. The figures include the source model's 1 MOhm, which
 alone gives 0.129 pA/rtHz at the input.
 
 | Frequency | Output (pA/rtHz) | abs(Iout/Iin) | Input-referred (pA/rtHz) |
 |---|---|---|---|
-| 1 kHz | 1.96 | 0.0105 | 186 |
-| 10 kHz | 1.52 | 0.106 | 14.3 |
-| 30 kHz | 1.61 | 0.33 | 4.87 |
-| 100 kHz | 4.27 | 1.03 | 4.14 |
-| 300 kHz | 3.04 | 0.342 | 8.9 |
-| 1 MHz | 2.4 | 0.0838 | 28.7 |
+| 1 kHz | 1.97 | 0.0105 | 186 |
+| 10 kHz | 1.52 | 0.106 | 14.4 |
+| 30 kHz | 1.61 | 0.33 | 4.88 |
+| 100 kHz | 4.28 | 1.03 | 4.14 |
+| 300 kHz | 3.08 | 0.347 | 8.86 |
+| 1 MHz | 2.42 | 0.0869 | 27.8 |
 
 ![Output and input-referred noise density, band-pass, code 10, tt, extracted core (noise bench, make datasheet)](datasheet_noise.png)
 
-The output density stays between 1.45 and 4.33 pA/rtHz from 1 kHz to 1 MHz, so outside the passband the
-input-referred density rises as the response falls. Its least value is 3.80 pA/rtHz near 63 kHz.
+The output density is nearly flat from 1 kHz to 1 MHz, with its peak at f0, so outside the passband the
+input-referred density rises as the response falls.
 
 ### Start-up
 
@@ -209,27 +209,26 @@ from the start, and f and z within 2 mV of theirs. Code 1, with the smallest bia
 
 | Corner | iout, code 1 (us) | iout, code 10 (us) | iout, code 31 (us) | Every node, every code (us) |
 |---|---|---|---|---|
-| tt | 747 | 206 | 69 | 747 |
-| ss_cold | 871 | 196 | 70 | 871 |
-| ff_hot | 710 | 151 | 73 | 710 |
+| tt | 748 | 149 | 68 | 748 |
+| ss_cold | 869 | 188 | 70 | 869 |
+| ff_hot | 709 | 250 | 74 | 709 |
 
 When test_en rises at code 10, the comparator period settles within 2% for 8 periods in the number of f0 periods
 given below, and the oscillation sits just below band-pass f0 (testmode bench). Started instead from the test-mode
-operating point with a 1 nA kick, the oscillation takes 11.5 periods at tt and runs at 97.27 kHz, 0.81% from
+operating point with a 1 nA kick, the oscillation takes 10.6 periods at tt and runs at 98.00 kHz, 1.00% from
 band-pass f0 (testmode_quiet bench).
 
 | Corner | Start (f0 periods) | Oscillation (kHz) | Band-pass f0 (kHz) | Difference (%) |
 |---|---|---|---|---|
-| tt | 0.15 | 97.27 | 98.06 | 0.81 |
-| ss_cold | 1.16 | 84.14 | 84.99 | 1.01 |
-| ff_hot | 2.16 | 111.93 | 113.01 | 0.96 |
+| tt | 0.15 | 98.00 | 98.98 | 1.00 |
+| ss_cold | 1.16 | 85.04 | 86.14 | 1.27 |
+| ff_hot | 2.16 | 112.17 | 113.37 | 1.06 |
 
 ### Runs
 
-The 22 runs of `make datasheet` took 33.5 CPU minutes, and the target took 17 minutes with two simulations at a
-time on a shared machine. The longest are the test-mode transients (195 to 218 s each), the power-up transients
-(185 to 202 s) and the distortion sweep (218 s). The CPU time of every run is at the end of
-build/datasheet/tables.md.
+The 22 runs of `make datasheet` took 42.6 CPU minutes, with two simulations at a time on a shared machine. The
+longest are the test-mode transients (244 to 275 s each), testmode_quiet (274 s), the power-up transients (184 to
+207 s) and the distortion sweep (350 s). The CPU time of every run is at the end of build/datasheet/tables.md.
 
 | Bench | Corners | Deck |
 |---|---|---|
@@ -247,26 +246,112 @@ build/datasheet/tables.md.
 | testmode_quiet | tt | benches/testmode_quiet.sp |
 
 The tuning, power_modes, input_impedance, output, distortion and noise benches have no rows, so signoff run
-never simulates them. The temperature bench's row is missed, so `signoff sim` exits 1 on it, and the target
-accepts that run when the row's figure has reached its values.csv.
+never simulates them. `signoff sim` exits 1 when a row is missed, so the target accepts the temperature run when
+the row's figure has reached its values.csv.
 
-## Test mode and counter
+## Test mode and trim
 
-In test mode the filter oscillates at f0 and the comparator output comp toggles once per period (start-up and
-frequency above). The reciprocal counter that is to read comp is not built yet, so the test procedure with its
-codes is not written here.
+With test_en high the ports are muted, the test copy drives Q negative, and the filter oscillates near its
+band-pass f0. The comparator's output (comp) goes to the counter, whose clock runs only while test_en is high.
+The counter waits 64 comparator periods, then counts 10 MHz cycles over 8 periods.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Oscillation against band-pass f0 | 1.00% | 1.27% | 1.06% | testmode |
+| Start from test_en, periods | 0.15 | 1.16 | 2.16 | testmode |
+| Start from a 1 nA kick, periods | 10.6 | 13.0 | 11.3 | testmode_quiet |
+| Counter code at code 10 | 816 | 941 | 713 | testmode_counter |
+| Code against the comparator's 8 periods | -0.36 | +0.27 | -0.23 counts | testmode_counter |
+| done after test_en | 736 us | 848 us | 643 us | testmode_counter |
+
+Over 10 mismatch samples at tt the oscillation is within 0.05 to 1.56% of band-pass f0 (testmode_samples). The
+testmode, testmode_quiet and testmode_samples figures are from `signoff run signoff/rakiq.toml`, and the
+testmode_counter figures from `signoff sim signoff/rakiq.toml testmode_counter --corner C`, all with the extracted
+core. In testmode_counter the counter runs in Icarus through ngspice's d_cosim, with its clock as events. The
+clock_gate bench runs a real-edged clock through the counter's gate cells on transistors (doc/counter.md).
+
+A tester reads f0 as follows:
+1. Set code to the trial code (10 for the 100 kHz code) and run clk at 10 MHz. fsel has no effect in test mode.
+2. Raise test_en and wait for done. A measurement takes the time to the first comparator rise, 64 periods of
+   waiting and 8 of counting (about 0.73 ms at 100 kHz). done comes after 2^17 clock cycles (13.1 ms) at the
+   latest.
+3. Reject the part if timeout is set (no oscillation) or overflow is set (the frequency fell below 4.88 kHz during
+   the measurement).
+4. The test-mode frequency is 80 MHz / count with range low, and 20 MHz / count with range high. It stands for
+   the band-pass f0 at that code within the specification's 5%.
+5. f0 is proportional to the code, so the code for a target f0 is the trial code times the target over the
+   measured frequency, rounded. A second measurement at the chosen code checks it.
+6. Lower test_en between measurements and at the end. The counter clears at once and its clock stops, and the
+   filter returns to the function that fsel selects.
+
+## Counter
+
+The counter (rtl/rakiq_counter.sv) is synthesisable SystemVerilog, hardened by the kit's stock OpenROAD flow on
+sky130hd (flow/run.sh), 100.8 by 100.8 um with 3920 um² of cells.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | 10 MHz clock, free-running in both modes |
+| test_en | input | 1 | high for test mode; low clears the counter at once and stops its clock |
+| comp | input | 1 | comparator output, asynchronous, synchronised inside |
+| count | output | 12 | result, valid while done is high and timeout low |
+| range | output | 1 | the result was counted at a quarter of the clock rate |
+| done | output | 1 | a result or a timeout is ready, held until test_en falls |
+| overflow | output | 1 | the count at a quarter of the clock rate overflowed too, count reads 4095 |
+| timeout | output | 1 | 2^17 clock cycles passed without a result |
+
+| Comparator | count | range | Measurement time |
+|---|---|---|---|
+| 10 kHz | 2000 | 1 | 7.7 to 7.8 ms |
+| 100 kHz | 800 | 0 | 720 to 730 us |
+| 310 kHz | 258 | 0 | 232 to 236 us |
+
+A code is exact to one count. The clear is released two clock cycles after test_en rises. A part that powers up
+with test_en high needs test_en low once before its first valid result. Timing of the routed block with a 100 ns
+clock and a 5% derate, each corner in a session of its own (flow bench): setup slack 39.64 ns (slow) and
+39.86 ns (fast), hold slack 0.41 ns (slow) and 0.17 ns (fast), 0 routing violations. The counter bench in
+Icarus runs 126 checks with no failure, and its recorded case replays the comparator edges of the testmode_counter
+run at tt. doc/counter.md gives its operation and cases.
+
+In filter mode the counter's clock stops at its gate. The gate's cells with the running 10 MHz clock draw 0.13 uW
+at tt (0.10 to 0.35 uW over the corners, clock_gate bench), so the filter-mode total at tt is 23.84 + 0.13 =
+23.97 uW against 25 uW. The clk pin presents about 12 fF, which costs the chip's clock driver 0.39 uW at 10 MHz.
+OpenROAD's estimate for the routed counter in test mode at 100 kHz is 49.9 uW (doc/counter.md).
 
 ## Behavioural model
 
-The Verilog-A model and the figures that it is to give (the THD and dynamic-range records against amplitude, and the
-all-pass phase at f0) are not built yet.
+model/rakiq.va models the filter by its equations, with Rf, gm, the port and copy gains, the lags and the terminal
+parasitics taken at each corner from block runs (doc/model.md). Against the transistors the model's band-pass f0 is
+within 0.64%, 0.15% and 1.21% at tt, ss_cold and ff_hot (model bench in `signoff run`, row model_f0, 3%). The
+model's all-pass phase at f0 is 18.2, 15.8 and 21.1 deg from -180 deg, which misses the specification's 10 deg
+stretch row, as the transistors do (16.4 deg at tt on the netlist before the five-to-one loop). The model's records
+of THD and dynamic range against amplitude and its long spectrum are in doc/model.md. They were made by
+`make model_records` and `make model_spectrum` on the netlist before the five-to-one loop and the present follower
+input sizes, and are figures of the model.
+
+## Pin limits and layout
+
+| Pin | Limit |
+|---|---|
+| vdd | 1.62 to 1.98 V |
+| vcm | 0.55 V from a source of 10 kOhm or less; 0.56 to 0.59 Ohm of signal per ampere of electrode current at 300 kHz, code 31 |
+| iref | PTAT, 250 nA at 27 C, no DC through any source impedance |
+| iin | electrode source of 1 MOhm and 0 to 100 pF; signal up to 0.89 Ib peak for 1% THD in low-pass at 10 kHz, code 10, tt |
+| iout | 0.2 V to about vdd - 0.2 V; the peak gain changes by at most 0.95% from 0.2 to 1.4 V |
+| code, fsel, test_en | static CMOS levels, 0 and vdd |
+| clk | 10 MHz CMOS clock, about 12 fF |
+| comp | inverter output, loaded by the counter's input (25 fF in the benches) |
+
+The CCFTA core is 104 by 297 um (30,840 um², doc/layout.png). The counter is 100.8 by 100.8 um with 3920 um² of
+cells (flow bench). C1 and C2 are 20 units of 3.78 pF MIM (about 1,900 um² each, 38,000 um² in all), and the
+follower, DAC and test block are not drawn yet, so their area is not given.
 
 ## Blocks
 
 | Block | Cell | Design |
 |---|---|---|
 | Input follower | rakiq_follower | nfet common gate at 2 Ib with 1 Ib returned at its drain, regulated to vcm by a pfet pair at 1.75 Ib whose gain of about 20 is flat to a few MHz, low-voltage cascode mirrors (pfet then nfet, so no port inverts), unit and doubled copies cancelled by matched pfet sources, gate switches, static CMOS decoding, 7 pF on iin through a triode nfet that tracks Ib, 1.4 pF of delay on port 3 (doc/follower.md) |
-| CCFTA core | rakiq_ccfta | translinear loop of an nfet_01v8_lvt and a pfet_01v8 diode fed by ib1, the pfet diode's gate and drain at vss, scaled four to one (nfet diode four times its follower, pfet follower four times its diode) so f0 holds with the PTAT reference; followers to f sensed by an nfet diode and a flipped-follower pfet near vdd; cascoded z and zc copies; nfet_01v8_lvt multi-tanh doublet on z against vz into f; vz from a two-diode replica; 3 pF from z to f; drawn in common centroid (layout/rakiq_ccfta.tcl) |
+| CCFTA core | rakiq_ccfta | translinear loop of an nfet_01v8_lvt and a pfet_01v8 diode fed by ib1, the pfet diode's gate and drain at vss, scaled five to one (nfet diode five times its follower, pfet follower five times its diode) so f0 holds with the PTAT reference; followers to f sensed by an nfet diode and a flipped-follower pfet near vdd; cascoded z and zc copies; nfet_01v8_lvt multi-tanh doublet on z against vz into f; vz from a two-diode replica; 3 pF from z to f; drawn in common centroid (layout/rakiq_ccfta.tcl) |
 | Bias DAC | rakiq_dac | iref into four nfet units, 31 switched units in binary groups into one pfet diode, self-cascoded pfet quarter units for each output (ib1 6, ib2 7, ibf 6, ibt 6 switched by test_en, ibr 2, iob 5, against 6 in the diode) |
 | Test block | rakiq_test | a copy of k (Ip2 - In2), k = 1.5 from the sensors' own 7.5/5 fingers and cascoded, clipped near 0.25 Ib, back into f; a pair adding 0.3 Ib2 of gm in test mode only; a two-stage comparator with an inverter output |
 
@@ -274,7 +359,7 @@ all-pass phase at f0) are not built yet.
 
 Both pfets of the translinear loop share one n-well tied to y. The loop's nfet has its body on its source (deep
 n-well). With these and the pfet units of 165/1.2, the two followers have the same slope at f near 30 C, so If
-against v(f) is odd there. Rf reads 25.0, 25.9 and 24.2 kOhm at tt, ss_cold and ff_hot with Ib1 = 2.5 iref (ccfta_block
+against v(f) is odd there. Rf reads 24.4, 25.2 and 23.9 kOhm at tt, ss_cold and ff_hot with Ib1 = 2.5 iref (ccfta_block
 bench of signoff/rakiq_ccfta.toml, extracted core), about 31 mV / (2 Ib1) at tt rather than n UT / (2 Ib1).
 The specification's expression Q = 0.5 √((Ib2/Ib1)(C1/C2)) assumes n UT / (2 Ib1), so Ib2 is set to 7/6 Ib1 to centre Q with C1/C2 = 4. This
 departs from the specification's Ib1 = Ib2.

@@ -1,24 +1,26 @@
 # Open rows
 
-Four rows of the project's own stay on signoff/pending as unmet. Each section below gives what sets the figure,
+Three rows of the project's own stay on signoff/pending as unmet, and a fourth, the f0 drift over temperature, was
+met by the last attempt recorded here, which is now in the circuit. Each section below gives what sets the figure,
 the attempts made on it and the best figure reached. Unless stated, a figure is from `signoff sim` on the filter
 with the extracted core (capacitance-only extraction of build/layout/rakiq_ccfta.gds) and the schematic of the other
 blocks, with no mismatch. New attempts were scratch copies of the worktree in /tmp, run as
 
     signoff sim signoff/rakiq.toml BENCH --corner CORNER -j 1 --samples 0 --out DIR
 
-and none of them is in the circuits. The follower bench gives the three follower rows in one run, so each follower
+and none of them is in the circuits except the five-to-one loop. The follower bench gives the three follower rows in one run, so each follower
 attempt below has a figure for all three.
 
 | Row | Limit | Figure as built | Corner | Best attempt |
 |---|---|---|---|---|
-| follower_phase | 3 deg | 8.0 deg (port 3) | ss_cold | 5.3 deg, port 3's delay removed |
-| follower_hd2 | 0.4% | 1.71% (port 3) | ss_cold | 0.55%, port 3's delay removed |
-| follower_copy_hd2 | 0.25% | 1.66% (port 3) | ss_cold | 0.50%, port 3's delay removed |
-| f0_temperature_drift | 2% | 2.58% | tt | 1.59%, loop scaled five to one (meets the row, not taken into the circuit) |
+| follower_phase | 3 deg | 7.6 deg (port 3; 8.0 deg before the present input sizes) | ss_cold | 5.3 deg, port 3's delay removed |
+| follower_hd2 | 0.4% | 1.77% (port 3; 1.71% before) | ss_cold | 0.55%, port 3's delay removed |
+| follower_copy_hd2 | 0.25% | 1.67% (port 3; 1.66% before) | ss_cold | 0.50%, port 3's delay removed |
+| f0_temperature_drift | 2% | 2.58% with four to one | tt | 1.59%, loop scaled five to one, kept; 1.64% in the sign-off run with the present follower |
 
-The figures as built were run again here (follower bench at ss_cold, temperature bench at tt) and agree with the
-sign-off run to the last digit printed in signoff/pending.
+The figures before the present input sizes were run again here (follower bench at ss_cold, temperature bench at
+tt). The attempts below were made on those sizes; the sign-off run with the present ones gives the figures in
+the first column (`signoff run signoff/rakiq.toml`).
 
 ## follower_phase
 
@@ -116,7 +118,7 @@ a span of 2.58%. The pfet's slope is still the larger term, so the loop ratio is
 | 1 | equal loop (first cut) | 89.4, 92.7, 96.5 kHz, schematic | 8% | design failures, band-pass f0 rising 8% | replaced by the four-to-one loop |
 | 2 | loop three to one, schematic, before the drawn core | | 2.7% | the same entry; dynamic range, attempt 6 | the four-to-one loop did better |
 | 3 | loop three to one on the present extracted core (xmn1 300/1.5 in 32 fingers, xmp2 495/1.2 in 40, units d removed) | 95.22, 97.09, 98.84 kHz | 3.72% | temperature bench, tt, new | worse than four to one |
-| 4 | loop five to one (xmn1e and xmp2e added, xmn1 500/1.5 in 48 fingers and xmp2 825/1.2 in 64 in the layout) | 97.88, 98.99, 99.46 kHz | 1.59% | temperature bench, tt, new | meets the row; a change to the drawn core, left to the block's owner |
+| 4 | loop five to one (xmn1e and xmp2e added, xmn1 500/1.5 in 48 fingers and xmp2 825/1.2 in 64 in the layout) | 97.88, 98.99, 99.46 kHz | 1.59% | temperature bench, tt, new | meets the row, kept |
 
 Attempt 4 was run against the other rows at tt, ss_cold and ff_hot, on the extracted five-to-one core.
 
@@ -140,5 +142,7 @@ meets 30 dB. f0 at tt moves up 0.9%. The 30-sample bandpass, testmode_samples, t
 benches were not run on this attempt, so the f0 window with mismatch and the test mode with mismatch are not
 checked.
 
-Best figure: 1.59% at tt with the five-to-one loop, which meets the row on a scratch core. With the circuit as built
-the figure is 2.58%, and the row stays on signoff/pending until the drawn core changes.
+The five-to-one loop was then taken into the circuit. With it the 30-sample bandpass bench put f0 at 83.2 to
+117.6 kHz and Q at 0.953 to 1.088, and the mismatch row of the test mode read 0.05 to 1.56%, and the sign-off run
+with the present follower input sizes met every row that was met before, with f0_temperature_drift at 1.64%
+(`signoff run signoff/rakiq.toml`). The row is no longer on signoff/pending.
