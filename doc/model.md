@@ -146,6 +146,11 @@ model is older than model/rakiq.va.
 These are from `signoff sim signoff/rakiq.toml model --corner X --samples 0 --out build/model/X` (model against the
 transistor filter with the extracted core). The model_f0 row is met at every corner.
 
+Those runs were made before the core's loop went from four to one to five to one and before the follower's input
+was resized (the corner crossings, follower at 1 MHz). On the present netlist the sign-off run
+(`signoff run signoff/rakiq.toml`) gives f0_error_pct of 0.64, 0.15 and 1.21% and ap_phase_error_deg of 18.2, 15.8
+and 21.1 deg at tt, ss_cold and ff_hot. The parameter table above and the records below were not taken again.
+
 The stretch row allpass_phase is missed at every corner. The transistor filter itself sits about as far from
 -180 deg: its all-pass phase at its band-pass f0 is -196.4 deg at tt (the ac_ap record of
 `signoff sim signoff/rakiq.toml functions --corner tt`). In the model the lag comes from the follower's input

@@ -130,7 +130,9 @@ largest departure from 1 is 8.5% against 15%. That run's other corners were not 
 | tables above | `python3 -m rakiq_meas.q_budget build/qbudget build/qbudget/bandpass_tt build/qbudget/tables.md` | model runs of the cards, kit coefficients, schematic sizes |
 
 `make q_budget` runs all three and writes the tables to build/qbudget/tables.md; the tables here were copied from
-that file. tests/test_q_budget.py checks the script against the ideal Q formula and known mismatch cases.
+that file. They were made before the core's loop went from four to one to five to one and before the follower's
+input was resized, and were not made again. On the present netlist the sign-off run gives Q of 0.953 to 1.088 over
+the three corners (mean ± 3 sigma of 30 samples, `signoff run signoff/rakiq.toml`). tests/test_q_budget.py checks the script against the ideal Q formula and known mismatch cases.
 
 ## Not covered
 
