@@ -265,10 +265,9 @@ The counter waits 64 comparator periods, then counts 10 MHz cycles over 8 period
 | done after test_en | 736 us | 848 us | 643 us | testmode_counter |
 
 Over 10 mismatch samples at tt the oscillation is within 0.05 to 1.56% of band-pass f0 (testmode_samples). The
-testmode, testmode_quiet and testmode_samples figures are from `signoff run signoff/rakiq.toml`, and the
-testmode_counter figures from `signoff sim signoff/rakiq.toml testmode_counter --corner C`, all with the extracted
-core. In testmode_counter the counter runs in Icarus through ngspice's d_cosim, with its clock as events. The
-clock_gate bench runs a real-edged clock through the counter's gate cells on transistors (doc/counter.md).
+figures are from `signoff run signoff/rakiq.toml`, with the extracted core. In testmode_counter the counter runs
+in Icarus through ngspice's d_cosim, with its clock as events. The clock_gate bench runs a real-edged clock
+through the counter's gate cells on transistors (doc/counter.md).
 
 A tester reads f0 as follows:
 1. Set code to the trial code (10 for the 100 kHz code) and run clk at 10 MHz. fsel has no effect in test mode.
