@@ -73,10 +73,10 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - The translinear quad, the Ib1 and Ib2 branches and the nfet sensor with its copies at 150 um2 and more.
        The pfet sensor and its copies stay at 75 um2 and the pair load at 75 um2, and the follower's copies
        are 2/2 for their speed; the lost matching is covered by the 30-sample runs.
-     - bandpass bench, 30 samples at each corner on the extracted core: Q from 0.956 to 1.085 (3 sigma about
-       the mean). Term by term (`make q_budget`, doc/q_budget.md): corner spread 2.6% from the model (2.2% on
-       the transistors) against 5%, mismatch 6.4% at 3 sigma from the kit's coefficients against 5.2% from 30
-       samples at tt, both against 7%.
+     - bandpass bench, 30 samples at each corner on the extracted core: Q from 0.953 to 1.088 (3 sigma about
+       the mean). Term by term (`make q_budget`, doc/q_budget.md): corner spread 4.1% from the model (3.6% on
+       the transistors) against 5%, mismatch 6.4% at 3 sigma from the kit's coefficients against 4.8% from 30
+       samples at tt, against 7%.
    * - R9
      - The MIM low corner with its perimeter term and mismatch give 26.7% f0 error at ff_hot.
      - high
@@ -205,9 +205,10 @@ scratch decks, and the revised plan (P1 to P5) was read once more before the fol
    * - C6
      - f0 rose 6.6% from 0 to 70 C at tt with the PTAT reference.
      - medium
-     - The four-to-one loop lets the followers' current fall against Ib1 as the pfet's slope falls.
-     - temperature bench, row f0_temperature_drift (span over 0 to 70 C): 96.6, 98.1 and 99.1 kHz, a span of
-       2.6% against 2%, missed and on signoff/pending (departure from the 27 C value -1.5% and +1.1%).
+     - The loop scaled four to one, and then five to one, lets the followers' current fall against Ib1 as the
+       pfet's slope falls.
+     - temperature bench, row f0_temperature_drift (span over 0 to 70 C): 97.9, 99.0 and 99.5 kHz with five
+       to one, a span of 1.64% against 2%, met (2.6% with four to one; doc/open_rows.md).
    * - C7
      - The f-stage's flipped-follower sensor loop had no bench, and the comparator's positive feedback was not
        stated.

@@ -324,9 +324,9 @@ parasitics taken at each corner from block runs (doc/model.md). Against the tran
 within 0.64%, 0.15% and 1.21% at tt, ss_cold and ff_hot (model bench in `signoff run`, row model_f0, 3%). The
 model's all-pass phase at f0 is 18.2, 15.8 and 21.1 deg from -180 deg, which misses the specification's 10 deg
 stretch row, as the transistors do (16.4 deg at tt on the netlist before the five-to-one loop). The model's records
-of THD and dynamic range against amplitude and its long spectrum are in doc/model.md. They were made by
-`make model_records` and `make model_spectrum` on the netlist before the five-to-one loop and the present follower
-input sizes, and are figures of the model.
+of THD and dynamic range against amplitude (`make model_records`, present netlist) and its long spectrum are in
+doc/model.md; they are figures of the model. The model's dynamic range is 41.3, 39.1 and 42.2 dB at tt, ss_cold
+and ff_hot, within 0.25 dB of the transistors' dynamic_range bench.
 
 ## Pin limits and layout
 

@@ -149,7 +149,7 @@ transistor filter with the extracted core). The model_f0 row is met at every cor
 Those runs were made before the core's loop went from four to one to five to one and before the follower's input
 was resized (the corner crossings, follower at 1 MHz). On the present netlist the sign-off run
 (`signoff run signoff/rakiq.toml`) gives f0_error_pct of 0.64, 0.15 and 1.21% and ap_phase_error_deg of 18.2, 15.8
-and 21.1 deg at tt, ss_cold and ff_hot. The parameter table above and the records below were not taken again.
+and 21.1 deg at tt, ss_cold and ff_hot. The parameter table above was not taken again; the records below were.
 
 The stretch row allpass_phase is missed at every corner. The transistor filter itself sits about as far from
 -180 deg: its all-pass phase at its band-pass f0 is -196.4 deg at tt (the ac_ap record of
@@ -168,36 +168,31 @@ section comes from the model.
 
 | Amplitude (Ib) | tt BP THD (%) | tt LP THD (%) | tt SNDR (dB) | ss_cold BP THD (%) | ss_cold LP THD (%) | ss_cold SNDR (dB) | ff_hot BP THD (%) | ff_hot LP THD (%) | ff_hot SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.05 | 0.059 | 0.009 | 18.5 | 0.097 | 0.010 | 18.6 | 0.029 | 0.009 | 18.8 |
-| 0.08 | 0.095 | 0.014 | 22.6 | 0.155 | 0.016 | 22.6 | 0.046 | 0.014 | 22.9 |
-| 0.12 | 0.143 | 0.021 | 26.1 | 0.233 | 0.024 | 26.2 | 0.069 | 0.022 | 26.4 |
-| 0.20 | 0.242 | 0.036 | 30.5 | 0.391 | 0.040 | 30.5 | 0.114 | 0.036 | 30.8 |
-| 0.35 | 0.443 | 0.068 | 35.1 | 0.701 | 0.074 | 34.8 | 0.190 | 0.067 | 35.6 |
-| 0.50 | 0.689 | 0.108 | 37.2 | 1.048 | 0.117 | 36.0 | 0.273 | 0.107 | 38.5 |
-| 0.70 | 1.236 | 0.220 | 36.5 | 1.678 | 0.237 | 34.5 | 0.685 | 0.215 | 39.4 |
-| 0.85 | 3.104 | 0.867 | 29.9 | 2.972 | 0.957 | 30.3 | 3.795 | 0.814 | 28.3 |
-| 1.00 | 10.67 | 3.530 | 19.4 | 9.525 | 4.208 | 20.4 | 12.04 | 2.815 | 18.4 |
-| 1.20 | 16.78 | 8.530 | 15.5 | 15.70 | 9.154 | 16.1 | 14.66 | 7.938 | 16.7 |
-| 1.50 | 16.88 | 15.15 | 15.5 | 18.60 | 15.68 | 14.6 | 14.20 | 14.64 | 17.0 |
-| 2.00 | 17.73 | 22.53 | 15.0 | 19.11 | 23.01 | 14.4 | 15.69 | 22.09 | 16.1 |
+| 0.05 | 0.042 | 0.009 | 18.4 | 0.080 | 0.009 | 18.4 | 0.043 | 0.009 | 18.9 |
+| 0.08 | 0.068 | 0.014 | 22.5 | 0.128 | 0.015 | 22.5 | 0.068 | 0.015 | 22.9 |
+| 0.12 | 0.103 | 0.022 | 26.0 | 0.193 | 0.023 | 26.0 | 0.102 | 0.022 | 26.5 |
+| 0.20 | 0.174 | 0.037 | 30.5 | 0.325 | 0.039 | 30.4 | 0.166 | 0.037 | 30.9 |
+| 0.35 | 0.324 | 0.068 | 35.2 | 0.586 | 0.072 | 34.8 | 0.269 | 0.068 | 35.6 |
+| 0.50 | 0.520 | 0.108 | 37.7 | 0.886 | 0.114 | 36.5 | 0.344 | 0.109 | 38.5 |
+| 0.70 | 1.021 | 0.219 | 37.5 | 1.463 | 0.232 | 35.4 | 0.640 | 0.216 | 39.7 |
+| 0.85 | 3.060 | 0.861 | 30.1 | 2.816 | 0.944 | 30.7 | 3.994 | 0.813 | 27.8 |
+| 1.00 | 10.815 | 3.525 | 19.3 | 9.597 | 4.195 | 20.3 | 12.319 | 2.812 | 18.2 |
+| 1.20 | 16.866 | 8.501 | 15.5 | 15.802 | 9.100 | 16.0 | 14.411 | 7.920 | 16.8 |
+| 1.50 | 16.745 | 15.112 | 15.5 | 18.568 | 15.620 | 14.6 | 13.982 | 14.626 | 17.1 |
+| 2.00 | 17.594 | 22.498 | 15.1 | 19.040 | 22.950 | 14.4 | 15.520 | 22.077 | 16.2 |
 
-Ib is 650, 591.5 and 743.1 nA at tt, ss_cold and ff_hot. The THD row's own point (low-pass, 10 kHz, 0.3 Ib) lies
-between the 0.2 and 0.35 Ib rows, where the model gives 0.036 to 0.074%.
+Ib is 650, 591.5 and 743.1 nA at tt, ss_cold and ff_hot.
 
 | Corner | Model noise (nA rms) | Model 1%-THD input (nA peak) | Model dynamic range (dB) | Transistors, dynamic_range bench |
 |---|---|---|---|---|
-| tt | 2.78 | 402.7 (0.62 Ib) | 40.36 | 40.45 dB, 417 nA, 2.89 nA rms |
-| ss_cold | 2.46 | 283.7 (0.48 Ib) | 38.21 | 38.45 dB, 301 nA, 2.59 nA rms |
-| ff_hot | 3.15 | 543.0 (0.73 Ib) | 42.07 | 41.88 dB, 540 nA, 3.23 nA rms |
+| tt | 2.80 | 450.4 (0.69 Ib) | 41.28 | 41.03 dB, 448 nA, 2.91 nA rms |
+| ss_cold | 2.50 | 320.8 (0.54 Ib) | 39.12 | 38.96 dB, 325 nA, 2.63 nA rms |
+| ff_hot | 3.13 | 545.4 (0.73 Ib) | 42.19 | 41.99 dB, 541 nA, 3.20 nA rms |
 
-The last column is `signoff sim signoff/rakiq.toml dynamic_range --corner X --samples 0` on the transistors with the
-extracted core. At the same amplitudes its band-pass THD at tt is 0.049, 0.079, 0.119, 0.202, 0.377, 0.607, 1.19,
-4.27 and 12.5% from 0.05 to 1.0 Ib, against 0.059, 0.095, 0.143, 0.242, 0.443, 0.689, 1.24, 3.10 and 10.7% from the
-model, and at ss_cold 0.088, 0.141, 0.211, 0.356, 0.643, 0.973, 1.61, 3.70 and 12.9% against 0.097, 0.155, 0.233,
-0.391, 0.701, 1.05, 1.68, 2.97 and 9.5%. At ff_hot the transistors give 0.018, 0.028, 0.041, 0.064, 0.106, 0.161,
-0.708, 4.35 and 12.6% against 0.029, 0.046, 0.069, 0.114, 0.190, 0.273, 0.685, 3.80 and 12.0%, so below 0.5 Ib the
-model's distortion there is about 1.7 times the transistors'. Above the 1% point the transistors clip faster than
-the model at every corner.
+The last column is the dynamic_range bench of `signoff run signoff/rakiq.toml` in CI, on the transistors with the
+extracted core. The model's 1%-THD input is within 1.4% of the transistors' at every corner and its dynamic range
+within 0.25 dB. These records and the table above were made again by `make model_records` on the present netlist
+(the five-to-one loop and the present follower input sizes); the long spectrum below was not.
 
 `make model_spectrum` runs `python3 -m rakiq_meas.records spectrum` at tt (benches/model_spectrum.sp): the model's
 band-pass at its f0 with a 0.46 Ib tone, ten periods to settle and 256 coherent periods at 128 samples a period with

@@ -18,30 +18,30 @@ decade), and with the transistor filter in the same bench (extracted core).
 
 | Group | ss_cold (%) | ff_hot (%) | Spread ff_hot less ss_cold (%) | Of the 5% budget (%) |
 |---|---|---|---|---|
-| capacitors C1 and C2 | +0.05 | +0.00 | -0.05 | 1 |
-| Rf and gm (Ib2/Ib1 and the loop's slope) | +0.88 | -0.54 | -1.42 | 28 |
-| z and zc copy gains | -0.10 | +0.05 | +0.15 | 3 |
-| sensor and transconductor lags | +0.43 | -0.35 | -0.77 | 15 |
-| z to f compensation capacitor czf | -2.34 | +2.35 | +4.69 | 94 |
-| other node capacitances and conductances | -0.04 | +0.06 | +0.10 | 2 |
+| capacitors C1 and C2 | -0.01 | +0.08 | +0.08 | 2 |
+| Rf and gm (Ib2/Ib1 and the loop's slope) | +0.46 | +0.10 | -0.36 | 7 |
+| z and zc copy gains | -0.10 | +0.05 | +0.16 | 3 |
+| sensor and transconductor lags | +0.36 | -0.26 | -0.63 | 13 |
+| z to f compensation capacitor czf | -2.36 | +2.38 | +4.74 | 95 |
+| other node capacitances and conductances | -0.03 | +0.05 | +0.08 | 2 |
 | follower port gains and lags | +0.01 | -0.01 | -0.01 | 0 |
-| follower input impedance | +0.05 | -0.07 | -0.12 | 2 |
+| follower input impedance | +0.03 | -0.07 | -0.10 | 2 |
 | large-signal curves and output level | +0.00 | -0.00 | -0.00 | 0 |
-| sum of the groups | -1.05 | +1.50 | +2.56 | 51 |
-| all groups together | -0.87 | +1.75 | +2.63 | 53 |
-| model bench at the corner | -0.86 | +1.76 | +2.62 | 52 |
-| transistors, extracted core | -0.68 | +1.51 | +2.19 | 44 |
+| sum of the groups | -1.64 | +2.32 | +3.96 | 79 |
+| all groups together | -1.43 | +2.62 | +4.05 | 81 |
+| model bench at the corner | -1.47 | +2.61 | +4.08 | 82 |
+| transistors, extracted core | -1.21 | +2.36 | +3.58 | 72 |
 
 Model Q at tt in this run 0.9923; model bench Q 0.9925, 0.9840, 1.0100; transistor Q 1.0171, 1.0101, 1.0324 (tt, ss_cold, ff_hot).
 
-The spread over the corners is 2.6% from the model and 2.2% from the transistors, about half of the 5% budget. The
+The spread over the corners is 4.1% from the model and 3.6% from the transistors, inside the 5% budget. The
 largest single term is the z to f capacitor czf. It is a MIM plate, so it follows the cap corner (+11.8% at
 ss_cold, -11.2% at ff_hot), while the sensor lag that it compensates scales with 1/Ib and does not. Alone it would
-take 94% of the budget. Rf and gm and the lags move the other way (the loop's slope and the pair's gm change with
-temperature and process), so the total is less than the czf term alone. The capacitor group itself is almost
+take 95% of the budget. The lags and, with the five-to-one loop less than before, Rf and gm move the other way, so the
+total is less than the czf term alone. The capacitor group itself is almost
 neutral, because C1 and C2 move together. The follower, the other node parasitics and the large-signal parameters
 add less than 0.15% each. The groups are not strictly additive: the sum differs from the groups moved together by
-0.18% at ss_cold and 0.25% at ff_hot, because czf and the lags cancel each other through the same pole.
+0.21% at ss_cold and 0.30% at ff_hot, because czf and the lags cancel each other through the same pole.
 
 ## Sensitivities
 
@@ -50,17 +50,17 @@ a parameter's mismatch into a Q error. The ideal column is the sensitivity of Q 
 
 | Parameter | d ln Q / d ln p | Ideal |
 |---|---|---|
-| rf | +0.566 | +0.5 |
-| gm | +0.731 | +0.5 |
-| kz | +0.510 | +0.5 |
-| kzc | +0.000 | +0.0 |
-| c1 | +0.451 | +0.5 |
-| c2 | -0.449 | -0.5 |
-| czf | -0.204 | +0.0 |
-| cf | +0.056 | +0.0 |
-| taux | +0.113 | +0.0 |
+| rf | +0.565 | +0.5 |
+| gm | +0.735 | +0.5 |
+| kz | +0.515 | +0.5 |
+| kzc | -0.000 | +0.0 |
+| c1 | +0.449 | +0.5 |
+| c2 | -0.452 | -0.5 |
+| czf | -0.206 | +0.0 |
+| cf | +0.059 | +0.0 |
+| taux | +0.119 | +0.0 |
 | taug | +0.046 | +0.0 |
-| a1 | +0.000 | +0.0 |
+| a1 | -0.000 | +0.0 |
 | rin | +0.005 | +0.0 |
 
 gm and Rf weigh more than 0.5 because the lags and czf move the band edges with them, and czf takes some of the
@@ -88,22 +88,22 @@ error then reaches Q through the sensitivity above:
 | Group | Devices | 3 sigma of Q (%) | Of the 7% budget's variance (%) |
 |---|---|---|---|
 | translinear quad (loop offset into Rf) | xmn1a-d, xmn2, xmp1, xmp2a-d | 1.72 | 6 |
-| z copy (sensor to copy, both halves) | xms to xmzp, xmsn to xmzn | 2.61 | 14 |
+| z copy (sensor to copy, both halves) | xms to xmzp, xmsn to xmzn | 2.63 | 14 |
 | zc copy (sensor to copy, both halves) | xms to xmcp, xmsn to xmcn | 0.00 | 0 |
-| transconductor pair (offset between the doublet's halves) | xm1a, xm2a, xm1b, xm2b | 3.36 | 23 |
-| transconductor load mirror | xmld to xmlo | 3.12 | 20 |
-| Ib2 tails against the Ib2 diode | xmb2 to xmt, xmt2 | 1.66 | 6 |
+| transconductor pair (offset between the doublet's halves) | xm1a, xm2a, xm1b, xm2b | 3.38 | 23 |
+| transconductor load mirror | xmld to xmlo | 3.14 | 20 |
+| Ib2 tails against the Ib2 diode | xmb2 to xmt, xmt2 | 1.67 | 6 |
 | DAC outputs ib1 and ib2 | xmpib10-15 to xmpib20-26 | 2.72 | 15 |
 | follower port 1 copy (band-pass port) | xcopy_diode to xcopy_p1, xmirror_diode to xmirror_copy | 0.00 | 0 |
 | MIM pair C1, C2 and the z to f capacitor | xc1_1-16, xc2_1-4, xcx | 0.01 | 0 |
-| root sum of squares | | 6.40 | 83 |
-| bandpass bench, 30 samples at tt | | 5.23 | 56 |
+| root sum of squares | | 6.43 | 84 |
+| bandpass bench, 30 samples at tt | | 4.83 | 48 |
 
-Samples at tt: mean Q 1.0179, sigma 0.0177, mean +- 3 sigma 0.9647 to 1.0712.
+Samples at tt: mean Q 1.0159, sigma 0.0164, mean +- 3 sigma 0.9668 to 1.0650.
 
 The samples are `signoff sim -j 1 signoff/rakiq.toml bandpass --corner tt --out build/qbudget/bandpass_tt`
-(30 fixed-seed samples, extracted core with schematic follower, DAC and test block). Every sample met the row
-(0.985 to 1.055). The root sum of the estimated terms, 6.4%, is 1.2 times the samples' 5.2%, which fits the
+(30 fixed-seed samples, extracted core with schematic follower, DAC and test block). Every sample met the row.
+The root sum of the estimated terms, 6.4%, is 1.3 times the samples' 4.8%, which fits the
 weak-inversion bound on g/I. Four terms carry most of it, all near 2.6 to 3.4%: the doublet's offset, the pair's
 75 um2 load mirror, the ratio of the DAC's ib1 and ib2 groups of 48 um2 units, and the z copy with its 75 um2
 pfet half. The zc copy, the follower's 4 um2 copies and the MIM units do not move Q measurably.
@@ -112,14 +112,13 @@ pfet half. The zc copy, the follower's 4 um2 copies and the MIM units do not mov
 
 | Part | Budget | Model and kit estimate | Transistors, extracted core |
 |---|---|---|---|
-| Systematic spread over tt, ss_cold and ff_hot | 5% | 2.6% | 2.2% (Q 1.010 to 1.032) |
-| Mismatch at 3 sigma | 7% | 6.4% | 5.2% at tt |
-| Total | 12% of the 15% | 9.0% | 7.4% |
+| Systematic spread over tt, ss_cold and ff_hot | 5% | 4.1% | 3.6% (Q 0.999 to 1.035) |
+| Mismatch at 3 sigma | 7% | 6.4% | 4.8% at tt |
+| Total | 12% of the 15% | 10.5% | 8.4% |
 
-Against the nominal Q of 1 the transistors' corner values sit 1.0 to 3.2% high, so the mean shift is within the
-spread's budget as well, and the centring at typical that the design review asks for leaves 1.7% at tt.
-The full sign-off run puts the 30-sample Q between 0.956 and 1.085 over the three corners (mean +- 3 sigma), so the
-largest departure from 1 is 8.5% against 15%. That run's other corners were not repeated here.
+Against the nominal Q of 1 the transistors' corner values sit -0.1 to 3.5% away, so the mean shift is within
+the spread's budget as well. The full sign-off run puts the 30-sample Q between 0.953 and 1.088 over the three
+corners (mean +- 3 sigma), so the largest departure from 1 is 8.8% against 15%.
 
 ## Runs
 
@@ -130,9 +129,7 @@ largest departure from 1 is 8.5% against 15%. That run's other corners were not 
 | tables above | `python3 -m rakiq_meas.q_budget build/qbudget build/qbudget/bandpass_tt build/qbudget/tables.md` | model runs of the cards, kit coefficients, schematic sizes |
 
 `make q_budget` runs all three and writes the tables to build/qbudget/tables.md; the tables here were copied from
-that file. They were made before the core's loop went from four to one to five to one and before the follower's
-input was resized, and were not made again. On the present netlist the sign-off run gives Q of 0.953 to 1.088 over
-the three corners (mean ± 3 sigma of 30 samples, `signoff run signoff/rakiq.toml`). tests/test_q_budget.py checks the script against the ideal Q formula and known mismatch cases.
+that file. They were made on the present netlist, with the core's five-to-one loop and the present follower input sizes. tests/test_q_budget.py checks the script against the ideal Q formula and known mismatch cases.
 
 ## Not covered
 
