@@ -212,3 +212,14 @@ current, lifted the droop but made ss_cold peak past +0.5 dB, since the amplifie
 1.375/0.15 with a damping triode of 1.5/0.6 (3/0.6) gives -0.44 and -0.36 dB at the two crossings and 0.43 dB at
 ss_cold. The no-source margin at ff_hot falls from 64.1 to 51.9 deg. The attempts are listed in Crossings of
 the corners, Attempts.
+
+## Measurement constants added with the model, counter and datasheet
+No existing template, window, tolerance or reference was changed. The constants below are new, each with the
+measurement that it belongs to. The counter check accepts a code within one count of the comparator's last eight
+periods in clock cycles (COUNTED_PERIODS = 8, the count's own span) and takes done within 8 clock cycles of the
+closing edge. The clock-gate check pairs a gated pulse with the clock rise it follows within 5 ns (MATCH_WINDOW)
+and calls it cut short below 90% of that clock pulse's width (RUNT_FRACTION). The edges generator needs 64 + 8 + 2
+rises, the counter's wait and count with a margin. The model takes its frequency-dependent parameters at 100 kHz
+(FIT_HZ) and its gains at 1.5 kHz (LOW_HZ), fits the pair over 0.2 V (PAIR_SPAN_V), and drives f with a 20 mV sine
+over four periods (SINE_V, SINE_PERIODS) for the f-stage's even part. BOLTZMANN is the physical constant used for
+the source resistor's noise in the datasheet's input-referred density.
