@@ -20,6 +20,11 @@ from rakiq_meas.worst import largest, smallest
 NAME = re.compile(r"[a-z0-9_]+$")
 
 
+# each template's level that the mismatch rows hold at 3 sigma
+MARGIN_FIGURES = (("lp", "dc_db"), ("hp", "low_db"), ("hp", "high_db"), ("bs", "depth_db"), ("bs", "low_db"),
+                  ("bs", "high_db"), ("ap", "ripple_db"))
+
+
 def functions(run):
     responses = {name: read_response(run / f"ac_{name}.txt") for name in TEMPLATES}
     try:
@@ -37,6 +42,7 @@ def functions(run):
 
     figures = [("working", count_working(results)), ("f0_hz", f0)]
     figures += [(f"{name}_pass", int(result.passed)) for name, result in results.items()]
+    figures += [(f"{name}_{key}", results[name].figures[key]) for name, key in MARGIN_FIGURES]
     return figures
 
 

@@ -84,10 +84,19 @@ def divide_by_pin(path):
 
 # figures on the generated cases
 
+MARGINS = ("lp_dc_db", "hp_low_db", "hp_high_db", "bs_depth_db", "bs_low_db", "bs_high_db", "ap_ripple_db")
+
 def test_functions(monkeypatch, capsys):
     figures = passes("functions", CASES / "functions", monkeypatch, capsys)
+    margins = {name: figures.pop(name) for name in MARGINS}
     assert figures == pytest.approx({"working": 5, "f0_hz": 1e5, "lp_pass": 1, "bp_pass": 1, "hp_pass": 1,
                                      "bs_pass": 1, "ap_pass": 1}, rel=1e-3)
+    # the ideal biquad at f0/10 and 10 f0: |1 - 0.01| over |0.99 + 0.1j|, and 0.01 or 100 over the same
+    stop = 20 * math.log10(0.01 / abs(0.99 + 0.1j))
+    band = 20 * math.log10(0.99 / abs(0.99 + 0.1j))
+    assert margins == pytest.approx(
+        {"lp_dc_db": 20 * math.log10(1 / abs(1 - 1e-4 + 0.01j)), "hp_low_db": stop, "hp_high_db": stop + 40,
+         "bs_depth_db": 29.956, "bs_low_db": band, "bs_high_db": band, "ap_ripple_db": 0}, abs=2e-3)
 
 
 def test_bandpass(monkeypatch, capsys):
