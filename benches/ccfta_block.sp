@@ -1,6 +1,7 @@
 ccfta_block: translinear input resistance at node f, CCFTA core alone, 100 kHz code
 * ib1 is the code's Ib, ib2 takes seven sixths and vz a third, as the dac feeds them
-.param ib = {10*iref/4}
+* I_LSB is iref over 3.846, the ratio of the dac's 3.846 um reference units to its 4 um bit units
+.param ib = {10*iref/3.846}
 
 vdd vdd 0 {vdd}
 iib1 vdd ib1 {ib}

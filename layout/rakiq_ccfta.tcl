@@ -1,5 +1,6 @@
 # device sizes: w and l in um, w over all nf fingers. xmn1 and xmp2 stand for the schematic's
-# five parallel units each (xmn1a to xmn1e, xmp2a to xmp2e), which lvs merges. their finger counts divide over
+# five parallel units each (xmn1a to xmn1e, xmp2a to xmp2e), and the sensors xms and xmsn and their copies for
+# the schematic's 7.5 um fingers (xms1, xms2 and so on), which lvs merges. their finger counts divide over
 # the four and eight common-centroid places, so their fingers are slightly narrower than the single units'
 set sizes {
     xmn1  nlvt 500   1.5  48

@@ -26,24 +26,38 @@ xmp2d tsn vss f y sky130_fd_pr__pfet_01v8 w=165 l=1.2 ad=47.85 as=47.85 pd=330.5
 xmp2e tsn vss f y sky130_fd_pr__pfet_01v8 w=165 l=1.2 ad=47.85 as=47.85 pd=330.58 ps=330.58
 
 * follower current sensors
-xmsn tsn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ senses the pfet follower, 150 um2 for matching
-xms dn tsp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ senses the nfet follower plus the 0.17 Ib loop current
+* the sensors and their copies are separate 7.5 um fingers, as drawn and as the test copies take them, because
+* the kit's narrow-width effect moves a ratio between a wide device and a row of fingers by 5 to 15%
+xmsn1 tsn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ senses the pfet follower, four 7.5/5 fingers as drawn, 150 um2 for matching
+xmsn2 tsn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsn3 tsn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmsn4 tsn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xms1 dn tsp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ senses the nfet follower plus the 0.17 Ib loop current, two 7.5/5 fingers as drawn
+xms2 dn tsp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmc tsp vbc dn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ flipped follower, short l holds dn 0.2 V under vdd
 xmf tsp r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.17 Ib loop current of the flipped follower
 xmv vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long l diode, its extra vt sets the cascode drop
 xmvs vbc r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.17 Ib
 
 * z copy, removes If from z
-xmzp zp tsp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ matches xms
+xmzp1 zp tsp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matches xms finger for finger
+xmzp2 zp tsp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmzpc z vbc zp vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ cascode, holds zp at the level of dn
-xmzn zn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches xmsn
+xmzn1 zn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matches xmsn finger for finger
+xmzn2 zn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmzn3 zn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmzn4 zn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmzb zn r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ cancels the 0.17 Ib in xmzp
 xmznc z vz zn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cascode at vz holds zn near the sensor's v_gs
 
 * zc copy, removes If from out
-xmcp cp tsp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ matches xms
+xmcp1 cp tsp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matches xms finger for finger
+xmcp2 cp tsp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmcpc out vbc cp vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ cascode
-xmcn cn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches xmsn
+xmcn1 cn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matches xmsn finger for finger
+xmcn2 cn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmcn3 cn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmcn4 cn tsn vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmcnc out vz cn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cascode at vz holds cn near the sensor's v_gs
 xmcb out r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ cancels the 0.17 Ib in xmcp
 

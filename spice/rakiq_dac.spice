@@ -123,10 +123,10 @@ xmpiobtop iob pg piob vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40
 xmtest ibtsw test_en ibt vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ exactly zero while test_en is low
 
 * reference line filter
-* the output units' gates take pg through about 0.5 MOhm and 10 pF to vdd, a pole near 30 kHz, so the noise of the
-* reference, the unit groups and the diode reaches no output. five short links rather than one long one, because
+* the output units' gates take pg through five links of about 342 kOhm each (ff_hot, code 1) and 10 pF to vdd,
+* a pole near 9 kHz there, so the noise of the reference, the unit groups and the diode reaches no output. five short links rather than one long one, because
 * a single 20 um link left the operating point unsolvable at ss_cold
-xmlink0 pg vdd pglink1 vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, about 0.1 MOhm
+xmlink0 pg vdd pglink1 vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, about 342 kOhm at ff_hot, code 1
 xmlink1 pglink1 vdd pglink2 vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlink2 pglink2 vdd pglink3 vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlink3 pglink3 vdd pglink4 vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -136,7 +136,7 @@ xcfilter pgf vdd sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71 $ 10 pF
 * ib1 decoupling
 * the follower's gate in the translinear loop is ib1. f reaches it through that gate's capacitance and the pfet
 * follower's well, and 10 pF holds it still, which takes a third of the core's second harmonic at tt and the
-* ib1 units' noise above 20 kHz
+* ib1 units' noise above its pole, near 150 kHz at code 10
 xcib1 ib1 vss sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71 $ 10 pF
 
 * wire loads
