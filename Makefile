@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings counter flow \
-	edges model rtl cells testmode_clock model_records model_spectrum q_budget datasheet
+	edges model rtl cells testmode_clock model_records model_spectrum q_budget datasheet matching
 
 all: functions plots
 
@@ -142,6 +142,12 @@ $(DATASHEET)/supply.%:
 
 $(DATASHEET)/%:
 	$(TIMED) signoff sim -j 1 signoff/rakiq.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 --out $@
+
+# copy gain errors and input offset under mismatch, 30 samples at tt (doc/matching.md)
+MATCHING := build/matching
+matching: setup layout
+	signoff sim -j 2 signoff/rakiq.toml matching --corner tt --samples 30 --out $(MATCHING)
+	$(PYTHON) -m rakiq_meas.matching $(MATCHING)/spec/matching tt 30
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
