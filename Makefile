@@ -5,7 +5,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings counter flow \
-	edges model rtl cells testmode_clock model_records model_spectrum q_budget datasheet matching
+	edges model rtl cells testmode_clock model_records model_spectrum q_budget datasheet \
+	matching function_distortion
 
 all: functions plots
 
@@ -148,6 +149,16 @@ MATCHING := build/matching
 matching: setup layout
 	signoff sim -j 2 signoff/rakiq.toml matching --corner tt --samples 30 --out $(MATCHING)
 	$(PYTHON) -m rakiq_meas.matching $(MATCHING)/spec/matching tt 30
+
+# the 1%-THD input of every function at the three corners, about ten minutes a corner
+DISTORTION := build/function_distortion
+function_distortion: setup layout
+	rm -rf $(DISTORTION)
+	$(MAKE) -j3 $(MODEL_CORNERS:%=$(DISTORTION)/%)
+	$(PYTHON) -m rakiq_meas.datasheet function_distortion $(DISTORTION) > $(DISTORTION)/table.md && cat $(DISTORTION)/table.md
+
+$(DISTORTION)/%:
+	signoff sim -j 1 signoff/rakiq.toml function_distortion --corner $* --samples 0 --out $@
 
 pending:
 	@echo "signoff/pending:"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true

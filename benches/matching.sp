@@ -6,32 +6,14 @@ matching: copy gains of the follower and core from dc increments at the 100 kHz 
 vdd vdd 0 {vdd}
 vten ten 0 0
 
-* the five filters stand exactly as in the functions bench, so each sample draws the same mismatch there
-xlp vdd vcm_lp src_lp iin_lp out_lp d_lp ten comp_lp rakiq_bench code=10 fsel=0
-xbp vdd vcm_bp src_bp iin_bp out_bp d_bp ten comp_bp rakiq_bench code=10 fsel=1
-xhp vdd vcm_hp src_hp iin_hp out_hp d_hp ten comp_hp rakiq_bench code=10 fsel=2
-xbs vdd vcm_bs src_bs iin_bs out_bs d_bs ten comp_bs rakiq_bench code=10 fsel=3
-xap vdd vcm_ap src_ap iin_ap out_ap d_ap ten comp_ap rakiq_bench code=10 fsel=4
-isig_lp vcm_lp norton_lp dc 0 ac 1
-vnorton_lp norton_lp src_lp 0
-isig_bp vcm_bp norton_bp dc 0 ac 1
-vnorton_bp norton_bp src_bp 0
-isig_hp vcm_hp norton_hp dc 0 ac 1
-vnorton_hp norton_hp src_hp 0
-isig_bs vcm_bs norton_bs dc 0 ac 1
-vnorton_bs norton_bs src_bs 0
-isig_ap vcm_ap norton_ap dc 0 ac 1
-vnorton_ap norton_ap src_ap 0
-vin_lp src_lp iin_lp 0
-vin_bp src_bp iin_bp 0
-vin_hp src_hp iin_hp 0
-vin_bs src_bs iin_bs 0
-vin_ap src_ap iin_ap 0
-vout_lp out_lp d_lp 0
-vout_bp out_bp d_bp 0
-vout_hp out_hp d_hp 0
-vout_bs out_bs d_bs 0
-vout_ap out_ap d_ap 0
+* the filter stands as in the functions bench and steps through the same functions, so each sample is the
+* same chip there
+.param fsel=0
+xfilter vdd vcm src iin out d ten comp rakiq_bench code=10 fsel={fsel}
+isig vcm norton dc 0 ac 1
+vnorton norton src 0
+vin src iin 0
+vout out d 0
 
 * core alone on the dac at code 10, z held at the replica level and out at the diode's level, so the current
 * stepped into f is If and the terminal currents of z and out are its two copies
@@ -48,128 +30,147 @@ if_core 0 f_core dc 0
 .control
 option numdgt=8
 
-* dc increments at plus and minus 0.1 Ib, so the second-order terms cancel. the first point is read back
-* from its own plot after the second op
+* dc increments at plus and minus 0.1 Ib, so the second-order terms cancel. each point's readings are kept in
+* variables, which outlive the plot that each op starts
 let step = delta
-alter isig_lp dc = $&step
-alter isig_hp dc = $&step
-alter isig_bs dc = $&step
-alter isig_ap dc = $&step
-alter if_core dc = $&step
-op
-let pin_lp_up = i(vin_lp)
-let pin_hp_up = i(vin_hp)
-let pin_bs_up = i(vin_bs)
-let pin_ap_up = i(vin_ap)
-let diode_lp_up = @m.xlp.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
-let diode_hp_up = @m.xhp.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
-let diode_bs_up = @m.xbs.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
-let diode_ap_up = @m.xap.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
-let p1_hp_up = @m.xhp.xdut.xfilter.xfollower.xcopy_p1.msky130_fd_pr__nfet_01v8_lvt[id]
-let p2_hp_up = @m.xhp.xdut.xfilter.xfollower.xcopy_p2.msky130_fd_pr__nfet_01v8_lvt[id]
-let p3_hp_up = @m.xhp.xdut.xfilter.xfollower.xcopy_p3.msky130_fd_pr__nfet_01v8_lvt[id]
-let p2_lp_up = @m.xlp.xdut.xfilter.xfollower.xcopy_p2.msky130_fd_pr__nfet_01v8_lvt[id]
-let p1_bs_up = @m.xbs.xdut.xfilter.xfollower.xcopy_p1.msky130_fd_pr__nfet_01v8_lvt[id]
-let p3_bs_up = @m.xbs.xdut.xfilter.xfollower.xcopy_p3.msky130_fd_pr__nfet_01v8_lvt[id]
-let p1_ap_up = @m.xap.xdut.xfilter.xfollower.xcopy_p1.msky130_fd_pr__nfet_01v8_lvt[id]
-let extra_ap_up = @m.xap.xdut.xfilter.xfollower.xcopy_extra.msky130_fd_pr__nfet_01v8_lvt[id]
-let p3_ap_up = @m.xap.xdut.xfilter.xfollower.xcopy_p3.msky130_fd_pr__nfet_01v8_lvt[id]
-let out_lp_up = i(vout_lp)
-let out_hp_up = i(vout_hp)
-let z_core_up = i(vz_core)
-let zc_core_up = i(vout_core)
-let offset_lp_up = 1000*(v(iin_lp) - v(vcm_lp))
-let offset_bp_up = 1000*(v(iin_bp) - v(vcm_bp))
-let offset_hp_up = 1000*(v(iin_hp) - v(vcm_hp))
-let offset_bs_up = 1000*(v(iin_bs) - v(vcm_bs))
-let offset_ap_up = 1000*(v(iin_ap) - v(vcm_ap))
+let dif = 2*delta
 
-let step = -delta
-alter isig_lp dc = $&step
-alter isig_hp dc = $&step
-alter isig_bs dc = $&step
-alter isig_ap dc = $&step
-alter if_core dc = $&step
+* low-pass at dc: the z copy takes port 2's current as If and the zc copy hands kzc/kz of it to out
+alterparam fsel=0
+reset
+alter isig dc = $&step
 op
-let pin_lp = op1.pin_lp_up - i(vin_lp)
-let pin_hp = op1.pin_hp_up - i(vin_hp)
-let pin_bs = op1.pin_bs_up - i(vin_bs)
-let pin_ap = op1.pin_ap_up - i(vin_ap)
-let diode_lp = op1.diode_lp_up - @m.xlp.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
-let diode_hp = op1.diode_hp_up - @m.xhp.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
-let diode_bs = op1.diode_bs_up - @m.xbs.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
-let diode_ap = op1.diode_ap_up - @m.xap.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
-let p1_hp = op1.p1_hp_up - @m.xhp.xdut.xfilter.xfollower.xcopy_p1.msky130_fd_pr__nfet_01v8_lvt[id]
-let p2_hp = op1.p2_hp_up - @m.xhp.xdut.xfilter.xfollower.xcopy_p2.msky130_fd_pr__nfet_01v8_lvt[id]
-let p3_hp = op1.p3_hp_up - @m.xhp.xdut.xfilter.xfollower.xcopy_p3.msky130_fd_pr__nfet_01v8_lvt[id]
-let p2_lp = op1.p2_lp_up - @m.xlp.xdut.xfilter.xfollower.xcopy_p2.msky130_fd_pr__nfet_01v8_lvt[id]
-let p1_bs = op1.p1_bs_up - @m.xbs.xdut.xfilter.xfollower.xcopy_p1.msky130_fd_pr__nfet_01v8_lvt[id]
-let p3_bs = op1.p3_bs_up - @m.xbs.xdut.xfilter.xfollower.xcopy_p3.msky130_fd_pr__nfet_01v8_lvt[id]
-let p1_ap = op1.p1_ap_up - @m.xap.xdut.xfilter.xfollower.xcopy_p1.msky130_fd_pr__nfet_01v8_lvt[id]
-let extra_ap = op1.extra_ap_up - @m.xap.xdut.xfilter.xfollower.xcopy_extra.msky130_fd_pr__nfet_01v8_lvt[id]
-let p3_ap = op1.p3_ap_up - @m.xap.xdut.xfilter.xfollower.xcopy_p3.msky130_fd_pr__nfet_01v8_lvt[id]
-let out_lp = op1.out_lp_up - i(vout_lp)
-let out_hp = op1.out_hp_up - i(vout_hp)
-let z_core = op1.z_core_up - i(vz_core)
-let zc_core = op1.zc_core_up - i(vout_core)
-let offset_lp = op1.offset_lp_up/2 + 500*(v(iin_lp) - v(vcm_lp))
-let offset_bp = op1.offset_bp_up/2 + 500*(v(iin_bp) - v(vcm_bp))
-let offset_hp = op1.offset_hp_up/2 + 500*(v(iin_hp) - v(vcm_hp))
-let offset_bs = op1.offset_bs_up/2 + 500*(v(iin_bs) - v(vcm_bs))
-let offset_ap = op1.offset_ap_up/2 + 500*(v(iin_ap) - v(vcm_ap))
+let pin = i(vin)
+let diode = @m.xfilter.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
+let p2 = @m.xfilter.xdut.xfilter.xfollower.xcopy_p2.msky130_fd_pr__nfet_01v8_lvt[id]
+let iout = i(vout)
+let offset = 1000*(v(iin) - v(vcm))
+set pin_up = $&pin
+set diode_up = $&diode
+set p2_up = $&p2
+set out_up = $&iout
+set offset_up = $&offset
+alter isig dc = -$&step
+op
+let pin = $pin_up - i(vin)
+let diode = $diode_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
+let p2 = $p2_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_p2.msky130_fd_pr__nfet_01v8_lvt[id]
+let iout = $out_up - i(vout)
+let lp_m = -100*(diode/pin + 1)
+let lp_a2 = 100*(p2/diode - 1)
+let lp_ratio = 100*(iout/p2 - 1)
+let offset = $offset_up/2 + 500*(v(iin) - v(vcm))
+echo "lp_m_pct = $&lp_m"
+echo "lp_a2_pct = $&lp_a2"
+echo "lp_kzc_kz_pct = $&lp_ratio"
+echo "iin_offset_mv = $&offset"
 
+* high-pass: every unit port against the diode, and e as the output at dc
 * the pfet mirror's output falls as the input rises, hence the sign of m
-let dpin = pin_hp
-let ddiode = diode_hp
-let m = -100*(ddiode/dpin + 1)
-let a1 = 100*(p1_hp/ddiode - 1)
-let a2 = 100*(p2_hp/ddiode - 1)
-let a3 = 100*(p3_hp/ddiode - 1)
-let e = -100*out_hp/ddiode
+alterparam fsel=2
+reset
+alter isig dc = $&step
+op
+let pin = i(vin)
+let diode = @m.xfilter.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
+let p1 = @m.xfilter.xdut.xfilter.xfollower.xcopy_p1.msky130_fd_pr__nfet_01v8_lvt[id]
+let p2 = @m.xfilter.xdut.xfilter.xfollower.xcopy_p2.msky130_fd_pr__nfet_01v8_lvt[id]
+let p3 = @m.xfilter.xdut.xfilter.xfollower.xcopy_p3.msky130_fd_pr__nfet_01v8_lvt[id]
+let iout = i(vout)
+set pin_up = $&pin
+set diode_up = $&diode
+set p1_up = $&p1
+set p2_up = $&p2
+set p3_up = $&p3
+set out_up = $&iout
+alter isig dc = -$&step
+op
+let pin = $pin_up - i(vin)
+let diode = $diode_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
+let p1 = $p1_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_p1.msky130_fd_pr__nfet_01v8_lvt[id]
+let p2 = $p2_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_p2.msky130_fd_pr__nfet_01v8_lvt[id]
+let p3 = $p3_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_p3.msky130_fd_pr__nfet_01v8_lvt[id]
+let iout = $out_up - i(vout)
+let m = -100*(diode/pin + 1)
+let a1 = 100*(p1/diode - 1)
+let a2 = 100*(p2/diode - 1)
+let a3 = 100*(p3/diode - 1)
+let e = -100*iout/diode
+let a3_a2 = a3 - a2
 echo "m_pct = $&m"
 echo "a1_pct = $&a1"
 echo "a2_pct = $&a2"
 echo "a3_pct = $&a3"
 echo "e_pct = $&e"
+echo "a3_a2_pct = $&a3_a2"
 
-let ddiode = diode_ap
-let ap_m = -100*(ddiode/pin_ap + 1)
-let d = 100*((p1_ap + extra_ap)/(2*ddiode) - 1)
-let ap_a3 = 100*(p3_ap/ddiode - 1)
-echo "d_pct = $&d"
-echo "ap_m_pct = $&ap_m"
-echo "ap_a3_pct = $&ap_a3"
-
-let ddiode = diode_bs
-let bs_m = -100*(ddiode/pin_bs + 1)
-let bs_a1 = 100*(p1_bs/ddiode - 1)
-let bs_a3 = 100*(p3_bs/ddiode - 1)
+* band-stop: port 1 and port 3
+alterparam fsel=3
+reset
+alter isig dc = $&step
+op
+let pin = i(vin)
+let diode = @m.xfilter.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
+let p1 = @m.xfilter.xdut.xfilter.xfollower.xcopy_p1.msky130_fd_pr__nfet_01v8_lvt[id]
+let p3 = @m.xfilter.xdut.xfilter.xfollower.xcopy_p3.msky130_fd_pr__nfet_01v8_lvt[id]
+set pin_up = $&pin
+set diode_up = $&diode
+set p1_up = $&p1
+set p3_up = $&p3
+alter isig dc = -$&step
+op
+let pin = $pin_up - i(vin)
+let diode = $diode_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
+let p1 = $p1_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_p1.msky130_fd_pr__nfet_01v8_lvt[id]
+let p3 = $p3_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_p3.msky130_fd_pr__nfet_01v8_lvt[id]
+let bs_m = -100*(diode/pin + 1)
+let bs_a1 = 100*(p1/diode - 1)
+let bs_a3 = 100*(p3/diode - 1)
 echo "bs_m_pct = $&bs_m"
 echo "bs_a1_pct = $&bs_a1"
 echo "bs_a3_pct = $&bs_a3"
 
-* low-pass at dc: the z copy takes port 2's current as If and the zc copy hands kzc/kz of it to out
-let ddiode = diode_lp
-let lp_m = -100*(ddiode/pin_lp + 1)
-let lp_a2 = 100*(p2_lp/ddiode - 1)
-let lp_ratio = 100*(out_lp/p2_lp - 1)
-echo "lp_m_pct = $&lp_m"
-echo "lp_a2_pct = $&lp_a2"
-echo "lp_kzc_kz_pct = $&lp_ratio"
-
-let dif = 2*delta
-let kz = 100*(z_core/dif - 1)
-let c = 100*(zc_core/dif - 1)
-let ratio = 100*(zc_core/z_core - 1)
+* all-pass: the doubled port 1 against twice the diode, and the core alone
+alterparam fsel=4
+reset
+alter isig dc = $&step
+alter if_core dc = $&step
+op
+let pin = i(vin)
+let diode = @m.xfilter.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
+let p1 = @m.xfilter.xdut.xfilter.xfollower.xcopy_p1.msky130_fd_pr__nfet_01v8_lvt[id]
+let extra = @m.xfilter.xdut.xfilter.xfollower.xcopy_extra.msky130_fd_pr__nfet_01v8_lvt[id]
+let p3 = @m.xfilter.xdut.xfilter.xfollower.xcopy_p3.msky130_fd_pr__nfet_01v8_lvt[id]
+let z = i(vz_core)
+let zc = i(vout_core)
+set pin_up = $&pin
+set diode_up = $&diode
+set p1_up = $&p1
+set extra_up = $&extra
+set p3_up = $&p3
+set z_up = $&z
+set zc_up = $&zc
+alter isig dc = -$&step
+alter if_core dc = -$&step
+op
+let pin = $pin_up - i(vin)
+let diode = $diode_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_diode.msky130_fd_pr__nfet_01v8_lvt[id]
+let p1 = $p1_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_p1.msky130_fd_pr__nfet_01v8_lvt[id]
+let extra = $extra_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_extra.msky130_fd_pr__nfet_01v8_lvt[id]
+let p3 = $p3_up - @m.xfilter.xdut.xfilter.xfollower.xcopy_p3.msky130_fd_pr__nfet_01v8_lvt[id]
+let z = $z_up - i(vz_core)
+let zc = $zc_up - i(vout_core)
+let ap_m = -100*(diode/pin + 1)
+let d = 100*((p1 + extra)/(2*diode) - 1)
+let ap_a3 = 100*(p3/diode - 1)
+let kz = 100*(z/dif - 1)
+let c = 100*(zc/dif - 1)
+let ratio = 100*(zc/z - 1)
+echo "d_pct = $&d"
+echo "ap_m_pct = $&ap_m"
+echo "ap_a3_pct = $&ap_a3"
 echo "kz_pct = $&kz"
 echo "c_pct = $&c"
 echo "kzc_kz_pct = $&ratio"
-
-* input level, the mean of the two points
-echo "iin_offset_mv = $&offset_hp"
-echo "lp_iin_offset_mv = $&offset_lp"
-echo "bp_iin_offset_mv = $&offset_bp"
-echo "bs_iin_offset_mv = $&offset_bs"
-echo "ap_iin_offset_mv = $&offset_ap"
 .endc
 .end

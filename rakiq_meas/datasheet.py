@@ -227,6 +227,21 @@ def _distortion_table(root):
             f"1%-THD amplitude: {one_percent:.3f} Ib peak"), (rows, one_percent)
 
 
+FUNCTION_TONES = {"lp": "10 kHz", "bp": "100 kHz", "hp": "300 kHz", "bs": "10 kHz", "ap": "100 kHz"}
+
+
+def function_distortion_table(root, corners=("tt", "ss_cold", "ff_hot")):
+    # the make target's layout: ROOT/CORNER holds signoff sim's folder for that corner
+    found = {}
+    for corner in corners:
+        run = _folder(Path(root) / corner / "spec" / "function_distortion" / corner)
+        found[corner] = dict(post.function_distortion(run))
+    rows = [[name, FUNCTION_TONES[name]] + [f"{found[corner][f'{name}_one_percent_ib']:.2f}" for corner in corners]
+            for name in post.FUNCTION_NAMES]
+    return ("1%-THD input of each function, Ib peak, code 10 (function_distortion)\n\n"
+            + _table(["Function", "Tone"] + list(corners), rows))
+
+
 def _noise_table(root):
     result = noise(run_folder(root, "noise", "tt"))
     frequency, output_density, gain, density, total = result
@@ -432,6 +447,14 @@ def write(root, doc):
 
 
 def main(argv):
+    if len(argv) == 2 and argv[0] == "function_distortion":
+        try:
+            with np.errstate(divide="raise", over="raise", invalid="raise"):
+                print(function_distortion_table(argv[1]))
+        except (MeasureError, FloatingPointError) as error:
+            print(f"datasheet: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 2:
         print("usage: python3 -m rakiq_meas.datasheet RUNS_FOLDER DOC_FOLDER", file=sys.stderr)
         return 2

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from rakiq_meas.data import MeasureError
 
-TERMS = ("m_pct", "a1_pct", "a2_pct", "a3_pct", "d_pct", "kz_pct", "c_pct", "kzc_kz_pct", "e_pct", "iin_offset_mv")
+TERMS = ("m_pct", "a1_pct", "a2_pct", "a3_pct", "a3_a2_pct", "d_pct", "kz_pct", "c_pct", "kzc_kz_pct", "e_pct", "iin_offset_mv")
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 

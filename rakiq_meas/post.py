@@ -63,16 +63,35 @@ def thd(run):
     return [("thd_pct", thd_pct(time, iout, params.positive("tone_hz"), params.whole("periods")))]
 
 
-def _amplitude_records(run, params):
+def _amplitude_records(run, params, prefix="tran"):
     indices = sorted(int(name[4:]) for name in params.entries if re.fullmatch(r"amp_\d+", name))
     if not indices:
         raise MeasureError(f"{params.path}: no amp_K entries")
     if indices != list(range(len(indices))):
         raise MeasureError(f"{params.path}: amp_K entries must run 0, 1, 2, ... without gaps")
-    extra = run / f"tran_amp_{len(indices)}.txt"
+    extra = run / f"{prefix}_amp_{len(indices)}.txt"
     if extra.exists():
         raise MeasureError(f"{extra} has no amp_{len(indices)} in {params.path}")
-    return [(params.positive(f"amp_{k}"), run / f"tran_amp_{k}.txt") for k in indices]
+    return [(params.positive(f"amp_{k}"), run / f"{prefix}_amp_{k}.txt") for k in indices]
+
+
+FUNCTION_NAMES = ("lp", "bp", "hp", "bs", "ap")
+
+
+def function_distortion(run):
+    # each function's 1%-THD input, as a fraction of the nominal Ib; fsel numbers the records
+    figures = []
+    for fsel, name in enumerate(FUNCTION_NAMES):
+        params = read_params(run / f"params_f{fsel}.txt")
+        tone_hz, periods, ib = params.positive("tone_hz"), params.whole("periods"), params.positive("ib")
+        amplitudes, thds = [], []
+        for amplitude, path in _amplitude_records(run, params, f"tran_f{fsel}"):
+            time, (iout,) = read_table(path, 2)
+            amplitudes.append(amplitude / ib)
+            thds.append(thd_pct(time, iout, tone_hz, periods))
+            print(f"{path.name}: {amplitudes[-1]:.3g} Ib, THD {thds[-1]:.4g}%", file=sys.stderr)
+        figures.append((f"{name}_one_percent_ib", one_percent_amplitude(amplitudes, thds)))
+    return [("least_one_percent_ib", min(value for _, value in figures))] + figures
 
 
 def dynamic_range(run):
@@ -265,7 +284,19 @@ def powerup(run):
             settle_us = 1e6 * max(settled - ramp_end, 0.0)
             figures.append((f"settle_{quantity}_code{code}_us", settle_us))
             worst = max(worst, settle_us)
-    return [("settle_us", worst)] + figures
+
+    # the output's largest excursion against its settled value, as a next stage sees it
+    time, traces = read_table(run / "powerup_iout.txt", 1 + 2 * len(codes))
+    ratios = []
+    for k, code in enumerate(codes):
+        final = abs(traces[2 * k + 1][-1])
+        if final == 0:
+            raise MeasureError(f"powerup_iout.txt: code {code} settles at zero output current")
+        peak = float(np.abs(traces[2 * k]).max())
+        ratios.append(peak / final)
+        figures += [(f"out_peak_code{code}_ua", 1e6 * peak), (f"out_final_code{code}_ua", 1e6 * final),
+                    (f"out_peak_ratio_code{code}", peak / final)]
+    return [("settle_us", worst), ("out_peak_ratio", max(ratios))] + figures
 
 
 def testmode_quiet(run):
@@ -341,7 +372,7 @@ def follower(run):
 BENCHES = {bench.__name__: bench for bench in
            (functions, span, bandpass, thd, dynamic_range, power, testmode, loop, notch,
             temperature, core, compliance, powerup, testmode_quiet, testmode_samples, testmode_counter,
-            follower, clock_gate)}
+            follower, clock_gate, function_distortion)}
 
 
 def format_value(value):

@@ -66,6 +66,30 @@ def test_powerup_case(monkeypatch, capsys):
     assert figures["settle_f_code1_us"] == pytest.approx(400 * math.log(25), abs=10)
     assert figures["settle_iout_code31_us"] == pytest.approx(10 * math.log(50), abs=10)
     assert figures["settle_us"] == pytest.approx(figures["settle_iout_code1_us"])
+    # every ramped copy starts at twice its steady 1 uA
+    assert figures["out_peak_code10_ua"] == pytest.approx(2.0)
+    assert figures["out_final_code10_ua"] == pytest.approx(1.0)
+    assert figures["out_peak_ratio"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("tall", [0, 2])
+def test_powerup_peak_takes_the_worst_code(monkeypatch, capsys, tmp_path, tall):
+    directory = tmp_path / "powerup"
+    shutil.copytree(CASES / "powerup", directory)
+    path = directory / "powerup_iout.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    column = 1 + 2 * tall
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if line.startswith("#") or not fields[0][0].isdigit():
+            continue
+        fields[column] = repr(-15 * float(fields[column]))
+        lines[number] = " " + " ".join(fields) + "\n"
+    path.write_text("".join(lines))
+    code, figures, err = run_powerup(directory, monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["out_peak_ratio"] == pytest.approx(30.0)
+    assert figures[f"out_peak_ratio_code{(1, 10, 31)[tall]}"] == pytest.approx(30.0)
 
 
 def test_powerup_refuses_a_missing_record(monkeypatch, capsys, tmp_path):
