@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings counter flow \
-	edges model rtl cells testmode_clock model_records model_spectrum q_budget datasheet
+	edges model rtl cells testmode_clock testmode_offset model_records model_spectrum q_budget datasheet
 
 all: functions plots
 
@@ -73,6 +73,13 @@ build/cells/clock_gate_cells.spice: $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 # the testmode bench with a real-edged clock, once at tt: over half an hour of CPU, so outside CI
 testmode_clock: setup layout rtl
 	signoff sim -j 1 signoff/rakiq.toml testmode_clock --corner tt --samples 0 --out build/testmode_clock
+
+# the test mode's offset from band-pass f0 with 10 mismatch samples at the extreme corners, about 40 CPU minutes,
+# for the datasheet's trim steps
+testmode_offset: setup layout
+	for corner in ss_cold ff_hot; do \
+	  signoff sim -j 2 signoff/rakiq.toml testmode_samples --corner $$corner --out build/testmode_offset/$$corner || exit 1; \
+	done
 
 flow:
 	sh flow/run.sh

@@ -50,9 +50,13 @@ def analyse_oscillation(time, voltage, vdd, t0, f0):
     )
 
 
+WAIT_PERIODS = 64
 COUNTED_PERIODS = 8
+FIRST_COUNT_CYCLES = 4096
 DIVIDED_CLOCK = 4
-DONE_LATENCY_CYCLES = 8
+# done follows the rise that closes the count by two to three clock cycles of synchroniser and controller
+DONE_DELAY_CYCLES = (1, 4)
+CLEAR_CYCLES = 3
 
 
 @dataclass
@@ -60,21 +64,46 @@ class CounterReading:
     expected: float
     error_counts: float
     counter_hz: float
+    done_delay_cycles: float
 
 
-def check_counter(edges, code, done_s, clock_s, divided):
-    # the counted window ends on the last comparator edge before done; done follows it by the synchroniser's
-    # few cycles, far less than a period
+def _first_rise_after(rises, time, clock_s, what):
+    later = np.nonzero(rises > time)[0]
+    if not len(later):
+        raise MeasureError(f"no comparator rise after {what}")
+    index = later[0]
+    nearest = np.abs(rises - time).min()
+    if nearest <= CLEAR_CYCLES * clock_s:
+        raise MeasureError(f"a comparator rise falls {nearest / clock_s:.1f} clock cycles from {what}, "
+                           f"so the counter may or may not see it")
+    return index
+
+
+def check_counter(edges, code, done_s, sampling_s, clock_s, divided):
+    # the window comes from the rises after the synchroniser's first sample, never from done. the 65th rise starts
+    # a direct count and the 73rd closes it, and a divided count starts from the first rise after 4096 cycles
     if code <= 0 or clock_s <= 0:
         raise MeasureError("the code and the clock period must be positive")
-    before = edges[edges < done_s]
-    if len(before) < COUNTED_PERIODS + 1:
-        raise MeasureError(f"{len(before)} comparator edges before done, need {COUNTED_PERIODS + 1}")
-    if done_s - before[-1] > DONE_LATENCY_CYCLES * clock_s:
-        raise MeasureError(f"done comes {(done_s - before[-1]) / clock_s:.1f} clock cycles after the last "
-                           f"comparator edge, more than {DONE_LATENCY_CYCLES}")
+    first = _first_rise_after(edges, sampling_s, clock_s, "the counter's first sample")
+    rises = edges[first:]
+    if len(rises) <= WAIT_PERIODS:
+        raise MeasureError(f"{len(rises)} comparator rises after the counter's first sample, need "
+                           f"{WAIT_PERIODS + COUNTED_PERIODS + 1}")
+    start = WAIT_PERIODS
+    if divided:
+        start = _first_rise_after(rises, rises[WAIT_PERIODS] + FIRST_COUNT_CYCLES * clock_s, clock_s,
+                                  "the end of the first count")
+    closing = start + COUNTED_PERIODS
+    if len(rises) <= closing:
+        raise MeasureError(f"{len(rises)} comparator rises after the counter's first sample, need {closing + 1}")
+
+    delay = (done_s - rises[closing]) / clock_s
+    low, high = DONE_DELAY_CYCLES
+    if not low <= delay <= high:
+        raise MeasureError(f"done comes {delay:.1f} clock cycles after comparator rise {closing + 1}, "
+                           f"expected {low} to {high}")
 
     tick = clock_s * (DIVIDED_CLOCK if divided else 1)
-    expected = (before[-1] - before[-1 - COUNTED_PERIODS]) / tick
+    expected = (rises[closing] - rises[start]) / tick
     return CounterReading(expected=float(expected), error_counts=float(code - expected),
-                          counter_hz=float(COUNTED_PERIODS / (code * tick)))
+                          counter_hz=float(COUNTED_PERIODS / (code * tick)), done_delay_cycles=float(delay))

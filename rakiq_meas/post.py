@@ -135,7 +135,7 @@ def testmode_counter(run):
     edges = rising_edges(time, comparator, vdd / 2)
     edges = edges[edges >= params.number("t0")]
 
-    # written by the counter itself when done rises
+    # written by the counter's wrapper at its first comparator sample and when done rises
     counter = read_params(run / "counter.txt")
     flags = {name: counter.whole(name) for name in ("range", "overflow", "timeout")}
     for name, value in flags.items():
@@ -146,10 +146,11 @@ def testmode_counter(run):
             raise MeasureError(f"the counter ends with {name} set")
     code = counter.whole("code")
     done_s = counter.positive("done_s")
-    reading = check_counter(edges, code, done_s, params.positive("clock_s"), flags["range"])
+    reading = check_counter(edges, code, done_s, counter.positive("sampling_s"), params.positive("clock_s"),
+                            flags["range"])
     return [("code", code), ("range", flags["range"]), ("code_expected", reading.expected),
             ("count_error_counts", reading.error_counts), ("counter_hz", reading.counter_hz),
-            ("done_us", 1e6 * done_s)]
+            ("done_us", 1e6 * done_s), ("done_delay_cycles", reading.done_delay_cycles)]
 
 
 def testmode_samples(run):

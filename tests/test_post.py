@@ -136,14 +136,32 @@ def test_testmode_counter(monkeypatch, capsys):
     assert figures["code_expected"] == pytest.approx(816, abs=1e-6)
     assert figures["count_error_counts"] == pytest.approx(0, abs=1e-6)
     assert figures["counter_hz"] == pytest.approx(1 / 10.2e-6, rel=1e-6)
-    assert figures["done_us"] == pytest.approx(277.4)
+    assert figures["done_us"] == pytest.approx(756.75)
+    assert figures["done_delay_cycles"] == pytest.approx(2.5, abs=1e-6)
     assert figures["range"] == 0
 
 
+# rises of the case after the counter's first sample at 10.3 us: the first at 15 us, five start-up periods, then
+# 10.2 us
+def case_rise(index):
+    start = [13e-6, 12e-6, 11.5e-6, 11e-6, 10.6e-6]
+    return 15e-6 + sum(start[:index]) + max(index - len(start), 0) * 10.2e-6
+
+
+COUNTER_ENTRIES = {"sampling_s": "1.03e-05", "code": "816", "range": "0", "overflow": "0", "timeout": "0",
+                   "done_s": "7.5675e-04"}
+
+
 def write_counter(directory, **changes):
-    entries = {"code": "816", "range": "0", "overflow": "0", "timeout": "0", "done_s": "2.774e-04"}
+    entries = dict(COUNTER_ENTRIES)
     entries.update(changes)
+    entries = {name: value for name, value in entries.items() if value is not None}
     (directory / "counter.txt").write_text("".join(f"{name} {value}\n" for name, value in entries.items()))
+
+
+def test_case_rises():
+    assert case_rise(64) == pytest.approx(674.9e-6)
+    assert case_rise(72) == pytest.approx(756.5e-6)
 
 
 @pytest.mark.parametrize("code, error", [("818", 2), ("408", -408)])
@@ -155,8 +173,10 @@ def test_counter_error_has_its_sign(monkeypatch, capsys, tmp_path, code, error):
 
 
 def test_counter_divided_clock(monkeypatch, capsys, tmp_path):
+    # the first count ends at 674.9 + 409.6 us, the next rise (number 106) starts the divided count and rise 114
+    # closes it
     directory = copy_case("testmode_counter", tmp_path)
-    write_counter(directory, code="204", range="1")
+    write_counter(directory, code="204", range="1", done_s=f"{case_rise(113) + 0.25e-6:.6e}")
     figures = passes("testmode_counter", directory, monkeypatch, capsys)
     assert figures["code_expected"] == pytest.approx(204, abs=1e-6)
     assert figures["counter_hz"] == pytest.approx(1 / 10.2e-6, rel=1e-6)
@@ -168,6 +188,29 @@ def test_wrong_counter_fails(monkeypatch, capsys, tmp_path, changes):
     # late or early done, no code, an unknown code, timeout or overflow set, a garbled flag
     directory = copy_case("testmode_counter", tmp_path)
     write_counter(directory, **changes)
+    fails("testmode_counter", directory, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("rise, after_cycles", [(71, 2.5), (73, 2.5), (72, 0.5), (72, 4.5), (72, -1)])
+def test_done_on_the_wrong_rise_fails(monkeypatch, capsys, tmp_path, rise, after_cycles):
+    # a wait of 63 or 65 periods closes on rise 72 or 74 with a code that matches its own eight periods
+    directory = copy_case("testmode_counter", tmp_path)
+    write_counter(directory, done_s=f"{case_rise(rise) + after_cycles * 1e-7:.6e}")
+    fails("testmode_counter", directory, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("sampling_s", [None, "1.49e-05", "1.501e-05", "2e-05"])
+def test_counter_first_sample_must_be_clear(monkeypatch, capsys, tmp_path, sampling_s):
+    # missing, within three cycles of a rise on either side, or a rise later so that done closes rise 72
+    directory = copy_case("testmode_counter", tmp_path)
+    write_counter(directory, sampling_s=sampling_s)
+    fails("testmode_counter", directory, monkeypatch, capsys)
+
+
+def test_divided_count_on_the_wrong_rise_fails(monkeypatch, capsys, tmp_path):
+    # a divided count closed eight rises after the 65th, as if the first count had not run
+    directory = copy_case("testmode_counter", tmp_path)
+    write_counter(directory, code="204", range="1", done_s=f"{case_rise(72) + 0.25e-6:.6e}")
     fails("testmode_counter", directory, monkeypatch, capsys)
 
 

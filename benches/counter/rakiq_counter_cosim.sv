@@ -24,6 +24,21 @@ module rakiq_counter_cosim (
   initial
     record = $fopen("counter.txt", "w");
 
+  // the synchroniser's first sample of comp, on the third clock rise after test_en, taken from the pins alone
+  integer enabled_clocks = 0;
+
+  always @(posedge test_en)
+    enabled_clocks = 0;
+
+  always @(posedge clk)
+    if (test_en === 1'b1) begin
+      enabled_clocks = enabled_clocks + 1;
+      if (enabled_clocks == 3) begin
+        $fdisplay(record, "sampling_s %.6e", $realtime * 1e-9);
+        $fflush(record);
+      end
+    end
+
   always @(posedge done) begin
     $fdisplay(record, "code %0d", count);
     $fdisplay(record, "range %0d", range);

@@ -6,6 +6,9 @@ module rakiq_counter_tb;
   localparam int TIMER_CYCLES = 1 << 17;
   localparam int WAIT_PERIODS = 64;
   localparam int COUNT_PERIODS = 8;
+  localparam int FIRST_COUNT_CYCLES = 4096;
+  localparam int DONE_DELAY_MIN = 1;
+  localparam int DONE_DELAY_MAX = 4;
 
   logic clk = 1'b0;
   logic test_en;
@@ -77,6 +80,88 @@ module rakiq_counter_tb;
     if (watch_gate)
       gate_edges++;
 
+  // the rise of done against the comparator rises, from the pins alone
+  // the synchroniser first samples comp on the third clock rise after test_en, so a rise before it is not seen
+  bit check_done = 1'b1;
+  bit done_timed = 1'b0;
+  int enabled_clocks = 0;
+  real sampling_ns = -1;
+  real seen_rise[$];
+
+  always @(posedge test_en) begin
+    enabled_clocks = 0;
+    sampling_ns = -1;
+    seen_rise.delete();
+  end
+
+  always @(negedge test_en)
+    sampling_ns = -1;
+
+  always @(posedge clk)
+    if (test_en === 1'b1) begin
+      enabled_clocks++;
+      if (enabled_clocks == 3)
+        sampling_ns = $realtime;
+    end
+
+  always @(posedge comp)
+    if (sampling_ns >= 0)
+      seen_rise.push_back($realtime);
+
+  always @(posedge done) begin
+    real done_ns;
+    done_ns = $realtime;
+    #1;
+    if (check_done && test_en === 1'b1 && !timeout)
+      check_done_time(done_ns);
+  end
+
+  // first seen rise after a time, with none closer to it than three clocks
+  function automatic int first_rise_after(input real from_ns);
+    for (int k = 0; k < seen_rise.size(); k++)
+      if (seen_rise[k] > from_ns)
+        return (seen_rise[k] - from_ns > 3 * CLOCK_NS
+                && (k == 0 || from_ns - seen_rise[k - 1] > 3 * CLOCK_NS)) ? k : -1;
+    return -1;
+  endfunction
+
+  task automatic check_done_time(input real done_ns);
+    int closing;
+    int restart;
+    real reference_ns;
+    real delay;
+    string rule;
+    done_timed = 1'b1;
+    if (sampling_ns < 0) begin
+      check(1'b0, "done rises before the counter samples comp");
+      return;
+    end
+
+    // the 73rd rise closes a direct count, and a divided one starts from the first rise 4096 cycles after the 65th
+    if (!range) begin
+      closing = WAIT_PERIODS + COUNT_PERIODS;
+      rule = $sformatf("rise %0d", closing + 1);
+    end else begin
+      restart = -1;
+      if (seen_rise.size() > WAIT_PERIODS)
+        restart = first_rise_after(seen_rise[WAIT_PERIODS] + FIRST_COUNT_CYCLES * CLOCK_NS);
+      check(restart > 0, "a rise 4096 cycles after rise 65 starts the divided count, none within three clocks");
+      if (restart <= 0)
+        return;
+      closing = overflow ? restart : restart + COUNT_PERIODS;
+      rule = overflow ? $sformatf("rise %0d and 4 x 4096 cycles", restart + 1) : $sformatf("rise %0d", closing + 1);
+    end
+    check(closing < seen_rise.size(), $sformatf("done with %0d rises seen, its count closes at %s",
+                                                 seen_rise.size(), rule));
+    if (closing >= seen_rise.size())
+      return;
+
+    reference_ns = seen_rise[closing] + (overflow ? 4 * FIRST_COUNT_CYCLES * CLOCK_NS : 0.0);
+    delay = (done_ns - reference_ns) / CLOCK_NS;
+    check(delay >= DONE_DELAY_MIN && delay <= DONE_DELAY_MAX,
+          $sformatf("done %.2f clocks after %s, expected %0d to %0d", delay, rule, DONE_DELAY_MIN, DONE_DELAY_MAX));
+  endtask
+
   // comparator
   task automatic comp_square(input real period_ns, input int periods);
     repeat (periods) begin
@@ -130,8 +215,10 @@ module rakiq_counter_tb;
     expected = expected_code(period_ns, divided);
     periods = WAIT_PERIODS + COUNT_PERIODS + (divided ? COUNT_PERIODS + 2 : 0) + 3;
     check(!done, {what, ": done is low after test_en rises"});
+    done_timed = 1'b0;
     #(random_ns(period_ns));
     comp_square(period_ns, periods);
+    check(done_timed, {what, ": the rise of done was timed against the comparator"});
     check(done && !timeout && !overflow && range == divided && code_matches(expected, divided),
           $sformatf("%s: code %0d, range %b, expected %.2f with range %b", what, count, range, expected, divided));
   endtask
@@ -191,6 +278,7 @@ module rakiq_counter_tb;
       return;
 
     base_ns = $realtime;
+    done_timed = 1'b0;
     fork
       begin
         #(recorded_enable_ns);
@@ -222,8 +310,94 @@ module rakiq_counter_tb;
     if (first + WAIT_PERIODS + COUNT_PERIODS >= recorded_rise.size())
       return;
     expected = (recorded_rise[first + WAIT_PERIODS + COUNT_PERIODS] - recorded_rise[first + WAIT_PERIODS]) / CLOCK_NS;
+    check(done_timed, "the rise of done was timed against the recorded rises");
     check(done && !timeout && !range && !overflow && code_matches(expected, 1'b0),
           $sformatf("recorded edges: code %0d, expected %.2f", count, expected));
+  endtask
+
+  // power-up: every flip-flop and the gate latch set at time zero to a state and seeded random values
+  task automatic state_code(input string name, inout int power_seed, output logic [3:0] code);
+    // icarus mis-compares strings in a case statement
+    if (name == "start")
+      code = dut.START;
+    else if (name == "wait")
+      code = dut.WAIT;
+    else if (name == "count")
+      code = dut.COUNT;
+    else if (name == "hold")
+      code = dut.HOLD;
+    else if (name == "zero")
+      code = 4'b0000;
+    else
+      do
+        code = $random(power_seed);
+      while ($countones(code) < 2);
+  endtask
+
+  task automatic power_up(input logic [3:0] code, inout int power_seed);
+    dut.gate_enable = $random(power_seed);
+    // the release flip-flops start released, because a zero there would clear the rest as test_en low does
+    dut.release_sync = 2'b11;
+    dut.comp_sync = $random(power_seed);
+    dut.state = code;
+    dut.edges = $random(power_seed);
+    dut.cycles = $random(power_seed);
+    dut.divider = $random(power_seed);
+    dut.timer = $random(power_seed);
+    dut.count = $random(power_seed);
+    dut.range = $random(power_seed);
+    dut.done = $random(power_seed);
+    dut.overflow = $random(power_seed);
+    dut.timeout = $random(power_seed);
+  endtask
+
+  task automatic power_up_case(input string name, input bit enable_high, input int power_seed);
+    logic [3:0] code;
+    string level;
+    level = enable_high ? "high" : "low";
+    case_name = $sformatf("power-up in %s, seed %0d, test_en %0s", name, power_seed, level);
+    state_code(name, power_seed, code);
+    power_up(code, power_seed);
+    check(dut.state === code, "state set at time zero");
+
+    // test_en is set after the flip-flops start waiting, so that its level clears them as in silicon
+    #0;
+    if (!enable_high) begin
+      test_en = 1'b0;
+      watch_from_now();
+      #1;
+      check(count == 0 && !range && !done && !overflow && !timeout, "outputs cleared within 1 ns of time zero");
+      gate_edges = 0;
+      watch_gate = 1'b1;
+      #(100 * CLOCK_NS);
+      watch_gate = 1'b0;
+      check(gate_edges == 0, $sformatf("%0d gated clock edges from time zero with test_en low", gate_edges));
+      check(count == 0 && !done, "outputs stay cleared while test_en is low");
+      enable_at_random_phase();
+      measure(1e9 / 310e3, 1'b0, "310 kHz after power-up with test_en low");
+      disable_and_check(1_000);
+      check_known("from time zero");
+      return;
+    end
+
+    // with test_en high from power-up no result is valid; one clock cycle of test_en low recovers
+    test_en = 1'b1;
+    check_done = 1'b0;
+    watch_from_now();
+    comp_square(1e9 / 310e3, 20);
+    check_known("from time zero with test_en high");
+    $display("before the recovery: done %b count %0d range %b overflow %b timeout %b, state %b",
+             done, count, range, overflow, timeout, dut.state);
+    #(random_ns(CLOCK_NS));
+    test_en = 1'b0;
+    #1;
+    check(count == 0 && !range && !done && !overflow && !timeout, "outputs cleared within 1 ns of test_en low");
+    #(CLOCK_NS - 1);
+    test_en = 1'b1;
+    check_done = 1'b1;
+    measure(1e9 / 310e3, 1'b0, "310 kHz after test_en low for one clock cycle");
+    disable_and_check(1_000);
+    check_known("after the recovery");
   endtask
 
   // a hung run ends with a failure of its own
@@ -241,13 +415,20 @@ module rakiq_counter_tb;
   initial begin
     string start;
     string edges_path;
+    string power_state;
+    int power_seed;
     $timeformat(-9, 1, " ns", 0);
     if (!$value$plusargs("test_en_at_zero=%s", start))
       start = "low";
     if (!$value$plusargs("edges=%s", edges_path))
       edges_path = "tests/cases/counter/comp_edges.txt";
 
-    if (start == "high") begin
+    if ($value$plusargs("power_up=%s", power_state)) begin
+      if (!$value$plusargs("seed=%d", power_seed))
+        power_seed = 1;
+      seed = seed + power_seed;
+      power_up_case(power_state, start == "high", power_seed);
+    end else if (start == "high") begin
       // test_en high from time zero: no asynchronous clear ever comes
       case_name = "test_en high at time zero";
       test_en = 1'b1;
@@ -360,10 +541,12 @@ module rakiq_counter_tb;
       check_known("");
 
       case_name = "overflow";
+      done_timed = 1'b0;
       enable_at_random_phase();
       comp_square(10_000, WAIT_PERIODS + 2);
       comp_square(250_000, 2 * COUNT_PERIODS + 2);
       check(done && overflow && range && !timeout && count == 4095, "a slow comparator after the wait saturates the count");
+      check(done_timed, "the rise of done at overflow was timed against the comparator");
       disable_and_check(2_000);
       check_known("");
 

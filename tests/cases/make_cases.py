@@ -150,12 +150,15 @@ def testmode():
     write_table(directory / "tran_test.txt", ["time", "v(comp)"], [time, voltage])
     write_lines(directory / "params.txt", ["vdd 1.8", "t0 1e-05"])
 
-    # the same comparator with the counter: done 0.3 us after the edge at 277.1 us, which closes eight periods
-    # of 10.2 us, so 816 cycles of 100 ns
+    # the same comparator run long enough for the counter's divided count. the first sample is at 10.3 us, the
+    # 65th rise after it at 674.9 us and the 73rd at 756.5 us, so done 0.25 us later closes eight periods of
+    # 10.2 us, 816 cycles of 100 ns
     directory = HERE / "testmode_counter"
+    time, voltage = comparator_wave(1.8, (5e-6, 6e-6), 15e-6, periods[:5] + [10.2e-6] * 115)
     write_table(directory / "tran_test.txt", ["time", "v(comp)"], [time, voltage])
     write_lines(directory / "params.txt", ["vdd 1.8", "t0 1e-05", "clock_s 1e-07"])
-    write_lines(directory / "counter.txt", ["code 816", "range 0", "overflow 0", "timeout 0", "done_s 2.774e-04"])
+    write_lines(directory / "counter.txt", ["sampling_s 1.03e-05", "code 816", "range 0", "overflow 0", "timeout 0",
+                                            "done_s 7.5675e-04"])
 
 
 

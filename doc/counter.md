@@ -13,13 +13,14 @@ co-simulated in ngspice through d_cosim with Icarus.
 | clk | input | 1 | 10 MHz clock, free-running in both modes |
 | test_en | input | 1 | high for test mode; low clears the counter and stops its clock |
 | comp | input | 1 | comparator output, asynchronous |
-| count | output | 12 | result, valid while done is high and timeout low |
+| count | output | 12 | result, valid while done is high with timeout and overflow low, in a measurement started after test_en was low for at least 100 ns since power-up |
 | range | output | 1 | the result was counted at a quarter of the clock rate |
 | done | output | 1 | a result or a timeout is ready; held until test_en falls |
 | overflow | output | 1 | the count at a quarter of the clock rate overflowed too; count reads 4095 |
 | timeout | output | 1 | 2^17 clock cycles passed without a result |
 
-Every output is 0 while test_en is low.
+Every output is 0 while test_en is low. test_en must be low at power-up, or be taken low for at least one clock
+cycle (100 ns) before the first measurement (see Power-up).
 
 ## Operation
 
@@ -64,28 +65,43 @@ first count runs for 409.6 us and the second starts from the next rise.
 | 100 kHz | 800 | 0 | 720 to 730 us (72 periods) |
 | 310 kHz | 258 | 0 | 232 to 236 us (72 periods) |
 
-### Power-up with test_en high
+### Power-up
 
-With test_en high from power-up the asynchronous clear never comes. The controller's unused codes lead to the
-start state, which clears every counter and flag again, so in simulation every output is known two clock cycles
-after time zero and the first measurement is correct. A chip that powers up in a used state finishes that
-measurement, or times out, within 2^17 cycles and holds its result. A valid result after power-up therefore
-needs test_en low at power-up or toggled once.
+The flip-flops have no power-on clear, so the counter relies on test_en. While test_en is low the clear acts on
+its level, and every flip-flop is cleared whatever it held at power-up while the gated clock stays stopped. The
+chip's test register, which its own power-on reset clears, is expected to hold test_en low at power-up.
+
+With test_en high from power-up no clear comes, and a result cannot be trusted. An unused state code leads to the
+start state, which clears the counters and flags, but the synchroniser keeps its power-up contents and can add one
+rise to the wait. From wait the counter may start counting after fewer than 64 periods, from count it can finish
+with a wrong code, and from hold it keeps done and count as they powered up, with done possibly low for good.
+Such a result can show done high with overflow and timeout low, so it looks valid. One clock cycle of test_en low
+clears all of it, and the next measurement is correct.
 
 ## Testbench
 
 benches/counter/rakiq_counter_tb.sv runs in Icarus (`make counter`, or `sh benches/counter/run.sh`, the command of
-the counter bench). It is run twice, once with test_en high from time zero and once with test_en low from time
-zero followed by every other case, and the two runs' figures are added. A code is checked against the exact
-count (8 periods at 10 MHz, or at 2.5 MHz with range) within one count. Unknown (X or Z) outputs are counted
-on every output change and every clock edge, from time zero in the reset test and after the second clock when
-test_en is high from time zero. Every case ends with test_en low, where the outputs must clear within 1 ns and
-the gated clock must not toggle.
+the counter bench). Every run starts at time zero, and the runs' figures are added. One run starts with test_en
+high and the registers unknown, one with test_en low followed by every other case, and 24 start from a set
+power-up state. A code is checked against the exact count (8 periods at 10 MHz, or at 2.5 MHz with range) within
+one count. Unknown (X or Z) outputs are counted on every output change and every clock edge, from time zero in
+the reset and power-up cases and after the second clock when test_en is high with the registers unknown. Every
+case ends with test_en low, where the outputs must clear within 1 ns and the gated clock must not toggle.
+
+The rise of done is timed in every measurement against the comparator rises, from the pins alone. The
+synchroniser first samples comp on the third clock rise after test_en, and done must rise 1 to 4 clock cycles
+after the 73rd comparator rise from that sample (the design takes 2 to 3). When the first count passes 4095, the
+divided count starts from the first rise more than 4096 cycles after the 65th, and done follows its 8th rise, or
+4 x 4096 cycles after its start when overflow is set. A divided count with a rise within 3 clock cycles of the end of
+the first count fails rather than guess. A wait one period longer or shorter moves done by a whole comparator period,
+at least 32 clock cycles at 310 kHz.
 
 | Case | Checked |
 |---|---|
 | test_en high at time zero | 310 kHz reads 258, no unknown output after the second clock |
 | reset | outputs cleared and known from time zero, no gated clock edge in filter mode, then 800 at 100 kHz |
+| power-up, test_en low | state start, wait, count, hold, 0000 or an unused code, and seeded random counters, flags, synchroniser and gate latch set at time zero: outputs cleared within 1 ns and known, no gated clock edge, then 258 at 310 kHz |
+| power-up, test_en high | the same states: outputs known while the comparator runs for 20 periods, then test_en low for one clock cycle and 258 at 310 kHz |
 | comparator stuck low, stuck high, single edge | no result before 2^17 cycles, then done and timeout within 8 more |
 | random phase | six measurements at 310 kHz with test_en rising at seeded random phases of the clock |
 | test_en falling mid-count | outputs cleared at once, then a fresh 258 at 310 kHz |
@@ -94,16 +110,26 @@ the gated clock must not toggle.
 | overflow | 100 kHz during the wait, then 4 kHz: overflow, range and 4095 |
 | recorded edges | comparator rises from the transistor test-mode run, against the periods between them |
 
+The power-up states are set by assigning the flip-flops and the gate latch at time zero, before test_en takes its
+level, with seeds 5501 and 8803. The release flip-flops are set released, because a zero there would clear the
+rest as test_en low does.
+
 The recorded case tests/cases/counter/comp_edges.txt holds the comparator's 93 rising edges after test_en from
 the testmode_counter bench at tt with the extracted core (98.04 kHz mean), and it is made by `make edges`, which
 runs `signoff sim signoff/rakiq.toml testmode_counter --corner tt` and `python -m rakiq_meas.edges`. The
 testbench replays them from the record's test_en time and checks the code against the periods that the counter
 sees, within one count.
 
-`signoff sim signoff/rakiq.toml counter` gives failures = 0 and checks = 126 in 4.6 s of CPU time. The planted
-fault tests/faults/clear_on_gated_clock.patch moves the clear onto the gated clock. Applied with `patch -p1` to a
-copy of the project, the same command there gives failures = 83 of 126. Its [[fault]] entry in
-signoff/rakiq.toml is run by `signoff run`.
+`signoff sim signoff/rakiq.toml counter` gives failures = 0 and checks = 483 in 4.5 s of CPU time. Two planted
+faults are [[fault]] entries in signoff/rakiq.toml, run by `signoff run`. Each was applied with `patch -p1` to a
+copy of the project, where the same command gives:
+
+| Fault | Slip | Result |
+|---|---|---|
+| tests/faults/clear_on_gated_clock.patch | the clear taken on the gated clock | failures = 220 of 414 |
+| tests/faults/wait_63.patch | a wait of 63 periods | failures = 41 of 442 |
+
+Waits of 60, 62 and 65 periods, set by hand in copies, give 41 failures each.
 
 ## Implementation
 
@@ -145,22 +171,24 @@ analysis on the gate's enable crashed report_power in this OpenROAD build.
 
 ## With the transistors
 
-The testmode_counter bench runs the counter with the whole filter on transistors in one ngspice transient, at
-every corner. d_cosim runs rtl/rakiq_counter.sv in Icarus (build/rtl/rakiq_counter.vvp, made by `make rtl`).
-test_en and comp reach it through bridges at vdd/2 from the analog pins, and its 10 MHz clock is an event source
-with 1 ns edges. A wrapper (benches/counter/rakiq_counter_cosim.sv) writes the result to counter.txt when done
-rises, so no event comes back into ngspice. The post script takes the last eight
-comparator periods before done from the analog waveform and compares the code with their length in clock cycles
-(row testmode_counter, within one count).
+The testmode_counter bench runs the counter with the whole filter on transistors in one ngspice transient, at every
+corner. d_cosim runs rtl/rakiq_counter.sv in Icarus (build/rtl/rakiq_counter.vvp, made by `make rtl`). test_en and
+comp reach it through bridges at vdd/2 from the analog pins, and its 10 MHz clock is an event source with 1 ns
+edges. A wrapper (benches/counter/rakiq_counter_cosim.sv) writes the result to counter.txt when done rises, so no
+event comes back into ngspice. It also writes the time of the third clock rise after test_en, where the
+synchroniser first samples comp. The post script finds the comparator rises after that time on the analog waveform,
+requires done within 1 to 4 clock cycles of the 73rd, and compares the code with the length of the 65th to 73rd
+rises in clock cycles (row testmode_counter, within one count). It fails when a rise lies within 3 clock cycles of
+the first sample, because the counter may or may not see it.
 
-Figures from `signoff sim signoff/rakiq.toml testmode_counter --corner C`, extracted core, 3.8 to 6 minutes of
+Figures from `signoff sim signoff/rakiq.toml testmode_counter --corner C`, extracted core, 4.1 to 5.1 minutes of
 CPU a corner.
 
-| Corner | Code | From the comparator's periods | done after test_en |
-|---|---|---|---|
-| tt | 816 | 816.36 | 736.1 us |
-| ss_cold | 941 | 940.73 | 848.5 us |
-| ff_hot | 713 | 713.23 | 643.1 us |
+| Corner | Code | From the comparator's periods | done after test_en | done after the 73rd rise |
+|---|---|---|---|---|
+| tt | 816 | 816.36 | 736.1 us | 2.59 cycles |
+| ss_cold | 941 | 940.73 | 848.5 us | 3.00 cycles |
+| ff_hot | 713 | 713.23 | 643.1 us | 2.11 cycles |
 
 The clock_gate bench runs a real-edged clock (1 ns edges through 1 kOhm) through the cells that the flow placed on
 clk and test_en, on the kit's transistors: test_en's input buffer, the gate's latch and AND, and the tree's root
