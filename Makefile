@@ -74,12 +74,13 @@ build/cells/clock_gate_cells.spice: $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 testmode_clock: setup layout rtl
 	signoff sim -j 1 signoff/rakiq.toml testmode_clock --corner tt --samples 0 --out build/testmode_clock
 
-# the test mode's offset from band-pass f0 with 10 mismatch samples at the extreme corners, about 40 CPU minutes,
-# for the datasheet's trim steps
+# the test mode's offset from band-pass f0 with 10 mismatch samples, at code 10 at the extreme corners and at code
+# 31 at ss_cold where its nominal offset is largest, about 60 CPU minutes, for the datasheet's trim steps
 testmode_offset: setup layout
 	for corner in ss_cold ff_hot; do \
 	  signoff sim -j 2 signoff/rakiq.toml testmode_samples --corner $$corner --out build/testmode_offset/$$corner || exit 1; \
 	done
+	signoff sim -j 2 signoff/rakiq.toml testmode_code31 --corner ss_cold --samples 10 --out build/testmode_offset/code31_ss_cold
 
 flow:
 	sh flow/run.sh
