@@ -8,6 +8,8 @@ set sizes {
     xmp1  p    165   1.2  12
     xmp2  p    825   1.2  64
     xmsn  nlvt 30    5    4
+    xmleadn n  2     20   1
+    xmleadp n  2     20   1
     xms   p    15    5    2
     xmc   p    20    0.5  2
     xmf   nlvt 15    5    2
@@ -34,7 +36,7 @@ set sizes {
     xmlo  p    75    1    10
     xmr1  nlvt 30    5    4
     xmr2  nlvt 30    5    4
-    xcx   mim  38.73 38.73 1
+    xcx   mim  44.72 44.72 1
 }
 
 # terminals: drain gate source body, and the mim's top and bottom plates
@@ -42,11 +44,13 @@ set terminals {
     xmn1  ib1  ib1  y    y
     xmn2  dn   ib1  f    f
     xmp1  vss  vss  y    y
-    xmp2  tsn  vss  f    y
-    xmsn  tsn  tsn  vss  vss
+    xmp2  tsn_drain vss f y
+    xmsn  tsn_drain tsn vss vss
+    xmleadn tsn_drain vdd tsn vss
+    xmleadp tsp_drain vdd tsp tsp
     xms   dn   tsp  vdd  vdd
-    xmc   tsp  vbc  dn   vdd
-    xmf   tsp  r1   vss  vss
+    xmc   tsp_drain vbc dn vdd
+    xmf   tsp_drain r1 vss vss
     xmv   vbc  vbc  vdd  vdd
     xmvs  vbc  r1   vss  vss
     xmzp  zp   tsp  vdd  vdd
@@ -54,9 +58,9 @@ set terminals {
     xmzn  zn   tsn  vss  vss
     xmzb  zn   r1   vss  vss
     xmznc z    vz   zn   vss
-    xmcp  cp   tsp  vdd  vdd
+    xmcp  cp   tsp_drain vdd vdd
     xmcpc out  vbc  cp   vdd
-    xmcn  cn   tsn  vss  vss
+    xmcn  cn   tsn_drain vss vss
     xmcnc out  vz   cn   vss
     xmcb  out  r1   vss  vss
     xmb2  ib2  ib2  vss  vss
@@ -91,6 +95,8 @@ set rows {
     {d xmcb xmzb xmr1 xmvs xmf xmr2 d}
     {d xmzn xmsn xmcn d}
     {d xmcn xmsn xmzn d}
+    {d xmleadn d}
+    {d xmleadp d}
     {d xmznc xmcnc xmcnc xmznc d}
 }
 
@@ -165,7 +171,7 @@ proc strap {netname y x1} {
 
 # one device's fingers, centred at x, diffusion centred at y
 proc fingers {kind wf l nf x y instance} {
-    set device [dict get {nlvt sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8} $kind]
+    set device [dict get {nlvt sky130_fd_pr__nfet_01v8_lvt n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} $kind]
     set p [sky130::${device}_defaults]
     dict set p w $wf
     dict set p l $l
@@ -254,10 +260,11 @@ proc row {tokens y0} {
     set wmax 0
     set straps {}
     set gates {}
+    set bodies {}
     foreach unit $units {
         lassign $unit name nf wf l kind body
         if {$kind ne [lindex $units 0 4]} { error "row $row_count mixes nfets and pfets" }
-        if {$kind eq "nlvt" && $body ne "vss"} { set deep 1 }
+        if {$kind in {nlvt n} && $body ne "vss"} { set deep 1 }
         set wmin [expr {min($wmin, $wf)}]
         set wmax [expr {max($wmax, $wf)}]
         if {$name ne "d"} {
@@ -265,8 +272,11 @@ proc row {tokens y0} {
             foreach n [list $source $drain] { if {$n ni $straps} { lappend straps $n } }
             if {$gate ni $gates} { lappend gates $gate }
         }
-        if {$body ni $straps} { lappend straps $body }
+        if {$body ni $bodies} { lappend bodies $body }
     }
+
+    # bodies take the top straps, which on a narrow finger reach the gate contact row and must carry no device contact
+    foreach n $bodies { if {$n ni $straps} { lappend straps $n } }
     if {$deep && "vdd" ni $straps} { lappend straps vdd }
     if {$wmax > 14.0} {
         error "row $row_count: $wmax um fingers put diffusion over 15 um from the tap row (LU.3)"
