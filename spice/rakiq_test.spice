@@ -59,7 +59,7 @@ xmknc kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=
 xmknd kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmkne kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmknf kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmkcasc u kg kn vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ gate at vz in test mode holds kn near the sensor's v_gs, as in the core's copies
+xmkcasc u kg kn vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gate at vz in test mode holds kn near the sensor's v_gs, as in the core's copies. 15 um for a small drain on u
 xmkgon kg test_en vz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmkgoff kg test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmswn swn test_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in filter mode
@@ -72,9 +72,9 @@ xmswp swp enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 xmkoffseta u tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, 0.25 Ib offset plus k times the 0.17 Ib sensor loop current
 xmkoffsetb u tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmuoff u test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xmkd u u vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floor at 0
-xmko f u vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmkd
-xmkc q u vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmkd
+xmkd u u vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floor at 0, 2 um2 for a fast u
+xmko f u vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmkd
+xmkc q u vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmkd
 xmqsinka q tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units, 0.75 Ib ceiling
 xmqsinkb q tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqsinkc q tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -85,10 +85,12 @@ xmcancel f tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.
 * frequency correction
 * the copy reaches f through the sensors' delay, which acts as extra capacitance on f and pulls the oscillation
 * below f0. a small pair adds to gm in test mode only and pulls it back. the delay and gm both scale with Ib,
-* so one ratio serves every code
+* so one ratio serves every code while the devices stay in weak inversion
+* near code 31 the sensors, the u mirror and this pair reach moderate inversion, so the delay grows faster than
+* 1/f0 and the pair's gm falls behind. u is kept small and the pair wide to hold the error flat over the codes
 xmctail ctail tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 0.25 Ib, sets the correction
-xmcz cd z ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate on z
-xmcvz f vz ctail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmcz
+xmcz cd z ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion up to code 31, 8 um2 on z
+xmcvz f vz ctail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmcz
 xmcd cd cd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load diode
 xmco f cd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmcd
 
