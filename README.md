@@ -104,6 +104,9 @@ under PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
 | `make rtl`, `make cells` | the counter compiled for ngspice's d_cosim, and the kit's clock-gate cells cut from its library for the clock_gate bench |
 | `make testmode_clock` | the counter in the loop with a real-edged clock, once at tt (about 37 minutes of CPU; not part of CI) |
 | `make q_budget` | the Q spread term by term (doc/q_budget.md) |
+| `make matching` | the follower's and core's copy gains over 30 mismatch samples at tt, each term's mean and sigma (doc/matching.md) |
+| `make function_distortion` | the 1%-THD input of every function at the three corners (datasheet, Distortion) |
+| `make testmode_offset` | the test mode's frequency against band-pass f0 with 10 mismatch samples at ss_cold and ff_hot, and at code 31 at ss_cold |
 | `make devices`, `make crossings` | the device table of doc/devices.md and the corner crossings of doc/crossings.md |
 | `make model` | compiles the Verilog-A model model/rakiq.va with OpenVAF into build/model/rakiq.osdi |
 | `make model_records`, `make model_spectrum` | the model's THD and dynamic range against amplitude at each corner, and its long spectrum (doc/model.md, doc/model_spectrum.png) |

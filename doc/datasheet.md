@@ -293,7 +293,7 @@ sky130hd (flow/run.sh), 100.8 by 100.8 um with 3920 um² of cells.
 | clk | input | 1 | 10 MHz clock, free-running in both modes |
 | test_en | input | 1 | high for test mode; low clears the counter at once and stops its clock |
 | comp | input | 1 | comparator output, asynchronous, synchronised inside |
-| count | output | 12 | result, valid while done is high and timeout low |
+| count | output | 12 | result, valid while done is high with timeout and overflow low, in a measurement started after test_en was low for at least 100 ns since power-up |
 | range | output | 1 | the result was counted at a quarter of the clock rate |
 | done | output | 1 | a result or a timeout is ready, held until test_en falls |
 | overflow | output | 1 | the count at a quarter of the clock rate overflowed too, count reads 4095 |
@@ -305,11 +305,15 @@ sky130hd (flow/run.sh), 100.8 by 100.8 um with 3920 um² of cells.
 | 100 kHz | 800 | 0 | 720 to 730 us |
 | 310 kHz | 258 | 0 | 232 to 236 us |
 
-A code is exact to one count. The clear is released two clock cycles after test_en rises. A part that powers up
-with test_en high needs test_en low once before its first valid result. Timing of the routed block with a 100 ns
+A code is exact to one count. The clear is released two clock cycles after test_en rises. test_en must be low at
+power-up, or low for at least one clock cycle (100 ns) before the first measurement. With test_en high from
+power-up the flip-flops keep whatever they held, and a stale or wrong code can show done high with timeout and
+overflow low. done rises 2 to 3 clock cycles after the 73rd comparator rise that follows the release (64 periods of
+waiting, then 8 counted), which the testbench and the testmode_counter bench check within 1 to 4 cycles. Timing of the routed block with a 100 ns
 clock and a 5% derate, each corner in a session of its own (flow bench): setup slack 39.64 ns (slow) and
 39.86 ns (fast), hold slack 0.41 ns (slow) and 0.17 ns (fast), 0 routing violations. The counter bench in
-Icarus runs 126 checks with no failure, and its recorded case replays the comparator edges of the testmode_counter
+Icarus runs 483 checks with no failure, 24 of its runs starting from each state and from seeded random register
+values set at time zero, and its recorded case replays the comparator edges of the testmode_counter
 run at tt. doc/counter.md gives its operation and cases.
 
 In filter mode the counter's clock stops at its gate. The gate's cells with the running 10 MHz clock draw 0.13 uW

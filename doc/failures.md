@@ -223,3 +223,48 @@ rises, the counter's wait and count with a margin. The model takes its frequency
 (FIT_HZ) and its gains at 1.5 kHz (LOW_HZ), fits the pair over 0.2 V (PAIR_SPAN_V), and drives f with a 20 mV sine
 over four periods (SINE_V, SINE_PERIODS) for the f-stage's even part. BOLTZMANN is the physical constant used for
 the source resistor's noise in the datasheet's input-referred density.
+
+## A mismatch sample drawn as five chips
+The functions bench held five filters, one for each function, so each mismatch sample drew five chips and asked all
+five to pass. The product has one filter with a function select, so a sample is one chip. Five instances in one
+matrix also took 27 s a run, against about 10 s for one instance that steps through the functions with alterparam
+and reset, which keep the sample's mismatch. With one chip a sample, 4 of 10 samples held all five templates at tt
+on the earlier netlist, against 1 of 10 with five chips. The nominal figures are unchanged within 1e-5 dB (the
+functions_deck test holds both decks' records to 0.02 dB and 0.2 deg).
+
+## Counter's power-up and wait left unchecked
+Icarus starts every register at X and a case statement sends X to its default branch, so the power-up test passed
+whatever the flip-flops held. From HOLD, WAIT or COUNT the counter gave a stale or wrong code with done high and
+overflow and timeout low. Waits of 60 to 65 periods also passed every check, because the co-simulated row took its
+window from the design's own done. The rule is now that test_en is low at power-up or for one clock cycle before
+the first measurement. The testbench sets each state and seeded random register values at time zero, and both the
+testbench and the testmode_counter post time done against the 73rd comparator rise from the pins alone. Three
+testbench slips were met on the way. With seeds 1 and 2 the first $random draws are zero, so the release
+flip-flops started cleared and hid the power-up state (seeds 5501 and 8803, release flip-flops started released).
+A string case statement gave "%cmp/u operand width mismatch" in Icarus 13 (an if chain instead). A fork and
+join_none with an automatic variable in an always block never set the sample time (a clock counter instead).
+
+## Core's pfet copies enlarged to 30/5
+Doubling the core's pfet sensor and copies left the zc copy's sigma at 0.81% (0.79% before, core_copies bench, 20
+samples at tt) and raised the all-pass ripple at ff_hot from 1.42 to 1.84 dB, since the sensor node tsp carried
+more gate. The change was withdrawn. The zc copy's error is set on the nfet side.
+
+## All-pass ripple from the sensors' lag
+The 150 um2 nfet sensor and copies put about 2 pF on an 18.5 uS node, and tsp's flipped follower runs at 0.17 Ib,
+so the zc copy lagged the filter's current by about 190 ns and the all-pass rose to 1.16, 1.10 and 1.42 dB at tt,
+ss_cold and ff_hot. A capacitor from f to tsn carries little current because tsn follows f, a capacitor from f to
+dn peaks the flipped follower's loop near 8.6 f0, and one from zp to cn acts on gain. Each sensor's gate now hangs
+behind a triode nfet_01v8 2/20 from the node its follower drives, and only the zc copy reads the driven nodes, so
+the zc copy leads by the triode's resistance times the gate capacitance. A lead on the nfet half alone left the
+halves' second harmonics uncancelled and took the dynamic range at ff_hot to 35.9 dB, and a second triode in
+series took the sensor loop's margin to 44.1 deg at ff_hot, code 31. nfet_01v8 is not binned beyond L = 20 um, so
+the resistance can't come from one long device. xcx went from 3 to 4 pF to bring the band-pass gain at f0 back to
+about 1. The ripple is now 0.63, 0.69 and 0.74 dB.
+
+## Layout straps on 2.2 um fingers
+On 2.2 um fingers the drain strap landed next to the gate-contact m1 (an m1.2 spacing error), and at 2.0 um the
+drain shorted to vdd in LVS. The layout script now places the body straps last, on top.
+
+## Fault patch lost after the finger split
+tests/faults/z_copy_ratio.patch no longer applied once the sensors and copies were drawn as 7.5 um fingers in the
+schematic. It was retyped for the fingers, keeping the same 4/3 ratio slip.
