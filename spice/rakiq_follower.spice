@@ -24,18 +24,20 @@ xreturn pdiode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=6
 xcommon_gate pdiode drive iin vss sky130_fd_pr__nfet_01v8_lvt w=1.375 l=0.15 ad=0.39875 as=0.39875 pd=3.33 ps=3.33 $ lower v_gs gives the pair 25 mV more drain at 1.62 V, ff, for its gain
 * the series triode damps the input capacitor against the rising input impedance with no source capacitance.
 * its gate on tail makes its resistance fall with Ib, as the input impedance does
-xinput_damp iin tail input_rc vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 26 kOhm at code 10, steals less of iin at 1 MHz, ff
+xinput_damp iin tail input_rc vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 13 kOhm at code 10, holds the no-source margin against the wide pair
 xinput_cap input_rc vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF keeps 50 degrees or more with no source capacitance
 
 * regulation amplifier
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=52.5 l=5 ad=15.225 as=15.225 pd=105.58 ps=105.58 $ 1.75 Ib, the most the power row leaves
-xpair_ref amp_diode vcm tail tail sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ own n-well tied to tail; short l for headroom at ss_cold
-xpair_in drive sense tail tail sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches the reference side
+* the pair is drawn in two fingers sharing the drain, which keeps the drive node's junction at the narrow pair's.
+* wider pairs or larger loads peak the ports at 1 MHz
+xpair_ref amp_diode vcm tail tail sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=9.28 as=13.92 pd=33.16 ps=49.74 $ 32 um2 for offset, short l for headroom at ss_cold; own n-well tied to tail
+xpair_in drive sense tail tail sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=9.28 as=13.92 pd=33.16 ps=49.74 $ matches the reference side
 xload_diode amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion for low noise
 xload drive amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the load diode
 * the reference sink is larger than the zero sink. the extra current on the diode side makes up for the load copy's
 * higher drain voltage, which holds iin within 5 mV of vcm
-xreference_sink amp_diode ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about 0.12 Ib
+xreference_sink amp_diode ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=1.15 l=20 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ about 0.12 Ib, centres iin on vcm
 
 * zero of the amplifier
 * the diode from drive into a capacitor sets a gain of about 20 above 15 kHz, flat to a few MHz, so the source
@@ -53,26 +55,26 @@ xmirror_copy pcopy_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4
 xmirror_copy_cas ndiode pbias pcopy_top vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ low-voltage cascode
 
 * nfet mirror
-* diode and four copies share one gate line, so each is kept to 4 um2 for a line pole above 10 MHz at code 10.
-* that leaves the ports' matching to their area, about 7% sigma from port to port
-xcopy_diode ndiode_mid ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast gate line
+* diode and four copies share one gate line. 2/4 doubles the area and raises the inversion level, which matches
+* better than the same area at 2/2 or more current at 2.4/2, and keeps the line pole near 5 MHz at code 10
+xcopy_diode ndiode_mid ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, port matching
 xcopy_diode_cas ndiode ncas ndiode_mid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 
 * port 1 copies
-xcopy_p1 mid_p1 ngate_p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
+xcopy_p1 mid_p1 ngate_p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
 xcopy_p1_cas p1 ncas mid_p1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_p1 p1 pgate_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
-xcopy_extra mid_extra ngate_extra vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit of the doubled copy
+xcopy_extra mid_extra ngate_extra vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit of the doubled copy
 xcopy_extra_cas p1 ncas mid_extra vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_extra p1 pgate_extra vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
 
 * port 2 copy
-xcopy_p2 mid_p2 ngate_p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
+xcopy_p2 mid_p2 ngate_p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
 xcopy_p2_cas p2 ncas mid_p2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_p2 p2 pgate_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
 
 * port 3 copy
-xcopy_p3 mid_p3 ngate_p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
+xcopy_p3 mid_p3 ngate_p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
 xcopy_p3_cas p3 ncas mid_p3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 xsource_p3 p3 pgate_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ cancels the copy bias
 

@@ -47,13 +47,13 @@ draws current.
 | bias | pfet diode; return, tail, port sources | pfet_01v8 15/5; 30/5, 52.5/5, 30/5 | 0.5 Ib; Ib, 1.75 Ib, Ib |
 | bias | cascode feed into an nfet_01v8 4/20 diode | pfet_01v8 3.75/5 | 0.125 Ib |
 | input | common gate | nfet_01v8_lvt 1.375/0.15 | 2 Ib |
-| input | damping triode, capacitor | nfet_01v8 1.5/0.6, MIM 60 by 60 (7 pF) | none |
-| amplifier | pair, own n-well at tail | pfet_01v8 32/0.5 | 0.875 Ib each |
+| input | damping triode, capacitor | nfet_01v8 3/0.6, MIM 60 by 60 (7 pF) | none |
+| amplifier | pair, own n-well at tail, two fingers | pfet_01v8 64/0.5 | 0.875 Ib each |
 | amplifier | load diode and copy | nfet_01v8_lvt 1/10 | 0.875 Ib |
-| amplifier | zero diode; zero sink; reference sink | nfet_01v8_lvt 0.42/0.5; two 0.42/20 in series; 1.2/20 | 0.02 Ib; 0.12 Ib |
+| amplifier | zero diode; zero sink; reference sink | nfet_01v8_lvt 0.42/0.5; two 0.42/20 in series; 1.15/20 | 0.02 Ib; 0.12 Ib |
 | amplifier | zero capacitor | MIM 80 by 80 (12.8 pF) | none |
 | pfet mirror | diode and copy, low-voltage cascodes | pfet_01v8 60/0.5, cascodes 100/0.5 | Ib |
-| nfet mirror | diode and four copies, low-voltage cascodes | nfet_01v8_lvt 2/2, cascodes 40/1 | Ib each |
+| nfet mirror | diode and four copies, low-voltage cascodes | nfet_01v8_lvt 2/4, cascodes 40/1 | Ib each |
 | port 3 | delay capacitor on the cascode source | MIM 26.3 by 26.3 (1.4 pF) | none |
 | logic | switches, inverters, gates | minimum static CMOS | none |
 
@@ -196,3 +196,8 @@ Copies of 2/4 halve the port-to-port spread (0.31 dB and 0.24 dB, same run) and 
 port 1 then reads -0.53 dB at 1 MHz at ff_hot and port 3's copy chain +0.63 dB at 1 MHz at ss_cold (scratch AC,
 schematic), so they were not kept. The pair of 32/0.5 sets the spread of iin, whose 3 sigma of 8 mV exceeds the
 5 mV that holds at the nominal point.
+
+### Present copy and pair sizes
+
+The port copies and their diode are 2/4 and the amplifier pair 64/0.5, for the matching budget (Matching, sections Enlargement and Sizes). With 10 fixed-seed samples at tt the functions bench passes all five templates in 7 samples, against 4 with 2/2 copies. The pair holds iin within -4.47 to +4.42 mV of vcm at 3 sigma over 30 samples at tt, and the damping triode is 3/0.6 to hold the loop's margin with no source at 47.1 degrees at ff_hot, code 31 (loop bench). The figures of the tables above were run before these sizes.
+

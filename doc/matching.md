@@ -40,26 +40,37 @@ With today's 1.38 dB nominal ripple at ff_hot the all-pass has 1.4% for its erro
 
 ## Copies cannot close it by area
 
-A copy's ratio error falls as 1/sqrt(WL), and its lag rises as WL over the diode's gm, which is set by Ib. The high-pass needs 0.4% per copy (0.6% for e with 0.3% left for kzc/kz), which is 3.5% reduced 8.7 times and needs 76 times the area, about 300 um2 per device against 4 um2 today. At constant lag the current would have to rise by the same 76 times. The pfet mirror and the core's sensor lines carry the signal at Ib as well, so enlarging them costs the same lag. A port line that lags by tau gives about 0.23 (2 pi f tau) of second harmonic at 0.46 Ib, and the band-pass range at ss_cold (38.96 dB against 38 dB) leaves about 0.1% of extra second harmonic, that is 7 ns of extra lag at 100 kHz. Power at tt is 23.84 uW in all-pass (the power bench, build/w/power, schematic follower and DAC, extracted core), so 0.66 uW (0.56 Ib) can be added and 0.5 uW kept spare. Spent with up to 1 uW freed from the non-signal branches on the 4 Ib copy chain, it raises current and area 1.4 times and reduces each copy sigma to 3.0%. That is the best figure for enlargement alone: high-pass 0.7 sigma, notch 1.7 sigma, all-pass 2.2 sigma.
+A copy's ratio error falls as 1/sqrt(WL), and its lag rises as WL over the diode's gm, which is set by Ib. The high-pass needs 0.4% per copy (0.6% for e with 0.3% left for kzc/kz), which is 3.5% reduced 8.7 times and needs 76 times the area, about 300 um2 per device against 4 um2 today. In weak and moderate inversion the gm of the line grows with its current while its capacitance grows with WL, and the copy's own gm/I falls as the inversion level rises, so at constant lag the current must rise about 15 times rather than 76. That is still 15 times the 4 Ib copy chain, far beyond the power row, and with the 1.42 Ib that the power row and the follower's own bias feed leave, the high-pass stays near 1 sigma. A port line that lags by tau gives about 0.23 (2 pi f tau) of second harmonic at 0.46 Ib, and the band-pass range at ss_cold (38.96 dB against 38 dB) leaves about 0.1% of extra second harmonic, that is 7 ns of extra lag at 100 kHz.
 
-Dynamic element matching of the five nfet units on the 10 MHz clock needs about 25 steering switches and a five-state ring running in filter mode. At 0.4 activity on 75 fF of switch gates and 100 fF of clocked flops it draws about 4 uW, six times the power left, so it is not used.
+Dynamic element matching of the five nfet units on the 10 MHz clock needs about 25 steering switches and a five-state ring running in filter mode. It draws about 2.3 uW, twice the power left, so it is not used.
 
-## Trim mode
+A trim mode was planned, in which a DAC unit steps the input and the comparator reads the sign of the residual. It is not built. Its range of 8% covers only 1.3 sigma of m + a3, the comparator would see the whole DC port current (bias error and the core's z offset) rather than the step's residual, and its 24 bits have neither pins nor storage. kzc/kz is not observable, so the trimmed high-pass would stay near 2 sigma.
 
-Each port copy is drawn as a main copy of 0.92 of the unit (nfet_01v8_lvt 1.84/2) beside a trim copy of 0.16 (0.42/2.6), whose drain is split by 64 unit cascodes into the port or into the supply. This gives a range of ±8% in 0.25% steps. The trim copies add 20% of gate area to each active port, which raises the port line's lag by about 3 ns, inside the 7 ns allowance. Filter mode draws no extra current, and the 24 trim bits are static.
+## Enlargement
 
-With test_en high and a trim code on fsel, a DAC unit (4/20, 80 um2) steps the input by 0.5 Ib, and the residual is integrated on C2 with the transconductor's output open. The comparator reads the sign of the ramp on z against vz after 2 ms, so 0.65 nA of residual (0.2% of the step) moves z by 87 mV. The tester binary-searches four codes in turn: port 3 against a second DAC unit (m + a3), port 2 against port 3 (e), port 1 against port 3 through the z copy (a3 - a1 kzc/kz), and the doubled unit against port 3 (d - a3). Six steps each of 2 ms take about 50 ms. The trim is made at 27 C, so 10% of each untrimmed error returns at 0 C and 12.5% at 70 C. That is 0.66% for e at 70 C with 0.07% of quantization. The pair of DAC units that references m + a3 is taken as 1.1%, scaled by area from the port copies. kz and c stay untrimmed, so the all-pass keeps 2c (2.2% at 0 C), its largest remaining term. A fourfold zc copy would halve it, at the cost of more load on the sensor lines, which set Q.
+Three enlargements of the follower's copies were run within the power row, each against today's follower. Every device that must match stays a separate instance. Each attempt was run with `signoff sim signoff/rakiq.toml functions --corner tt -j 2 --samples 10` (the 3-sigma figures below are over those 10 samples), with the functions and bandpass benches at ss_cold and ff_hot, dynamic_range at ss_cold, power at tt and the follower bench at tt, with no mismatch except the first bench. Figures are from the extracted core and the schematic follower and DAC.
 
-## Sizes and operating points
+| Attempt | Sizes and currents | Passing at tt, of 10 | LP gain | HP at f0/10 | HP at 10 f0 | Notch | BS at f0/10 | BS at 10 f0 | AP ripple | Range, ss_cold | Power, tt |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| today | diode and copies 2/2 at Ib, mirror 60/0.5 | 4 | -1.71, +1.52 dB (30) | -7.0 dB (30) | -1.54, +2.14 dB (30) | 6.6 dB (30) | -1.65, +1.53 dB (30) | -1.85, +1.83 dB (30) | 2.86 dB (30) | 38.96 dB | 23.84 uW |
+| 1 | diode and four copies 2/4, Ib | 7 | -0.89, +0.65 dB | -17.1 dB | -1.05, +1.14 dB | 11.1 dB | -1.22, +0.79 dB | -1.33, +0.84 dB | 2.13 dB | 38.87 dB | 23.84 uW |
+| 2 | diode and copies 2.4/2 at 1.2 Ib (0.2 Ib added to the diode, port sources 36/5), bias feed halved to 0.25 Ib | 4 | -2.05, +1.74 dB | -10.2 dB | -1.42, +2.07 dB | 6.9 dB | -1.62, +1.45 dB | -1.67, +1.60 dB | 2.48 dB | 38.26 dB | 24.51 uW |
+| 3 | attempt 1 with the pfet mirror 120/0.5 and its cascodes 200/0.5 | 6 | -0.77, +0.57 dB | -17.1 dB | -0.71, +1.27 dB | 11.1 dB | -1.09, +0.71 dB | -0.98, +1.00 dB | 2.24 dB | 38.12 dB | 23.85 uW |
 
-| Device | Today | Planned | Reason |
-|---|---|---|---|
-| pfet mirror | 60/0.5 | 60/0.5 | on the signal line; m is trimmed with port 3 |
-| Port copies and nfet diode | 2/2 | 1.84/2 main, 0.42/2.6 trim with 64 cascodes | trim range ±8%, lag +3 ns |
-| Port pfet sources (Ib) | 30/5 | 30/5 | their mismatch is a DC offset only |
-| Follower input pair | 32/0.5 | 160/0.5 | five times the area takes 2.7 mV (step bench) to 1.21 mV, and 1.24 + 3.6 mV stays under 5 mV at 3 sigma. V_SG falls by 54 mV |
-| Core copies and sensors | 15/5 pfet, 30/5 nfet | unchanged | sensor lines set Q; kzc/kz is trimmed with e |
+The first row is the project's 30-sample run of its own rows. Attempt 2 drew 24.51 uW, all that the row leaves with 0.5 uW spare, and its all-pass reached 1.51 dB at ff_hot without mismatch, so the stronger inversion of attempt 1 does more for the copies than their current. Attempt 3 lengthens the mirror's line, which raises the port's second harmonic from 1.73 to 1.92% at tt and takes the range at ss_cold to 38.12 dB, while its better m shows only in the low-pass and band-stop passbands. Attempt 1 is kept. It meets every function without mismatch at tt, ss_cold and ff_hot (all-pass 1.16, 1.09 and 1.42 dB), with f0 and Q at ss_cold and ff_hot of 86.1 kHz, 0.999 and 113.4 kHz, 1.035.
 
-Each port keeps its lag within 3 ns of today, so the second harmonic of port 3 (1.44 to 1.77% at 0.46 Ib, set by its 1.4 pF delay) is unchanged, and that of port 1 rises by under 0.05% at 0.46 Ib. The band-pass range at ss_cold is then expected near 38.8 dB against 38 dB. Power at tt is 23.84 uW plus the trim bits' leakage, 0.66 uW under 24.5 uW. At ss_cold, code 31, the stacks of the Rakiq architecture, section Budgets, are unchanged except the amplifier, whose wider pair lowers its need from 1.56 V to about 1.51 V against 1.62 V. The wider pair adds gate and overlap capacitance on the drive node and the input, so the follower's loop margin with no source must be run again.
+With the amplifier pair and damping triode of the next section added, the circuit as built passes all five templates in 6 of 10 samples at each of tt, ss_cold and ff_hot (functions bench, 10 samples, extracted core), against the 10 of 10 that the specification's mismatch row needs. The high-pass at f0/10 fails in 3, 4 and 2 samples and the all-pass ripple in 3, 2 and 3 samples at tt, ss_cold and ff_hot, and the band-stop in one sample at each corner. At 3 sigma over these samples the high-pass at f0/10 reaches -17.1, -15.6 and -19.1 dB against -30 dB, and the notch 11.1, 12.7 and 13.7 dB against 20 dB.
 
-These expectations are estimates from the formulas above and not yet simulated with the new sizes. The terms were measured at tt only, and the 0 C sigmas are scaled from them.
+## Sizes
+
+| Device | Size | Reason |
+|---|---|---|
+| pfet mirror | 60/0.5, cascodes 100/0.5 | a wider mirror costs range at ss_cold (attempt 3) |
+| Port copies and nfet diode | nfet_01v8_lvt 2/4 | twice the area at a higher inversion level |
+| Port pfet sources | 30/5 | their mismatch is a DC offset only |
+| Amplifier pair | pfet_01v8 64/0.5 in two fingers | input offset |
+| Amplifier loads | nfet_01v8_lvt 1/10 | larger loads slow the mirror pole and peak the ports at 1 MHz |
+| Reference sink | 1.15/20 | centres iin on vcm with the wider pair |
+| Input damping triode | nfet_01v8 3/0.6 | restores the no-source margin that the wider pair takes |
+
+The amplifier pair sets the spread of iin against vcm. Over 30 samples at tt (the step bench's operating point), 32/0.5 gives 0.79 mV mean and 1.91 mV sigma, -5.0 to +6.5 mV at 3 sigma. 64/0.5 gives -0.03 mV and 1.48 mV, -4.47 to +4.42 mV. A wider pair or larger loads bring the sigma to 1.2 to 1.34 mV, but the drive node's capacitance then peaks the ports by 0.7 to 1.3 dB at 1 MHz or takes the loop's margin with no source under 45 degrees at ff_hot. The wider pair alone took that margin from 51.9 to 35.8 degrees at ff_hot, code 31, and the 3/0.6 damping triode brings it back to 47.1 degrees.

@@ -22,6 +22,18 @@ The figures before the present input sizes were run again here (follower bench a
 tt). The attempts below were made on those sizes; the sign-off run with the present ones gives the figures in
 the first column (`signoff run signoff/rakiq.toml`).
 
+## Port copies at 2/4
+
+The follower's port copies and their diode were then enlarged to 2/4 for the matching budget, with the amplifier pair at 64/0.5 and the damping triode at 3/0.6 (Matching, section Enlargement). This is the latest attempt on the three follower rows, and it is in the circuit. The longer copy line adds lag, so every figure rises a little at ss_cold, and the rows stay unmet for the reasons given below.
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| follower_phase | 7.67 deg | 8.36 deg | 7.34 deg | 3 deg |
+| follower_hd2 | 1.73% | 1.85% | 1.52% | 0.4% |
+| follower_copy_hd2 | 1.62% | 1.75% | 1.41% | 0.25% |
+
+The tt column is from the copies alone (attempt 1 of the enlargement), and the others from the follower bench on the circuit as built, port 3 in every case. Port copies at 2.4/2 with 1.2 Ib brought the second harmonic at tt to 1.14% with the source and 1.05% without, but drew 24.51 uW and broke the all-pass at ff_hot.
+
 ## follower_phase
 
 A port current lags the source's Norton current by the input division plus the copy chain. The model card at
