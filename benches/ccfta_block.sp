@@ -15,7 +15,7 @@ ez z 0 vz 0 1
 vout out 0 0.7
 
 iin 0 f dc 0 ac 1
-xdut vdd 0 f z out ib1 ib2 vz tsn tsp rakiq_ccfta
+xdut vdd 0 f z out ib1 ib2 vz tsn tsp tsn_drain tsp_drain rakiq_ccfta
 
 .control
 save f

@@ -15,8 +15,8 @@ vbit1 c1 0 {vdd}
 vbit3 c3 0 {vdd}
 vten ten 0 0
 xdac vdd 0 irefp c0 c1 c0 c3 c0 ten ib1 ib2 vz ibf ibt out rakiq_dac
-xcore vdd 0 f z out ib1 ib2 vz tsn tsp rakiq_ccfta
-xtest vdd 0 f z vz ibt ten tsn tsp comp rakiq_test
+xcore vdd 0 f z out ib1 ib2 vz tsn tsp tsn_drain tsp_drain rakiq_ccfta
+xtest vdd 0 f z vz ibt ten tsn_drain tsp_drain comp rakiq_test
 xcaps f z 0 rakiq_caps
 ccomp comp 0 25f
 
@@ -40,8 +40,8 @@ cwvz vz 0 20f
 cwib1 ib1 0 20f
 cwib2 ib2 0 20f
 cwibt ibt 0 20f
-cwtsn tsn 0 20f
-cwtsp tsp 0 20f
+cwtsn tsn_drain 0 20f
+cwtsp tsp_drain 0 20f
 
 .control
 set wr_singlescale

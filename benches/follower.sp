@@ -37,8 +37,8 @@ rten 0 ten 1k
 
 xdac vdd 0 irefp c0 c1 c2 c3 c4 ten ib1 ib2 vz ibf ibt out rakiq_dac
 xfollower vdd 0 iinp vcmp ibf f0 f1 f2 ten p1 p2 p3 iinp rakiq_follower
-xcore vdd 0 f z out ib1 ib2 vz tsn tsp rakiq_ccfta
-xtest vdd 0 f z vz ibt ten tsn tsp comp rakiq_test
+xcore vdd 0 f z out ib1 ib2 vz tsn tsp tsn_drain tsp_drain rakiq_ccfta
+xtest vdd 0 f z vz ibt ten tsn_drain tsp_drain comp rakiq_test
 xcaps f z 0 rakiq_caps
 xload out out 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ccomp comp 0 25f
@@ -52,8 +52,8 @@ cwib1 ib1 0 20f
 cwib2 ib2 0 20f
 cwibf ibf 0 20f
 cwibt ibt 0 20f
-cwtsn tsn 0 20f
-cwtsp tsp 0 20f
+cwtsn tsn_drain 0 20f
+cwtsp tsp_drain 0 20f
 .ends
 
 vdd vdd 0 {vdd}

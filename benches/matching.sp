@@ -20,7 +20,7 @@ vout out d 0
 iref_core vdd iref_core {iref}
 xdac_core vdd 0 iref_core 0 vdd 0 vdd 0 0 ib1_core ib2_core vz_core bias_core bias_core out_hold rakiq_dac
 vbias_core bias_core 0 0.6
-xcore vdd 0 f_core z_core out_core ib1_core ib2_core vz_core tsn_core tsp_core rakiq_ccfta
+xcore vdd 0 f_core z_core out_core ib1_core ib2_core vz_core tsn_core tsp_core tsn_drain_core tsp_drain_core rakiq_ccfta
 ez_core z_hold 0 vz_core 0 1
 vz_core z_hold z_core 0
 vout_hold out_hold 0 0.5

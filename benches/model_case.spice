@@ -36,8 +36,8 @@ xfollower vdd 0 iinp vcmp ibf f0 f1 f2 ten p1 p2 p3 iinp rakiq_follower
 vport1 p1 f 0
 vport2 p2 z 0
 vport3 p3 out 0
-xcore vdd 0 f z out ib1 ib2 vz tsn tsp rakiq_ccfta
-xtest vdd 0 f z vz ibt ten tsn tsp comp rakiq_test
+xcore vdd 0 f z out ib1 ib2 vz tsn tsp tsn_drain tsp_drain rakiq_ccfta
+xtest vdd 0 f z vz ibt ten tsn_drain tsp_drain comp rakiq_test
 ccomp comp 0 25f
 
 * wire loads of rakiq_filter
@@ -49,8 +49,8 @@ cwib1 ib1 0 20f
 cwib2 ib2 0 20f
 cwibf ibf 0 20f
 cwibt ibt 0 20f
-cwtsn tsn 0 20f
-cwtsp tsp 0 20f
+cwtsn tsn_drain 0 20f
+cwtsp tsp_drain 0 20f
 .ends
 
 * a copy whose f, z and out follow the running filter's at dc through the hold nodes, and are held there at ac

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 i1 vdd ib1 {ib}
 i2 vdd ib2 {7*ib/6}
 ir vdd vz {ib/3}
-xdut vdd 0 f zpin outpin ib1 ib2 vz tsn tsp rakiq_ccfta
+xdut vdd 0 f zpin outpin ib1 ib2 vz tsn tsp tsn_drain tsp_drain rakiq_ccfta
 
 * f is fed by a current, z is held at vz plus an offset, out at a diode-like level
 iforce 0 f dc 0

@@ -9,7 +9,7 @@ i1 vdd ib1 {ib}
 i2 vdd ib2 {7*ib/6}
 ir vdd vz {ib/3}
 iob vdd out {5*ib/6}
-xcore vdd 0 f z out ib1 ib2 vz tsn tsp drive rakiq_ccfta_probe
+xcore vdd 0 f z out ib1 ib2 vz tsn tsp tsn_drain tsp_drain drive rakiq_ccfta_probe
 vprobe tsp drive dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 

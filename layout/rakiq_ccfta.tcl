@@ -100,7 +100,7 @@ set rows {
     {d xmznc xmcnc xmcnc xmznc d}
 }
 
-set ports {vdd vss f z out ib1 ib2 vz tsn tsp}
+set ports {vdd vss f z out ib1 ib2 vz tsn tsp tsn_drain tsp_drain}
 set dummy_nf 1
 
 # spacings, in um

@@ -1,7 +1,7 @@
 * rakiq_ccfta
 * translinear f-stage and transconductor of the biquad
 * ib1 feeds the diode branch directly, ib2 the tail, and vz the Ib/3 replica current
-.subckt rakiq_ccfta vdd vss f z out ib1 ib2 vz tsn tsp
+.subckt rakiq_ccfta vdd vss f z out ib1 ib2 vz tsn tsp tsn_drain tsp_drain
 
 * translinear loop
 * the pfet diode's gate and drain sit at vss, so the loop sets y itself and needs no driver
@@ -41,9 +41,11 @@ xmvs vbc r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.5
 
 * phase lead for the zc copy
 * each sensor's gate is fed through a triode nfet from the node that its follower's current drives, and the zc copy
-* reads that node, which leads the gate by the nfet's resistance times the gate node's capacitance. the z copy and
-* the test copy stay on the gates, inside the loop that xcx compensates, so the lead reaches only the band-pass
-* output, where the sensors' lag sets the all-pass ripple. no dc flows in the nfets, so every copy keeps its ratio
+* reads that node, which leads the gate by the nfet's resistance times the gate node's capacitance. the z copy
+* stays on the gates, inside the loop that xcx compensates, so the lead reaches only the band-pass output, where
+* the sensors' lag sets the all-pass ripple. no dc flows in the nfets, so every copy keeps its ratio
+* both driven nodes are ports for the test block's copy. on the gates its 1.5 times the sensor's gate area made
+* the gate lag the larger in test mode, and that fixed delay took 4.3% from the test-mode frequency at code 31
 * both halves get the same lead, because unequal delays stop the halves' second harmonics cancelling (a lead on the
 * nfet half alone took the dynamic range at ff_hot to 35.9 dB). the resistance does not scale with Ib as the lag
 * does, so the lead is sized at code 10, and its noise reaches the zc copy unfiltered

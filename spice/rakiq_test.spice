@@ -1,5 +1,5 @@
 * rakiq_test oscillation test block
-.subckt rakiq_test vdd vss f z vz ibt test_en tsn tsp comp
+.subckt rakiq_test vdd vss f z vz ibt test_en tsn_drain tsp_drain comp
 
 * mode control
 xmenbn enb test_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -51,21 +51,23 @@ xmoffsecond second test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 * the copies use the sensors' own 7.5/5 finger and every tbn copy one 1/4 unit. the kit's narrow-width effect
 * gives a wide device 5 to 15% more current per um than a narrow one, so copies of another width miss their ratio
 * the nfet copies sit under a cascode because with their drains on u they ran 5% over their ratio
-* in filter mode u and kg are held at vdd and swp at vss, so the idle copies stay off and load tsn and tsp with
+* the copies read the sensors' driven nodes, not their gates, because the triode nfet between them delays the gate
+* by a fixed time that does not scale with Ib and would act as a capacitance on f that grows with the code
+* in filter mode u and kg are held at vdd and swp at vss, so the idle copies stay off and load the driven nodes with
 * a fixed 0.38 and 0.15 pF instead of a level set by leakage
-xmkna kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ six 7.5/5 fingers, k = 1.5 against the four of the sensor
-xmknb kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmknc kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmknd kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmkne kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmknf kn tsn swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmkna kn tsn_drain swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ six 7.5/5 fingers, k = 1.5 against the four of the sensor
+xmknb kn tsn_drain swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmknc kn tsn_drain swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmknd kn tsn_drain swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmkne kn tsn_drain swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmknf kn tsn_drain swn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmkcasc u kg kn vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gate at vz in test mode holds kn near the sensor's v_gs, as in the core's copies. 15 um for a small drain on u
 xmkgon kg test_en vz vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmkgoff kg test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmswn swn test_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off in filter mode
-xmkpa kp tsp swp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ three 7.5/5 fingers, k = 1.5 against the two of the sensor, carries k (In2 + 0.17 Ib)
-xmkpb kp tsp swp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xmkpc kp tsp swp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmkpa kp tsp_drain swp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ three 7.5/5 fingers, k = 1.5 against the two of the sensor, carries k (In2 + 0.17 Ib)
+xmkpb kp tsp_drain swp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmkpc kp tsp_drain swp vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xmkpon u test_en kp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode, a few mV at code 31
 xmkpoff swp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xmswp swp enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ off in filter mode

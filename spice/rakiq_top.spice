@@ -26,8 +26,8 @@ xc2_4 z vss sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3
 .subckt rakiq_filter vdd vss iin vcm iref code0 code1 code2 code3 code4 fsel0 fsel1 fsel2 test_en iout comp sense
 xdac vdd vss iref code0 code1 code2 code3 code4 test_en ib1 ib2 vz ibf ibt iout rakiq_dac
 xfollower vdd vss iin vcm ibf fsel0 fsel1 fsel2 test_en f z iout sense rakiq_follower
-xcore vdd vss f z iout ib1 ib2 vz tsn tsp rakiq_ccfta
-xtest vdd vss f z vz ibt test_en tsn tsp comp rakiq_test
+xcore vdd vss f z iout ib1 ib2 vz tsn tsp tsn_drain tsp_drain rakiq_ccfta
+xtest vdd vss f z vz ibt test_en tsn_drain tsp_drain comp rakiq_test
 xcaps f z vss rakiq_caps
 
 * wire loads
@@ -39,8 +39,8 @@ cwib1 ib1 vss 20f
 cwib2 ib2 vss 20f
 cwibf ibf vss 20f
 cwibt ibt vss 20f
-cwtsn tsn vss 20f
-cwtsp tsp vss 20f
+cwtsn tsn_drain vss 20f
+cwtsp tsp_drain vss 20f
 .ends
 
 * the follower's amplifier senses iin through its own port, so the loop bench can break the loop there
