@@ -135,8 +135,12 @@ def levenberg_marquardt(residual, start, steps=200, tolerance=1e-12):
         while True:
             step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient)
             trial = x + step
-            trial_r = residual(trial)
-            trial_cost = float(trial_r @ trial_r) if np.all(np.isfinite(trial_r)) else math.inf
+            # a wild trial step can overflow under the callers' errstate, so it counts as a rejected step
+            try:
+                trial_r = residual(trial)
+                trial_cost = float(trial_r @ trial_r) if np.all(np.isfinite(trial_r)) else math.inf
+            except FloatingPointError:
+                trial_cost = math.inf
             if trial_cost < cost:
                 damping = max(damping / 3, 1e-12)
                 break

@@ -371,3 +371,17 @@ def test_spectrum_harmonics_known_answer(tmp_path):
     assert found["harmonics_dbc"][3] < -200
     # a bin is f0/16 wide, and the floor is the noise's peak amplitude in it against the tone's
     assert found["floor_dbc"][0] == pytest.approx(20 * math.log10(1e-12 * math.sqrt(2 * 1e5 / 16) / 3e-7), abs=0.01)
+
+
+def test_fit_rejects_a_step_that_overflows():
+    from rakiq_meas.extract import levenberg_marquardt
+
+    # a square-root residual makes the first step from -60 land at 66, where it overflows as cosh does
+    def residual(x):
+        if x[0] > 50:
+            raise FloatingPointError("overflow encountered in cosh")
+        return np.array([np.sign(x[0] - 3.0) * np.sqrt(abs(x[0] - 3.0))])
+
+    with np.errstate(over="raise"):
+        x, _ = levenberg_marquardt(residual, [-60.0])
+    assert abs(x[0] - 3.0) < 63.0
