@@ -18,7 +18,7 @@ build/.setup: requirements.txt
 	touch $@
 
 functions: setup
-	signoff sim signoff/rakiq.toml functions --corner tt
+	signoff sim signoff/rakiq.toml functions --corner tt --samples 0
 
 plots: setup
 	$(PYTHON) -m rakiq_meas.plot $(RUN) doc/functions.png

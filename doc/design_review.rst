@@ -337,3 +337,231 @@ single stages at tt, ss_cold and ff_hot. The fixes below were taken into the bui
        plan.
      - The pfet mirror is 60/0.5 with 100/0.5 low-voltage cascodes. Scratch operating point as in F1; headroom
        of the core's branches in the headroom bench.
+
+Second landing
+--------------
+
+The design that first met every binding row was reviewed by reading its netlists, layout script, benches, model,
+logic and documents, by a clean-clone CI run and by scratch runs. The figures in the last column are from the runs
+named there, with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - D1
+     - The port copies are nfet_01v8_lvt 2/2 (about 7% sigma port to port), and 1 of 10 samples held all five
+       templates at tt (2 of 10 at ss_cold and ff_hot). No row ran the functions with mismatch.
+     - high
+     - Port copies and their diode at nfet_01v8_lvt 2/4, a phase lead on the core's zc copy for the all-pass's
+       nominal ripple, and the functions bench on one chip a sample. Three enlargements and a trim mode were
+       worked (doc/matching.md). The trim mode did not hold its review (T1 to T10) and was not built.
+     - signoff run: functions_mismatch 7, 6 and 7 of 10 at tt, ss_cold and ff_hot, missed and on
+       signoff/pending; 30-sample rows at tt, mean and 3 sigma: high-pass at f0/10 -17.5 dB (-30 dB), notch 6.6
+       dB (20 dB), all-pass ripple 1.91 dB (1.5 dB), low-pass -1.16 to +0.98 dB, band-stop -1.21 to +1.34 dB,
+       all on signoff/pending.
+   * - D2
+     - The follower's pair (pfet 32/0.5) gives iin 2.7 mV sigma about vcm, 8.1 mV at 3 sigma against 5 mV.
+     - medium
+     - Amplifier pair 64/0.5 in two fingers, reference sink 1.15/20 and damping triode 3/0.6 for the
+       no-source margin.
+     - signoff run: follower_input_level_3sigma -4.47 to +4.42 mV over 30 samples at tt (input_level bench),
+       met; nominal -0.92 to +1.47 mV over the corners; no-source margin 47.1 deg at ff_hot, met.
+   * - D3
+     - The counter powered up with test_en high keeps what its flops hold, and a stale or wrong code shows done
+       high with overflow and timeout low. The testbench passed only because Icarus starts at X.
+     - medium
+     - test_en must be low at power-up or for one clock cycle before the first measurement, stated in the ports
+       tables of doc/counter.md and the datasheet.
+     - counter bench: 24 runs start from each state and from seeded random register values set at time zero;
+       with test_en low every output clears within 1 ns and the next code is 258 at 310 kHz; with test_en high
+       the outputs stay known and one cycle of test_en low restores 258. failures 0 of 483 checks.
+   * - D4
+     - Nothing checked the 64-period wait: waits of 60, 62, 63 or 65 passed all checks.
+     - medium
+     - The testbench and the testmode_counter post time done against the 73rd comparator rise after release,
+       from the pins and the analog waveform alone, within 1 to 4 clock cycles.
+     - planted fault wait_63: counter bench 41 failures of 442 checks, caught. Waits of 60, 62 and 65 in scratch
+       copies: 41 failures each. testmode_counter: done 2.59, 3.00 and 2.11 cycles after rise 73 at tt, ss_cold,
+       ff_hot.
+   * - D5
+     - The test mode was run at code 10 only; at code 31 the comparator was 2.35% from band-pass f0, and the
+       datasheet's trim steps claimed 5% at any code.
+     - medium
+     - Rows osc_frequency_code1 and osc_frequency_code31 at every corner, mismatch runs at ss_cold and ff_hot
+       (make testmode_offset), and trim steps that rest on them.
+     - signoff run: +0.24 to +0.52% at code 1, +0.59 to +0.60% at code 10 and +1.60 to +2.40% at code 31
+       over the corners, met. Code 31 at ss_cold, 10 samples: -0.50 to +2.46%, mean +1.38%, sigma 0.81%, after
+       the test copy moved onto the sensors' driven nodes (-4.27% nominal before).
+   * - D6
+     - THD was measured in low-pass only, while port 3's second harmonic limits the high-pass, band-stop and
+       all-pass.
+     - low
+     - Bench function_distortion and make function_distortion: the 1%-THD input of each function at each
+       corner.
+     - make function_distortion, recorded in the datasheet's Distortion section.
+   * - D7
+     - The core's schematic drew each sensor as one wide device while its layout and the test copies use 7.5 um
+       fingers.
+     - low
+     - The schematic takes the layout's 7.5/5 fingers for the sensors and their copies, each a separate
+       instance.
+     - testmode at tt on the schematic core: 0.850% against 0.995% on the extracted core, with the test block
+       and core of that time; LVS match.
+   * - D8
+     - The ccfta_block bench biased Rf at 2.5 iref against the DAC's 2.6 iref at code 10, and two comments were
+       off by large factors.
+     - low
+     - The bench takes the DAC's own ratio (10 iref/3.846), and the comments give about 342 kOhm for a link at
+       ff_hot, code 1, and a pole near 150 kHz for the 10 pF on ib1.
+     - ccfta_block at tt: Rf 23.52 kOhm (24.41 kOhm before), within 20 to 35 kOhm.
+   * - D9
+     - Several figures appear with several values, and the documents keep history.
+     - low
+     - Not done here: the generated README and datasheet tables are planned with the drawn macro.
+     - none yet, listed on signoff/pending
+   * - D10
+     - At power-up the output overshoots to about 15 times its final value for over 100 us.
+     - low
+     - The powerup bench prints each code's output peak against its settled value at every corner, and the
+       datasheet states it. The output is not held off, because the next stage is not specified.
+     - signoff run: functions_mismatch 7, 6 and 7 of 10 at tt, ss_cold and ff_hot, missed and on
+       signoff/pending; 30-sample rows at tt, mean and 3 sigma: high-pass at f0/10 -17.5 dB (-30 dB), notch 6.6
+       dB (20 dB), all-pass ripple 1.91 dB (1.5 dB), low-pass -1.16 to +0.98 dB, band-stop -1.21 to +1.34 dB,
+       all on signoff/pending.0
+
+Matching plan
+-------------
+
+The Matching section of the architecture was given, with the specification and the locked limits, to one reviewer
+who had no part in it, before the copies were sized.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - M1
+     - The budget left out the follower's pfet mirror (m) and the core's zc copy (c). With the all-pass at 1.38 of
+       its 1.5 dB at ff_hot, about 30% of samples fail with perfect port copies.
+     - high
+     - Budget per template with m, d, c and e3 (doc/matching.md), the all-pass's nominal ripple lowered by a
+       phase lead on the zc copy, the mirror and the core's pfet copies tried larger.
+     - signoff run: all-pass nominal ripple 0.86 to 0.90 dB over the corners (1.10 to 1.42 dB before), 1.91
+       dB at 3 sigma at tt; a mirror of 120/0.5 gave no gain and cost 0.75 dB of dynamic range at ss_cold
+       (doc/matching.md, attempt 3).
+   * - M2
+     - A split-path copy needs the full class-A bias in both paths, about 3.5 uW more than is left.
+     - high
+     - Dropped.
+     - none
+   * - M3
+     - A static trim of port 3 has no observable on the pins, mends the high-pass alone and leaves part of its
+       error at 70 C.
+     - high
+     - Planned only as a trim mode with the comparator as observable. That plan was reviewed (T1 to T10 below)
+       and not built.
+     - none; the trim mode was not built
+   * - M4
+     - A port taken from a capacitor's own current cannot make the notch.
+     - medium
+     - Not used.
+     - none
+   * - M5
+     - Ten samples show only 74% yield at 95% confidence, and the CPU of the new rows was not counted.
+     - medium
+     - Rows of the project's own print each template's mean and 3 sigma over 30 samples at tt, and the
+       functions bench runs one filter through its five functions in about 10 s instead of 27 s.
+     - functions bench: about 10 s a run against 27 s with five instances; the step bench's 30 samples moved to the
+       input_level bench's operating point (6 s a run against about 2 minutes).
+
+Trim plan
+---------
+
+The Matching section of doc/matching.md planned a trim mode once enlarged copies were shown not to close the
+function templates. The plan was given to one reviewer with only the specification, the architecture, the locked
+limits and the plan, who worked its cases by arithmetic. The plan did not hold, so the trim mode was not built and
+functions_mismatch stays on signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - T1
+     - A range of +-8% covers 1.26 sigma of m + a3 (6.35% sigma), so 21% of dice have no code for port 3 and 33
+       to 48% have one of the four codes at an end. 4 sigma needs about +-28%, a trim copy of half a unit, 60% more
+       gate on each port (about 9 ns of lag against a 7 ns allowance) and 0.88 uW of unsteered current. 64
+       minimum-size cascodes split the current with about 28% error a unit, 1.1 LSB at the middle code.
+     - high
+     - None built. Recorded as a reason the trim does not close the budget.
+     - none; the trim mode was not built
+   * - T2
+     - The comparator integrates the port's whole DC current, so the search nulls the bias sources' error and the
+       core's z offset (10.5 nA sigma, a 1.4 V ramp on C2 in 2 ms against the 87 mV of the residual) with twice the
+       weight of the step.
+     - high
+     - A search with the step off and one with it on, the code set to 3 t_on - 2 t_off. Not built.
+     - none; the trim mode was not built
+   * - T3
+     - The 24 trim bits have no pins or storage on the specification's pins, and the counter's outputs do not
+       show the sign of a single ramp on z.
+     - high
+     - A load port, a register and a sign latch would depart from the specification's pins. Not built.
+     - none; the trim mode was not built
+   * - T4
+     - kzc/kz (0.86% sigma) can't be observed on z, and the search removes port 3's 1% centring, so the trimmed
+       high-pass at f0/10 holds 2.0 to 2.2 sigma, not 4.8.
+     - high
+     - Read e at iout in high-pass, or enlarge the core's z and zc copies about 2.5 times. Not built.
+     - none; the trim mode was not built
+   * - T5
+     - The unsteered share of each trim copy goes to the supply, up to 0.56 uW at the low-end code, which leaves
+       less than 0.5 uW spare.
+     - medium
+     - Return it to a bias branch. Not built.
+     - none
+   * - T6
+     - A transient trim search for every sample of functions_mismatch is about 720 runs of 2 ms, about 15 minutes of
+       CI.
+     - medium
+     - Codes from DC operating points inside the functions bench. Not built.
+     - none
+   * - T7
+     - The 5 mV input-offset margin was 0.14 mV in the plan, because the load's share of the offset does not scale
+       with the pair.
+     - medium
+     - Size the pair and load from samples.
+     - signoff run: follower_input_level_3sigma -4.47 to +4.42 mV over 30 samples at tt (input_level bench),
+       met; nominal -0.92 to +1.47 mV over the corners; no-source margin 47.1 deg at ff_hot, met.
+   * - T8
+     - The all-pass budget reaches 4 sigma only with 0.5 dB of nominal ripple at ff_hot, which the plan needed but
+       did not design, and the plan's 5.6% sigma does not follow from independent terms (7.8%).
+     - medium
+     - Design the lower ripple first, and take each template's sigma from the samples directly.
+     - signoff run: nominal ripple 0.86 to 0.90 dB; 3 sigma from the 30 samples directly (ap_ripple_3sigma,
+       1.91 dB)
+   * - T9
+     - 3 ns more lag costs 0.41 dB of dynamic range at ss_cold, not 0.16 dB.
+     - low
+     - Take the figure from the dynamic_range bench.
+     - signoff run: 38.86 dB at ss_cold with the 2/4 copies and the zc lead
+   * - T10
+     - Enlarged copies need about 15 times the current at constant lag, not 76, and DEM at 10 MHz draws about
+       2.3 uW, not 4 uW. Both rejections stand.
+     - low
+     - doc/matching.md corrected.
+     - none needed

@@ -21,8 +21,8 @@ counter reads as a 12-bit code (doc/counter.md). It runs from 1.62 to 1.98 V ove
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rakiq.toml` (part of `make test`), in the CI run of the present
-netlists on a clean clone (18.5 minutes for the whole of `.ci/run` on 8 cores). In that run the CCFTA core is the capacitance-only extraction of its drawn layout and the follower, DAC
+Every figure below comes from `signoff run` on signoff/rakiq.toml and signoff/rakiq_ccfta.toml (`make signoff`, part
+of `make test`) on the present netlists, a run of 26 minutes on 8 cores beside four other simulations. In that run the CCFTA core is the capacitance-only extraction of its drawn layout and the follower, DAC
 and test block are schematics, which is why signoff's table reads "on the schematic" for the whole-filter rows. The
 corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low). A range gives the
 smallest and largest value over the three corners, and the mismatch rows give mean ± 3 sigma of 30 fixed-seed
@@ -35,56 +35,62 @@ run at one corner or at every corner as the rows say. The datasheet is [doc/data
 |---|---|---|---|
 | Functions meeting their template, tt | 5 | 5 | met |
 | Functions meeting their template, every corner | 5 | 5 | met |
-| Band-pass f0 at code 1 | ≤ 20 kHz | 9.38 to 12.17 kHz | met |
-| Band-pass f0 at code 31 | ≥ 200 kHz | 242.7 to 328.7 kHz | met |
-| Band-pass f0 at code 10, with mismatch | 75 to 125 kHz | 83.2 to 117.6 kHz | met |
-| Band-pass Q at code 10, with mismatch | 0.85 to 1.15 | 0.953 to 1.088 | met |
-| Low-pass THD, 10 kHz at 0.3 Ib | ≤ 1% | 0.029 to 0.081% | met |
-| Band-pass dynamic range | ≥ 38 dB | 38.96 to 42.00 dB | met |
+| Functions meeting their template, 10 mismatch samples at each corner | 5 in every sample | 7, 6 and 7 of 10 samples at tt, ss_cold, ff_hot | missed |
+| Band-pass f0 at code 1 | ≤ 20 kHz | 9.12 to 11.83 kHz | met |
+| Band-pass f0 at code 31 | ≥ 200 kHz | 239.6 to 326.3 kHz | met |
+| Band-pass f0 at code 10, with mismatch | 75 to 125 kHz | 79.9 to 116.4 kHz | met |
+| Band-pass Q at code 10, with mismatch | 0.85 to 1.15 | 0.907 to 1.021 | met |
+| Low-pass THD, 10 kHz at 0.3 Ib | ≤ 1% | 0.033 to 0.082% | met |
+| Band-pass dynamic range | ≥ 38 dB | 38.86 to 41.52 dB | met |
 | Filter-mode power, tt | ≤ 25 uW | 23.84 uW | met |
-| Test-mode start from test enable | ≤ 50 periods | 0.15 to 2.16 | met |
-| Test-mode frequency against band-pass f0 | ≤ 5% | 1.00 to 1.27% | met |
-| Follower phase margin, 50 pF source, codes 1, 10, 31 | ≥ 45 deg | 63.7 to 67.6 deg | met |
-| Model against transistors on band-pass f0 | ≤ 3% | 0.15 to 1.21% | met |
+| Test-mode start from test enable | ≤ 50 periods | 0.17 to 2.16 | met |
+| Test-mode frequency against band-pass f0 | ≤ 5% | 0.59 to 0.60% | met |
+| Follower phase margin, 50 pF source, codes 1, 10, 31 | ≥ 45 deg | 62.6 to 66.3 deg | met |
+| Model against transistors on band-pass f0 | ≤ 3% | 0.06 to 0.75% | met |
 | Counter testbench failures (Icarus) | 0 | 0 | met |
-| Counter testbench checks | ≥ 20 | 126 | met |
+| Counter testbench checks | ≥ 20 | 483 | met |
 | Counter setup slack, slow and fast Liberty, 5% derate, routed | ≥ 0 ns | 39.642 ns | met |
 | Counter hold slack, same | ≥ 0 ns | 0.173 ns | met |
 | Counter routing violations after detailed route | 0 | 0 | met |
-| Band-stop notch depth (stretch) | ≥ 30 dB | 27.8 to 32.2 dB | missed at ff_hot |
-| All-pass phase at f0 from the model (stretch) | ≤ 10 deg | 15.8 to 21.1 deg | missed |
+| Band-stop notch depth (stretch) | ≥ 30 dB | 29.0 to 40.3 dB | missed at ff_hot |
+| All-pass phase at f0 from the model (stretch) | ≤ 10 deg | 10.7 to 13.6 deg | missed |
 
 Rows of the project's own:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Counter's code against the comparator's 8 periods, counter and transistors in one run | ±1 count | -0.36 to 0.27 counts (codes 816, 941, 713) | met |
+| Counter's code against the comparator's 8 periods, counter and transistors in one run | ±1 count | -0.09 to 0.17 counts (codes 823, 946, 718) | met |
 | Gated clock pulses missing, extra or cut short, real-edged 10 MHz clock | 0 | 0 of 40 | met |
 | Counter clock gate and tree root, filter-mode supply power | ≤ 0.5 uW | 0.096 to 0.352 uW | met |
-| Power-up settling, codes 1, 10, 31 | ≤ 2000 us | 709 to 869 us | met |
+| Power-up settling, codes 1, 10, 31 | ≤ 2000 us | 732 to 909 us | met |
 | f0 span over 0 to 70 C, PTAT reference, tt | ≤ 2% | 1.64% | met |
-| Core-alone second harmonic at 0.46 Ib | ≤ 0.65% | 0.10 to 0.57% | met |
-| Test-mode start from a 1 nA kick | ≤ 50 periods | 10.6 to 13.0 | met |
-| Test-mode frequency, 10 samples at tt | ≤ 5% | 0.05 to 1.56% | met |
-| vcm pin signal per ampere, code 31, 300 kHz | ≤ 100 Ohm | 0.56 to 0.59 Ohm | met |
-| Peak-gain change, iout from 0.2 to 1.4 V | ≤ 2% | 0.61 to 0.95% | met |
-| Flipped-follower sensor margin, codes 1, 10, 31 | ≥ 45 deg | 58.0 to 61.1 deg | met |
+| Core-alone second harmonic at 0.46 Ib | ≤ 0.65% | 0.18 to 0.63% | met |
+| Test-mode start from a 1 nA kick | ≤ 50 periods | 9.9 to 13.5 | met |
+| Test-mode frequency at code 1 and at code 31 | ≤ 5% | 0.24 to 0.52%, 1.60 to 2.40% | met |
+| Test-mode frequency, 10 samples at tt | ≤ 5% | 0.06 to 2.18% | met |
+| vcm pin signal per ampere, code 31, 300 kHz | ≤ 100 Ohm | 1.07 to 1.13 Ohm | met |
+| Peak-gain change, iout from 0.2 to 1.4 V | ≤ 2% | 0.59 to 0.93% | met |
+| Flipped-follower sensor margin, codes 1, 10, 31 | ≥ 45 deg | 48.6 to 52.1 deg | met |
 | Least drain room in the core | ≥ 120 mV | 190 mV | met |
 | z and zc copy gains | 0.9 to 1.1 | 0.980 to 0.983 | met |
 | Transconductance z to f | 5 to 20 uS | 10.7 to 11.2 uS | met |
-| Follower phase at 100 kHz | ≤ 3 deg | 6.9 to 7.6 deg | missed |
-| Follower gain at 100 kHz, at 1 MHz, copy chain at 1 MHz | ≤ 0.3, 0.5, 0.5 dB | 0.15, 0.43, 0.12 dB at most | met |
-| Follower port second harmonic, 50 pF and no source | ≤ 0.4%, 0.25% | 1.77%, 1.67% at most (port 3) | missed |
-| Follower margin, no source and 100 pF | ≥ 45 deg | 51.9 deg, 72.6 deg at least | met |
-| iin against vcm | ±5 mV | -0.05 to 2.37 mV | met |
-| rakiq_ccfta alone (signoff/rakiq_ccfta.toml): DRC, LVS, Rf at code 10 | 0 errors, match, 20 to 35 kOhm | clean, match, 23.9 to 25.2 kOhm | met |
+| Follower phase at 100 kHz | ≤ 3 deg | 7.3 to 8.3 deg | missed |
+| Follower gain at 100 kHz, at 1 MHz, copy chain at 1 MHz | ≤ 0.3, 0.5, 0.5 dB | 0.15, 0.45, 0.21 dB at most | met |
+| Follower port second harmonic, 50 pF and no source | ≤ 0.4%, 0.25% | 1.83%, 1.74% at most (port 3) | missed |
+| Follower margin, no source and 100 pF | ≥ 45 deg | 47.1 deg, 72.1 deg at least | met |
+| iin against vcm | ±5 mV | -0.92 to 1.47 mV | met |
+| iin against vcm, mean and 3 sigma of 30 samples at tt | ±5 mV | -4.47 to 4.42 mV | met |
+| Low-pass gain, high-pass at f0/10 and at 10 f0, mean and 3 sigma of 30 samples at tt | ±1 dB, ≤ -30 dB, ±1 dB | -1.16 to 0.98, -17.5, -0.92 to 1.64 dB | missed |
+| Notch depth, band-stop at f0/10 and at 10 f0, same | ≥ 20 dB, ±1 dB, ±1 dB | 6.6, -1.11 to 0.90, -1.21 to 1.34 dB | missed |
+| All-pass ripple, same | ≤ 1.5 dB | 1.91 dB | missed |
+| rakiq_ccfta alone (signoff/rakiq_ccfta.toml): DRC, LVS, Rf at code 10 | 0 errors, match, 20 to 35 kOhm | clean, match, 23.0 to 24.3 kOhm | met |
 
-The follower rows that are missed, and the stretch rows, are on signoff/pending with their analysis and
-attempts (doc/open_rows.md, doc/follower.md, doc/model.md).
+The rows that are missed, and the stretch rows, are on signoff/pending with their analysis and attempts
+(doc/matching.md, doc/open_rows.md, doc/follower.md, doc/model.md).
 
 ![The five responses at the 100 kHz code, tt, extracted core (made by make)](doc/functions.png)
 
-![Layout of the CCFTA core, 104 by 297 um (made by make layout_plot)](doc/layout.png)
+![Layout of the CCFTA core, 106 by 327 um (made by make layout_plot)](doc/layout.png)
 
 Everything that is missed or not built is on signoff/pending, which CI prints.
 

@@ -4,7 +4,7 @@ Rakiq realises Iout = Iin3 - (s C2 Iin1 + gm Iin2)/D(s) with D(s) = s² Rf C1 C2
 Iin3 are copies of the input current injected into f, z and the output. C1 (60.4 pF on f) and C2 (15.1 pF on z) are
 16 and 4 units of one 3.78 pF MIM, so their ratio is set by count. The bias code sets Ib1 = code × 0.26 iref and
 Ib2 = 7/6 Ib1, and every block takes its bias from these two. The performance table, with every row of the
-specification, is in the README. The CCFTA core is drawn (doc/layout.png, 104 by 297 um, 30,840 um²), and every
+specification, is in the README. The CCFTA core is drawn (doc/layout.png, 106 by 327 um, 34,600 um²), and every
 figure of the whole filter is simulated with its capacitance-only extraction and the other blocks as schematics.
 Every figure names its run. The Verilog-A model's figures are in their own section and say so.
 
@@ -178,6 +178,21 @@ distortion rises steeply above 0.8 Ib.
 
 ![Low-pass THD, HD2 and HD3 against amplitude, 10 kHz, code 10, tt, extracted core (distortion bench, make datasheet)](datasheet_distortion.png)
 
+The 1%-THD input of each function, as a fraction of the nominal Ib at code 10, with the tone in that function's
+passband (`make function_distortion`, extracted core, the three corners):
+
+| Function | Tone | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| low-pass | 10 kHz | 0.87 | 0.90 | 0.85 |
+| band-pass | 100 kHz | 0.68 | 0.64 | 0.75 |
+| high-pass | 300 kHz | 0.12 | 0.11 | 0.14 |
+| band-stop | 10 kHz | 0.84 | 0.77 | 0.85 |
+| all-pass | 100 kHz | 0.16 | 0.15 | 0.11 |
+
+The high-pass and all-pass take port 3's current straight to the output, and port 3's delay gives a second
+harmonic that grows with the tone's frequency, so those functions reach 1% at 0.11 to 0.16 Ib. The band-stop at 10
+kHz passes port 3 at a tenth of f0 and keeps most of the low-pass's range.
+
 The dynamic range of the specification is a band-pass figure at f0 (dynamic_range bench), and it is in the README.
 
 ### Noise
@@ -204,25 +219,26 @@ input-referred density rises as the response falls.
 ### Start-up
 
 After a supply ramp from 0 to vdd in 10 us, the band-pass filter settles onto its operating point in the times
-below, counted from the end of the ramp (powerup bench). Settled means that iout stays within 2% of a copy powered
+below, counted from the end of the ramp (powerup bench, in `signoff run`). Settled means that iout stays within 2% of a copy powered
 from the start, and f and z within 2 mV of theirs. Code 1, with the smallest bias currents, is the slowest.
 
 | Corner | iout, code 1 (us) | iout, code 10 (us) | iout, code 31 (us) | Every node, every code (us) |
 |---|---|---|---|---|
-| tt | 748 | 149 | 68 | 748 |
-| ss_cold | 869 | 188 | 70 | 869 |
-| ff_hot | 709 | 250 | 74 | 709 |
+| tt | 775 | 167 | 76 | 775 |
+| ss_cold | 909 | 189 | 76 | 909 |
+| ff_hot | 732 | 215 | 79 | 732 |
 
-When test_en rises at code 10, the comparator period settles within 2% for 8 periods in the number of f0 periods
-given below, and the oscillation sits just below band-pass f0 (testmode bench). Started instead from the test-mode
-operating point with a 1 nA kick, the oscillation takes 10.6 periods at tt and runs at 98.00 kHz, 1.00% from
-band-pass f0 (testmode_quiet bench).
+At power-up the output current swings far beyond its settled value before the bias settles. The peak of iout
+against its settled value, from the same runs (powerup bench, `signoff run`, extracted core):
 
-| Corner | Start (f0 periods) | Oscillation (kHz) | Band-pass f0 (kHz) | Difference (%) |
-|---|---|---|---|---|
-| tt | 0.15 | 98.00 | 98.98 | 1.00 |
-| ss_cold | 1.16 | 85.04 | 86.14 | 1.27 |
-| ff_hot | 2.16 | 112.17 | 113.37 | 1.06 |
+| Corner | Code 1 | Code 10 | Code 31 |
+|---|---|---|---|
+| tt | 1.82 uA, 33.6 times | 8.62 uA, 15.9 times | 15.1 uA, 9.0 times |
+| ss_cold | 1.81 uA, 36.7 times | 8.30 uA, 16.9 times | 13.9 uA, 9.1 times |
+| ff_hot | 1.79 uA, 28.9 times | 8.31 uA, 13.4 times | 14.2 uA, 7.4 times |
+
+A next stage that would saturate on such a swing must ignore iout for the settling times above. The output is
+not held off inside the macro.
 
 ### Runs
 
@@ -253,35 +269,50 @@ the row's figure has reached its values.csv.
 
 With test_en high the ports are muted, the test copy drives Q negative, and the filter oscillates near its
 band-pass f0. The comparator's output (comp) goes to the counter, whose clock runs only while test_en is high.
-The counter waits 64 comparator periods, then counts 10 MHz cycles over 8 periods.
+The counter waits 64 comparator periods, then counts 10 MHz cycles over 8 periods. The test copy reads the core's
+sensor nodes ahead of their gates' phase lead (tsn_drain and tsp_drain), as the zc copy does.
 
-| Figure | tt | ss_cold | ff_hot | Run |
+The oscillation runs slightly above band-pass f0 at every code and corner (testmode, testmode_code1 and
+testmode_code31 benches in `signoff run`, extracted core):
+
+| Code | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Oscillation against band-pass f0 | 1.00% | 1.27% | 1.06% | testmode |
-| Start from test_en, periods | 0.15 | 1.16 | 2.16 | testmode |
-| Start from a 1 nA kick, periods | 10.6 | 13.0 | 11.3 | testmode_quiet |
-| Counter code at code 10 | 816 | 941 | 713 | testmode_counter |
-| Code against the comparator's 8 periods | -0.36 | +0.27 | -0.23 counts | testmode_counter |
-| done after test_en | 736 us | 848 us | 643 us | testmode_counter |
+| 1 | band-pass f0, oscillation | 10.36, 10.41 kHz | 9.12, 9.15 kHz | 11.83, 11.86 kHz |
+| 1 | difference | +0.52% | +0.31% | +0.24% |
+| 10 | band-pass f0, oscillation | 96.62, 97.20 kHz | 84.06, 84.56 kHz | 110.79, 111.45 kHz |
+| 10 | difference | +0.60% | +0.59% | +0.60% |
+| 31 | band-pass f0, oscillation | 279.7, 286.0 kHz | 239.6, 243.5 kHz | 326.3, 334.1 kHz |
+| 31 | difference | +2.24% | +1.60% | +2.40% |
+| 10 | start from test_en, periods | 0.17 | 1.14 | 2.16 |
+| 10 | counter code, against the comparator's 8 periods | 823, -0.03 counts | 946, -0.09 counts | 718, +0.17 counts |
+| 10 | done after test_en | 747 us | 858 us | 653 us |
 
-Over 10 mismatch samples at tt the oscillation is within 0.05 to 1.56% of band-pass f0 (testmode_samples). The
-figures are from `signoff run signoff/rakiq.toml`, with the extracted core. In testmode_counter the counter runs
-in Icarus through ngspice's d_cosim, with its clock as events. The clock_gate bench runs a real-edged clock
-through the counter's gate cells on transistors (doc/counter.md).
+Started from the test-mode operating point with a 1 nA kick, the oscillation takes 9.9 to 13.5 periods to settle
+(testmode_quiet). With 10 mismatch samples at code 10 and tt the difference is 0.06 to 2.18% (testmode_samples in
+`signoff run`). With 10 samples at code 31 and ss_cold it is -0.50 to +2.46%, mean +1.38% and sigma 0.81%
+(`signoff sim` of testmode_code31 with the present test block and core, before the follower's 2/4 copies, which
+are muted in test mode). `make testmode_offset` repeats the code-10 samples at ss_cold and ff_hot and the code-31
+samples at ss_cold. In the counter bench, done rises 2 to 3 clock cycles after the 73rd comparator rise (2.45, 2.50
+and 2.99 cycles in testmode_counter).
 
-A tester reads f0 as follows:
-1. Set code to the trial code (10 for the 100 kHz code) and run clk at 10 MHz. fsel has no effect in test mode.
-2. Raise test_en and wait for done. A measurement takes the time to the first comparator rise, 64 periods of
-   waiting and 8 of counting (about 0.73 ms at 100 kHz). done comes after 2^17 clock cycles (13.1 ms) at the
+A tester trims the bias code against f0 as follows:
+1. Hold test_en low at power-up, or for at least one clock cycle (100 ns) before the first measurement.
+2. Set the trial code (10 for the 100 kHz code) and run clk at 10 MHz. fsel has no effect in test mode.
+3. Raise test_en and wait for done. A measurement takes the time to the first comparator rise, 64 periods of
+   waiting and 8 of counting (about 0.75 ms at 100 kHz). done comes after 2^17 clock cycles (13.1 ms) at the
    latest.
-3. Reject the part if timeout is set (no oscillation) or overflow is set (the frequency fell below 4.88 kHz during
+4. Reject the part if timeout is set (no oscillation) or overflow is set (the frequency fell below 4.88 kHz during
    the measurement).
-4. The test-mode frequency is 80 MHz / count with range low, and 20 MHz / count with range high. It stands for
-   the band-pass f0 at that code within the specification's 5%.
-5. f0 is proportional to the code, so the code for a target f0 is the trial code times the target over the
-   measured frequency, rounded. A second measurement at the chosen code checks it.
-6. Lower test_en between measurements and at the end. The counter clears at once and its clock stops, and the
+5. The test-mode frequency is 80 MHz / count with range low, and 20 MHz / count with range high. Divide it by one
+   plus the difference of the table above at that code (+0.6% at code 10, +2% at code 31) to estimate f0.
+6. f0 is not proportional to the code (at code 31 it is 7% under 3.1 times its code-10 value at tt). Measure at the
+   estimated code and its neighbours, and keep the code whose corrected reading is nearest the target.
+7. Lower test_en between measurements and at the end. The counter clears at once and its clock stops, and the
    filter returns to the function that fsel selects.
+
+The error left after trim is half a code step (5% at code 10) plus the reading's error against f0, which the
+samples above put within 2.2% at code 10 and tt and within 2.5% at code 31 and ss_cold, before the correction of
+step 5.
 
 ## Counter
 
@@ -339,13 +370,13 @@ and ff_hot, within 0.25 dB of the transistors' dynamic_range bench.
 | vdd | 1.62 to 1.98 V |
 | vcm | 0.55 V from a source of 10 kOhm or less; 0.56 to 0.59 Ohm of signal per ampere of electrode current at 300 kHz, code 31 |
 | iref | PTAT, 250 nA at 27 C, no DC through any source impedance |
-| iin | electrode source of 1 MOhm and 0 to 100 pF; signal up to 0.89 Ib peak for 1% THD in low-pass at 10 kHz, code 10, tt |
+| iin | electrode source of 1 MOhm and 0 to 100 pF; signal up to 0.11 Ib peak for 1% THD in every function (0.85 Ib in low-pass at 10 kHz), code 10 (Distortion) |
 | iout | 0.2 V to about vdd - 0.2 V; the peak gain changes by at most 0.95% from 0.2 to 1.4 V |
 | code, fsel, test_en | static CMOS levels, 0 and vdd |
 | clk | 10 MHz CMOS clock, about 12 fF |
 | comp | inverter output, loaded by the counter's input (25 fF in the benches) |
 
-The CCFTA core is 104 by 297 um (30,840 um², doc/layout.png). The counter is 100.8 by 100.8 um with 3920 um² of
+The CCFTA core is 106 by 327 um (34,600 um², doc/layout.png). The counter is 100.8 by 100.8 um with 3920 um² of
 cells (flow bench). C1 and C2 are 20 units of 3.78 pF MIM (about 1,900 um² each, 38,000 um² in all), and the
 follower, DAC and test block are not drawn yet, so their area is not given.
 

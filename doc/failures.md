@@ -268,3 +268,30 @@ drain shorted to vdd in LVS. The layout script now places the body straps last, 
 ## Fault patch lost after the finger split
 tests/faults/z_copy_ratio.patch no longer applied once the sensors and copies were drawn as 7.5 um fingers in the
 schematic. It was retyped for the fingers, keeping the same 4/3 ratio slip.
+
+## Wider amplifier pair peaking the ports
+For the input offset the follower's amplifier pair was widened. At 64/0.5 with loads of 2/20 the ports peaked 1.33
+dB at 1 MHz at tt and two of five functions passed, from the drive node's and the mirror pole's capacitance. Pairs
+of 96/0.5 and 128/0.5 and loads of 1.4/14 peaked 0.68 to 0.74 dB, and a pair of L 1 um moved iin about 4 mV off vcm
+and took the no-source margin at ff_hot to 41 deg. The pair is 64/0.5 drawn in two fingers with the loads kept at
+1/10, and the damping triode went from 1.5/0.6 to 3/0.6, which brings the no-source margin at ff_hot, code 31, from
+35.8 to 47.1 deg.
+
+## More current in the port copies
+Copies of 2.4/2 at 1.2 Ib, fed by halving the bias feed, drew 24.51 uW and passed the same 4 of 10 samples as the
+2/2 copies, and the all-pass reached 1.51 dB at ff_hot without mismatch. Copies of 2/4 at the same current passed
+7 of 10, since the higher inversion level matches better. A pfet mirror of 120/0.5 lengthened the line and took the
+dynamic range at ss_cold to 38.12 dB for no gain in matching.
+
+## Test-mode frequency falling at code 31
+The test copy's current into f lagged v(f), which acts as capacitance on f. Near code 31 the sensors, the copy's u
+mirror and a 45 um cascode drain reach moderate inversion, so the lag grew faster than 1/f0 and the oscillation fell
+4.06% under f0 at ss_cold (mean -3.58%, sigma 0.91% over 10 samples). A smaller u mirror (2/1) and cascode (15/1)
+and a wider correction pair (8/1) brought it to -2.14%. The core's zc lead then left the test copy on gate nodes
+that lag through a fixed resistance, and code 31 fell to -4.27%. The test copy now reads the sensors' driven nodes
+(new core ports tsn_drain and tsp_drain), and code 31 reads +1.60 to +2.40% over the corners.
+
+## Model fit overflow
+After the core's port change the model bench stopped at tt with an overflow in cosh: the pair fit took a wild trial
+step, and numpy's raise-on-overflow turned it into an exception. An overflowing trial step now counts as a rejected
+step, and a test holds it.
