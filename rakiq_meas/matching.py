@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from rakiq_meas.data import MeasureError
+from rakiq_meas.data import MeasureError, _number
 
 TERMS = ("m_pct", "a1_pct", "a2_pct", "a3_pct", "a3_a2_pct", "d_pct", "kz_pct", "c_pct", "kzc_kz_pct", "e_pct", "iin_offset_mv")
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
@@ -15,17 +15,12 @@ def read_figures(path):
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
     figures = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         found = FIGURE.match(line)
         if not found:
             continue
         name, token = found.groups()
-        try:
-            value = float(token)
-        except ValueError:
-            raise MeasureError(f"{path}: {name} = '{token}' is not a number")
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: {name} = '{token}' is not finite")
+        value = _number(path, number, token)
         if name in figures:
             raise MeasureError(f"{path}: {name} printed twice")
         figures[name] = value

@@ -49,8 +49,8 @@ xmvs vbc r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 ad=4.35 as=4.35 pd=30.5
 * both halves get the same lead, because unequal delays stop the halves' second harmonics cancelling (a lead on the
 * nfet half alone took the dynamic range at ff_hot to 35.9 dB). the resistance does not scale with Ib as the lag
 * does, so the lead is sized at code 10, and its noise reaches the zc copy unfiltered
-xmleadn tsn_drain vdd tsn vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 55 kOhm at tt against 1.8 pF on tsn, l 20 is the longest the models bin
-xmleadp tsp_drain vdd tsp tsp sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 70 kOhm at tt against 0.9 pF on tsp, own p-well on tsp, so its v_gs is the sensor's v_sg at every corner
+xmleadn tsn_drain vdd tsn vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 55 kOhm at tt against the xmsn and xmzn gates on tsn, l 20 is the longest the models bin
+xmleadp tsp_drain vdd tsp tsp sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 70 kOhm at tt against the xms and xmzp gates on tsp, own p-well on tsp, so its v_gs is the sensor's v_sg at every corner
 
 * z copy, removes If from z
 xmzp1 zp tsp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matches xms finger for finger
@@ -90,7 +90,7 @@ xmlo f d1 vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 p
 * excess-phase compensation
 * the sensors and mirrors add a delay that scales as 1/Ib, like 1/gm, so a fixed cap from z to f cancels most of it
 * at every code. 4 pF brings the band-pass gain at f0 to about 1.0, which the all-pass needs, and leaves q near
-* 0.95 at tt with the 90 um2 pair
+* 0.96 at tt with the 90 um2 pair
 xcx z f sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 $ 4 pF, top plate on z
 
 * vz replica, about two v_gs so the tail keeps 0.3 V

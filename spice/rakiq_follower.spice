@@ -56,7 +56,7 @@ xmirror_copy_cas ndiode pbias pcopy_top vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 
 
 * nfet mirror
 * diode and four copies share one gate line. 2/4 doubles the area and raises the inversion level, which matches
-* better than the same area at 2/2 or more current at 2.4/2, and keeps the line pole near 5 MHz at code 10
+* better than the same area at 2/2 or more current at 2.4/2, at twice the gate on the line
 xcopy_diode ndiode_mid ndiode vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2, port matching
 xcopy_diode_cas ndiode ncas ndiode_mid vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low-voltage cascode
 

@@ -52,7 +52,7 @@ run at one corner or at every corner as the rows say. The datasheet is [doc/data
 | Counter setup slack, slow and fast Liberty, 5% derate, routed | ≥ 0 ns | 39.642 ns | met |
 | Counter hold slack, same | ≥ 0 ns | 0.173 ns | met |
 | Counter routing violations after detailed route | 0 | 0 | met |
-| Band-stop notch depth (stretch) | ≥ 30 dB | 29.0 to 40.3 dB | missed at ff_hot |
+| Band-stop notch depth (stretch) | ≥ 30 dB | 29.0 to 40.3 dB without mismatch, 6.6 dB at 3 sigma of 30 samples at tt | missed |
 | All-pass phase at f0 from the model (stretch) | ≤ 10 deg | 10.7 to 13.6 deg | missed |
 
 Rows of the project's own:

@@ -398,8 +398,9 @@ bench of signoff/rakiq_ccfta.toml, extracted core), about 31 mV / (2 Ib1) at tt 
 The specification's expression Q = 0.5 √((Ib2/Ib1)(C1/C2)) assumes n UT / (2 Ib1), so Ib2 is set to 7/6 Ib1 to centre Q with C1/C2 = 4. This
 departs from the specification's Ib1 = Ib2.
 
-The sensors and mirrors of the core add a delay that, in weak inversion, scales as 1/Ib like every gm. The 3 pF
-from z to f restores the damping that the delay removes, the test block's extra pair restores the gm that the
+The sensors and mirrors of the core add a delay that, in weak inversion, scales as 1/Ib like every gm. The 4 pF
+from z to f restores the damping that the delay removes, a triode nfet ahead of each sensor's gate gives the
+zc copy and the test copy a phase lead over that delay, the test block's extra pair restores the gm that the
 copy's delay takes from the test-mode frequency, and the 1.4 pF on port 3's cascode source gives the direct path the
 same lag as the filtered one. Each is one fixed capacitor or ratio for every code.
 

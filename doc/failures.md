@@ -295,3 +295,14 @@ that lag through a fixed resistance, and code 31 fell to -4.27%. The test copy n
 After the core's port change the model bench stopped at tt with an overflow in cosh: the pair fit took a wild trial
 step, and numpy's raise-on-overflow turned it into an exception. An overflowing trial step now counts as a rejected
 step, and a test holds it.
+
+## Counter check's constants
+The testmode_counter post took the counted window from the last comparator edge before the design's own done and
+accepted done up to 8 clock cycles after it (DONE_LATENCY_CYCLES), so a wait of 60 to 65 periods passed. The window
+now comes from the analog waveform alone, which is a correction of the reference. WAIT_PERIODS = 64 and
+FIRST_COUNT_CYCLES = 4096 are the counter's own wait and the length of a direct count, which place the 65th and 73rd
+rises (or, for a divided count, the first rise after 4096 cycles). done must come 1 to 4 clock cycles after the
+closing rise (DONE_DELAY_CYCLES), against any time up to 8 cycles after the last edge before, which tightens the
+check. CLEAR_CYCLES = 3 makes the check fail, not pass, when a comparator rise falls within 3 clock cycles of the
+counter's first sample or of the end of a direct count, where the counter may or may not count it. No constant was
+eased.
