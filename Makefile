@@ -1,11 +1,13 @@
 PYTHON ?= python3
+space := $(subst ,, )
+comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN := build/signoff/rakiq.sim.functions/spec/functions/tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings counter flow \
-	edges model rtl cells testmode_clock testmode_offset model_records model_spectrum q_budget datasheet \
+	edges model rtl cells grid testmode_clock testmode_offset model_records model_spectrum q_budget datasheet \
 	matching function_distortion
 
 all: functions plots
@@ -50,6 +52,13 @@ crossings: setup layout
 	for corner in $(CROSSINGS); do for bench in functions bandpass testmode core follower powerup; do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner.$$bench || exit 1; \
 	done; done
+
+# the functions and the test mode at codes 1, 10 and 31 at each end of supply and temperature with tt, ss and ff
+# transistors (doc/crossings.md), about 80 CPU minutes and 11 minutes on 8 cores
+GRID := $(foreach process,tt ss ff,$(foreach supply,1v62 1v98,$(foreach temp,0c 70c,$(process)_$(supply)_$(temp))))
+grid: setup layout
+	signoff sim -j $(shell nproc) benches/crossings.toml functions testmode testmode_code1 testmode_code31 \
+	  --corner $(subst $(space),$(comma),$(GRID)) --out build/grid
 
 # counter testbench in Icarus, and the stock OpenROAD flow of the counter in build/flow
 counter:

@@ -21,14 +21,19 @@ xsink_b iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=
 xsink_c iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 2 Ib, low gm/I for noise
 xsink_d iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 2 Ib, low gm/I for noise
 xreturn pdiode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1 Ib, long for low noise
-xcommon_gate pdiode drive iin vss sky130_fd_pr__nfet_01v8_lvt w=1.375 l=0.15 ad=0.39875 as=0.39875 pd=3.33 ps=3.33 $ lower v_gs gives the pair 25 mV more drain at 1.62 V, ff, for its gain
+* the pair's input device drains into this gate, so its drain room is the pair's v_sg less this v_gs. the pfet's
+* v_sg falls faster when hot, and slow nfets hold v_gs high, so the common gate sits on its own source in a deep
+* n-well, which drops the body effect. at the same w/l the lvt device's v_gs falls as l grows from 0.15 um, by
+* about 90 mV at 0.3 um (ss, 70 C), and the gate keeps the inversion level, and so the ports' distortion, of a
+* minimum-length one
+xcommon_gate pdiode drive iin iin sky130_fd_pr__nfet_01v8_lvt w=2.75 l=0.3 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 $ body on source, deep n-well; pair keeps 200 mV at ss, 1.62 V, 70 C
 * the series triode damps the input capacitor against the rising input impedance with no source capacitance.
 * its gate on tail makes its resistance fall with Ib, as the input impedance does
-xinput_damp iin tail input_rc vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 13 kOhm at code 10, holds the no-source margin against the wide pair
+xinput_damp iin tail input_rc vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.6 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ about 9 kOhm at code 10, holds the no-source margin against the wide pair
 xinput_cap input_rc vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF keeps 50 degrees or more with no source capacitance
 
 * regulation amplifier
-xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=52.5 l=5 ad=15.225 as=15.225 pd=105.58 ps=105.58 $ 1.75 Ib, the most the power row leaves
+xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=58.5 l=5 ad=16.965 as=16.965 pd=117.58 ps=117.58 $ 1.95 Ib, bandwidth for the common gate's gate
 * the pair is drawn in two fingers sharing the drain, which keeps the drive node's junction at the narrow pair's.
 * wider pairs or larger loads peak the ports at 1 MHz
 xpair_ref amp_diode vcm tail tail sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=9.28 as=13.92 pd=33.16 ps=49.74 $ 32 um2 for offset, short l for headroom at ss_cold; own n-well tied to tail
@@ -37,15 +42,21 @@ xload_diode amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=
 xload drive amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the load diode
 * the reference sink is larger than the zero sink. the extra current on the diode side makes up for the load copy's
 * higher drain voltage, which holds iin within 5 mV of vcm
-xreference_sink amp_diode ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=1.15 l=20 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ about 0.12 Ib, centres iin on vcm
+xreference_sink amp_diode ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=1.02 l=20 ad=0.2958 as=0.2958 pd=2.62 ps=2.62 $ about 0.1 Ib, centres iin on vcm
 
 * zero of the amplifier
-* the diode from drive into a capacitor sets a gain of about 20 above 15 kHz, flat to a few MHz, so the source
-* capacitance is the loop's dominant pole. its current, about 0.02 Ib, sets that gain
+* the diode from drive into a capacitor sets a gain of about 18 above 15 kHz, flat to a few MHz, so the source
+* capacitance is the loop's dominant pole. its current, about 0.025 Ib, against the pair's sets that gain, because
+* the pair keeps its drain room at every corner and its output conductance stays well under the diode's
 xzero_diode drive drive zero vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest, weak inversion; drive node capacitance
-xzero_sink zero ibf zero_stack vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked pair, about 0.02 Ib
-xzero_sink_low zero_stack ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the stack
-xzero_cap zero vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF, zero near 15 kHz at code 10, well below the loop crossover
+* units of 1.25 um track the 4 um bias units across process. narrower ones drift by up to half from ss to ff, and
+* the gain and the ports' peaking at 1 MHz drift with them
+xzero_sink zero ibf zero_stack1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ wide enough to follow the bias units across process
+xzero_sink_b zero_stack1 ibf zero_stack2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xzero_sink_c zero_stack2 ibf zero_stack3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xzero_sink_d zero_stack3 ibf zero_stack4 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xzero_sink_e zero_stack4 ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xzero_cap zero vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF, zero near 6 kHz at code 10, well below the loop crossover
 
 * pfet mirror
 * w/l of 120 at l 0.5 keeps the common gate 0.12 V of drain room at ss_cold, code 31
@@ -175,6 +186,8 @@ xoff_extra_p off_extra on_extra vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.
 xoff_extra_n off_extra on_extra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
+* the common gate's p-well against its deep n-well, about 30 um2 and 22 um of edge
+cw_iin_well iin vdd 20f
 cw_pbias pbias vss 10f
 cw_ncas ncas vss 10f
 cw_drive drive vss 2f
@@ -182,7 +195,10 @@ cw_tail tail vss 2f
 cw_amp_diode amp_diode vss 10f
 cw_zero zero vss 2f
 cw_input_rc input_rc vss 2f
-cw_zero_stack zero_stack vss 2f
+cw_zero_stack1 zero_stack1 vss 2f
+cw_zero_stack2 zero_stack2 vss 2f
+cw_zero_stack3 zero_stack3 vss 2f
+cw_zero_stack4 zero_stack4 vss 2f
 cw_pdiode pdiode vss 10f
 cw_pdiode_top pdiode_top vss 2f
 cw_pcopy_top pcopy_top vss 2f
