@@ -57,9 +57,9 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - The follower amplifier at 0.25 Ib has 96 to 135 nV/rtHz, which the 50 pF source turns into 44 to 89 times
        2q Ib of noise.
      - high
-     - The second follower's amplifier runs at 1.75 Ib with loads of 1/10 in strong inversion.
+     - The second follower's amplifier runs at 1.95 Ib with loads of 1/10 in strong inversion.
      - dynamic_range bench per-device listing: the amplifier's pair and loads carry about half of the output
-       noise at ff_hot. The row is met, 38.4 dB at ss_cold (doc/dynamic_range.md).
+       noise at ff_hot. The row is met, 39.25 dB at ss_cold (doc/dynamic_range.md).
    * - R7
      - The loop's own noise is high-passed and flat above f0; unfiltered sources and nfet_01v8 flicker take the
        range to 37.7 dB.
@@ -73,24 +73,24 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - The translinear quad, the Ib1 and Ib2 branches and the nfet sensor with its copies at 150 um2 and more.
        The pfet sensor and its copies stay at 75 um2 and the pair load at 75 um2, and the follower's copies
        are 2/2 for their speed; the lost matching is covered by the 30-sample runs.
-     - bandpass bench, 30 samples at each corner on the extracted core: Q from 0.953 to 1.088 (3 sigma about
-       the mean). Term by term (`make q_budget`, doc/q_budget.md): corner spread 4.1% from the model (3.6% on
-       the transistors) against 5%, mismatch 6.4% at 3 sigma from the kit's coefficients against 4.8% from 30
-       samples at tt, against 7%.
+     - bandpass bench, 30 samples at each corner on the extracted core: Q from 0.907 to 1.022 (3 sigma about
+       the mean). Term by term (`make q_budget`, doc/q_budget.md, on an earlier netlist): corner spread 4.1%
+       from the model (3.6% on the transistors) against 5%, mismatch 6.4% at 3 sigma from the kit's
+       coefficients against 4.8% from 30 samples at tt, against 7%.
    * - R9
      - The MIM low corner with its perimeter term and mismatch give 26.7% f0 error at ff_hot.
      - high
      - Same device areas, C1 and C2 from 3.78 pF units, f0 centred near 98 kHz at tt, the temperature drift
        cut (C6).
-     - bandpass bench, 30 samples on the extracted core: f0 from 81.5 kHz (ss_cold, mean - 3 sigma) to 118.0
-       kHz (ff_hot, mean + 3 sigma), 8.7% and 5.9% inside the limits. C1 and C2 read from the netlist: 60.4 and
+     - bandpass bench, 30 samples on the extracted core: f0 from 80.7 kHz (ss_cold, mean - 3 sigma) to 115.3
+       kHz (ff_hot, mean + 3 sigma), 7.6% and 7.8% inside the limits. C1 and C2 read from the netlist: 60.4 and
        15.1 pF at tt, 67.7 and 16.9 pF at cap high, 53.5 and 13.4 pF at cap low.
    * - R10
      - A free-running counter clock and an f-stage under-counted at 4.5 Ib put power at 26 uW.
      - high
      - The counter's clock is gated by test_en (with the counter), the comparator output is tied low in filter
        mode, power budgeted branch by branch.
-     - power bench: 23.84 uW at tt (all-pass), branch currents in its log. The counter is not in the power
+     - power bench: 24.06 uW at tt (all-pass), branch currents in its log. The counter is not in the power
        bench, whose transient would then carry the clock's edges. The clock_gate bench runs the cells that the
        flow placed on clk and test_en (input buffer, latch, and gate, the tree's root and leaves) on the kit's
        transistors with the 10 MHz clock running: 0.096 to 0.352 uW in filter mode (row counter_filter_power,
@@ -101,8 +101,8 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - medium
      - A 7 pF MIM on iin through a triode that tracks Ib, and an amplifier gain flat to a few MHz, so the
        source capacitance is the dominant pole.
-     - loop bench, codes 1, 10, 31, three corners: 66.5 to 71.6 deg with 50 pF (locked row), 64.1 deg or more
-       with none and 75.4 deg or more with 100 pF (rows follower_stability_no_source and _heavy).
+     - loop bench, codes 1, 10, 31, three corners: 61.1 to 62.6 deg with 50 pF (locked row), 48.8 deg or more
+       with none and 70.1 deg or more with 100 pF (rows follower_stability_no_source and _heavy).
    * - R12
      - The counter had no timeout, reset or synchronised test_en.
      - medium
@@ -185,9 +185,9 @@ scratch decks, and the revised plan (P1 to P5) was read once more before the fol
      - Loop gain 3.5 at 100 kHz with the 50 pF source: 14.6 deg of lag and 1.65% port second harmonic.
      - high
      - The second follower (doc/follower.md): a 2 Ib common gate with 1 Ib returned at its drain, a pair at
-       1.75 Ib with a gain of 20 flat to a few MHz, fast copy lines.
-     - loop bench: loop gain 9.8 to 10.0 at 100 kHz (18 was the aim). follower bench: ports 1 and 2 lag 5.0 to
-       5.2 deg (row follower_phase, 3 deg, missed), gain within 0.13 dB at 100 kHz and 0.45 dB at 1 MHz (met).
+       1.95 Ib with a gain of about 18 flat to a few MHz, fast copy lines.
+     - loop bench: loop gain 10.5 to 11.7 at 100 kHz (18 was the aim). follower bench: ports 1 and 2 lag 4.8 to
+       5.6 deg (row follower_phase, 3 deg, missed), gain within 0.16 dB at 100 kHz and 0.40 dB at 1 MHz (met).
        functions bench on the source current: 5 of 5 at tt, ss_cold and ff_hot.
    * - C4
      - The core alone gave 0.96% second harmonic at 0.46 Ib at ss_cold.
@@ -195,7 +195,7 @@ scratch decks, and the revised plan (P1 to P5) was read once more before the fol
      - The loop scaled four to one with 165/1.2 pfet units, so the two followers' slopes match near 30 C; ib1
        held by 10 pF. The loop was later taken to five to one for the f0 drift over temperature.
      - core bench, row core_hd2: 0.10, 0.48 and 0.57% at tt, ss_cold and ff_hot with five to one (0.24, 0.61
-       and 0.41% with four to one), met; row f0_temperature_drift 1.64% against 2%.
+       and 0.41% with four to one), met; row f0_temperature_drift 1.80% against 2%.
    * - C5
      - The DAC's reference chain carried a fifth of the output noise.
      - medium
@@ -207,8 +207,8 @@ scratch decks, and the revised plan (P1 to P5) was read once more before the fol
      - medium
      - The loop scaled four to one, and then five to one, lets the followers' current fall against Ib1 as the
        pfet's slope falls.
-     - temperature bench, row f0_temperature_drift (span over 0 to 70 C): 97.9, 99.0 and 99.5 kHz with five
-       to one, a span of 1.64% against 2%, met (2.6% with four to one; doc/open_rows.md).
+     - temperature bench, row f0_temperature_drift (span over 0 to 70 C): 95.5, 96.6 and 97.2 kHz with five
+       to one, a span of 1.80% against 2%, met (2.6% with four to one; doc/open_rows.md).
    * - C7
      - The f-stage's flipped-follower sensor loop had no bench, and the comparator's positive feedback was not
        stated.
@@ -247,24 +247,24 @@ scratch decks, and the revised plan (P1 to P5) was read once more before the fol
      - A loop gain of 18 through the amplifier alone needs about 300 MHz of gain-bandwidth with no source.
      - high
      - Gain raised in the input device (2 Ib common gate) and the plan solved in one table (doc/follower.md).
-     - loop bench at 0, 50 and 100 pF: every margin 64.1 deg or more.
+     - loop bench at 0, 50 and 100 pF: every margin 48.8 deg or more.
    * - P2
      - Gate-line poles near 3 MHz leave 0.77% copy-chain second harmonic with no source.
      - high
      - Copy lines of 2/2 nfets and a 60/0.5 pfet mirror.
-     - follower bench, row follower_copy_hd2: 0.39 to 0.45% on ports 1 and 2 and 1.08 to 1.33% on port 3,
+     - follower bench, row follower_copy_hd2: 0.45 to 0.53% on ports 1 and 2 and 1.41 to 1.73% on port 3,
        missed. The notch and all-pass were not run with samples.
    * - P3
      - At 10 f0 the high-pass and band-stop are carried by port 3, so the follower's 1 MHz response is the
        template.
      - high
      - Follower specified at 1 MHz.
-     - follower bench: 0.45 dB or less at 1 MHz, copy chain 0.35 dB or less, met.
+     - follower bench: 0.40 dB or less at 1 MHz, copy chain 0.27 dB or less, met.
    * - P4
      - A faster follower widens the band of its amplifier's noise.
      - high
      - Noise budget rebuilt from the per-device listing.
-     - dynamic_range: noise 2.59 to 3.22 nA rms, range 38.4 to 41.9 dB.
+     - dynamic_range: noise 2.73 to 3.31 nA rms, range 39.3 to 41.7 dB.
    * - P5
      - A pfet class-AB input has no headroom at ss_cold, code 31.
      - medium
@@ -295,7 +295,7 @@ single stages at tt, ss_cold and ff_hot. The fixes below were taken into the bui
      - A pfet booster (gate on iin, source near 0.55 V + V_SG), or a grounded booster source with the servo on
        its load. The servo is closed in every deck.
      - No booster was built: the nfet common gate is driven by a small pfet pair whose gates sit on iin and
-       vcm. step bench, row follower_input_level: iin within 1.8 mV of vcm at every corner. A scratch operating
+       vcm. step bench, row follower_input_level: iin within 0.63 mV of vcm at every corner. A scratch operating
        point (not kept) at ss_cold, code 31, with +-0.46 Ib of dc input left every analog device saturated.
    * - F2
      - A pfet_01v8 gate line of 0.3 pF has its pole at 5.8 MHz (gm 11 uS at 0.63 uA), not 10 MHz, and the copy
@@ -303,8 +303,8 @@ single stages at tt, ss_cold and ff_hot. The fixes below were taken into the bui
      - high
      - Gate lines of 0.1 pF or less including the devices (0.23% in the reviewer's run), a chain biased at 1.7
        Ib, or buffered gate lines.
-     - follower bench, rows follower_hd2 and follower_copy_hd2: ports 1 and 2 read 0.46 to 0.51% with the
-       source and 0.39 to 0.45% without; port 3 reads 1.08 to 1.38%. Both rows are missed and on
+     - follower bench, rows follower_hd2 and follower_copy_hd2: ports 1 and 2 read 0.54 to 0.60% with the
+       source and 0.45 to 0.53% without; port 3 reads 1.41 to 1.82%. Both rows are missed and on
        signoff/pending.
    * - F3
      - With F2 the port and core second harmonics add to 1.48% at 0.46 Ib, and the booster adds 1.3 nA rms of
@@ -312,14 +312,14 @@ single stages at tt, ss_cold and ff_hot. The fixes below were taken into the bui
        noise budget.
      - high
      - Fix F2, take the 15 pF off iin, and count the sink, source and flicker in the budget.
-     - dynamic_range bench: 38.4 dB at ss_cold, 40.4 dB at tt, 41.9 dB at ff_hot, met; the 1%-THD input moved
-       to 0.57 to 0.76 Ib while the noise rose to 2.59 to 3.22 nA rms.
+     - dynamic_range bench: 39.3 dB at ss_cold, 40.9 dB at tt, 41.7 dB at ff_hot, met; the 1%-THD input is
+       0.60 to 0.74 Ib and the noise 2.73 to 3.31 nA rms.
    * - F4
      - 12.7 Ib in the follower is 14.4 uW, and the filter 27.6 uW at tt against 25 uW.
      - high
      - The low-power variant (common gate 4 Ib, booster 1 Ib) with current found in the first cut's overrun; the
        1 MHz target recorded as unmet if the power can't pay for it.
-     - power bench: 23.79 uW at tt, with the follower at 8.5 Ib. The 1 MHz target was met without the booster
+     - power bench: 24.06 uW at tt, with the follower at 8.7 Ib. The 1 MHz target was met without the booster
        (next row).
    * - F5
      - The copy chain adds 1.7 deg and 0.2 dB, so the port lags 4.5 deg at 100 kHz (target 3 deg) and reads
@@ -327,8 +327,8 @@ single stages at tt, ss_cold and ff_hot. The fixes below were taken into the bui
      - medium
      - Remove the 15 pF and 10 kOhm from iin and set the crossover with no source at the drive node; faster gate
        lines.
-     - follower bench, rows follower_gain_1m and follower_copy_1m: at most 0.45 dB and 0.35 dB at 1 MHz, met.
-       Row follower_phase: ports 1 and 2 lag 5.0 to 5.2 deg and port 3 6.5 to 7.2 deg at 100 kHz, missed.
+     - follower bench, rows follower_gain_1m and follower_copy_1m: at most 0.40 dB and 0.27 dB at 1 MHz, met.
+       Row follower_phase: ports 1 and 2 lag 4.8 to 5.6 deg and port 3 6.9 to 8.3 deg at 100 kHz, missed.
    * - F6
      - A pfet diode at L 1 um or more needs 1.07 V at ss_cold, so the input stack reaches 1.72 V against 1.62 V,
        and the common gate's gate sits at 1.22 to 1.26 V, which leaves the booster's load 0.36 to 0.40 V.
@@ -361,17 +361,17 @@ named there, with the extracted core.
      - Port copies and their diode at nfet_01v8_lvt 2/4, a phase lead on the core's zc copy for the all-pass's
        nominal ripple, and the functions bench on one chip a sample. Three enlargements and a trim mode were
        worked (doc/matching.md). The trim mode did not hold its review (T1 to T10) and was not built.
-     - signoff run: functions_mismatch 7, 6 and 7 of 10 at tt, ss_cold and ff_hot, missed and on
-       signoff/pending; 30-sample rows at tt, mean and 3 sigma: high-pass at f0/10 -17.5 dB (-30 dB), notch 6.6
-       dB (20 dB), all-pass ripple 1.91 dB (1.5 dB), low-pass -1.16 to +0.98 dB, band-stop -1.21 to +1.34 dB,
+     - signoff run: functions_mismatch 5, 3 and 6 of 10 at tt, ss_cold and ff_hot, missed and on
+       signoff/pending; 30-sample rows at tt, mean and 3 sigma: high-pass at f0/10 -17.4 dB (-30 dB), notch 5.5
+       dB (20 dB), all-pass ripple 1.87 dB (1.5 dB), low-pass -1.10 to +1.04 dB, band-stop -1.37 to +1.60 dB,
        all on signoff/pending.
    * - D2
      - The follower's pair (pfet 32/0.5) gives iin 2.7 mV sigma about vcm, 8.1 mV at 3 sigma against 5 mV.
      - medium
-     - Amplifier pair 64/0.5 in two fingers, reference sink 1.15/20 and damping triode 3/0.6 for the
-       no-source margin.
-     - signoff run: follower_input_level_3sigma -4.47 to +4.42 mV over 30 samples at tt (input_level bench),
-       met; nominal -0.92 to +1.47 mV over the corners; no-source margin 47.1 deg at ff_hot, met.
+     - Amplifier pair 64/0.5 in two fingers, with the reference sink that centres iin (1.02/20 as built) and the
+       damping triode that holds the no-source margin (3.75/0.6 as built).
+     - signoff run: follower_input_level_3sigma -4.49 to +4.39 mV over 30 samples at tt (input_level bench),
+       met; nominal -0.39 to +0.63 mV over the corners; no-source margin 48.8 deg at ff_hot, met.
    * - D3
      - The counter powered up with test_en high keeps what its flops hold, and a stale or wrong code shows done
        high with overflow and timeout low. The testbench passed only because Icarus starts at X.
@@ -387,7 +387,7 @@ named there, with the extracted core.
      - The testbench and the testmode_counter post time done against the 73rd comparator rise after release,
        from the pins and the analog waveform alone, within 1 to 4 clock cycles.
      - planted fault wait_63: counter bench 41 failures of 442 checks, caught. Waits of 60, 62 and 65 in scratch
-       copies: 41 failures each. testmode_counter: done 2.59, 3.00 and 2.11 cycles after rise 73 at tt, ss_cold,
+       copies: 41 failures each. testmode_counter: done 2.45, 2.54 and 2.95 cycles after rise 73 at tt, ss_cold,
        ff_hot.
    * - D5
      - The test mode was run at code 10 only; at code 31 the comparator was 2.35% from band-pass f0, and the
@@ -395,9 +395,9 @@ named there, with the extracted core.
      - medium
      - Rows osc_frequency_code1 and osc_frequency_code31 at every corner, mismatch runs at ss_cold and ff_hot
        (make testmode_offset), and trim steps that rest on them.
-     - signoff run: +0.24 to +0.52% at code 1, +0.59 to +0.60% at code 10 and +1.60 to +2.40% at code 31
-       over the corners, met. Code 31 at ss_cold, 10 samples: -0.50 to +2.46%, mean +1.38%, sigma 0.81%, after
-       the test copy moved onto the sensors' driven nodes (-4.27% nominal before).
+     - signoff run: +0.23 to +0.53% at code 1, +0.56 to +0.59% at code 10 and +1.58 to +2.36% at code 31
+       over the corners, met. Code 31 at ss_cold, 10 samples (make testmode_offset): +1.34 to +2.63%, mean
+       +1.78%, sigma 0.43%, with the test copy on the sensors' driven nodes (-4.27% nominal before).
    * - D6
      - THD was measured in low-pass only, while port 3's second harmonic limits the high-pass, band-stop and
        all-pass.
@@ -430,9 +430,9 @@ named there, with the extracted core.
      - low
      - The powerup bench prints each code's output peak against its settled value at every corner, and the
        datasheet states it. The output is not held off, because the next stage is not specified.
-     - signoff run: functions_mismatch 7, 6 and 7 of 10 at tt, ss_cold and ff_hot, missed and on
-       signoff/pending; 30-sample rows at tt, mean and 3 sigma: high-pass at f0/10 -17.5 dB (-30 dB), notch 6.6
-       dB (20 dB), all-pass ripple 1.91 dB (1.5 dB), low-pass -1.16 to +0.98 dB, band-stop -1.21 to +1.34 dB,
+     - signoff run: functions_mismatch 5, 3 and 6 of 10 at tt, ss_cold and ff_hot, missed and on
+       signoff/pending; 30-sample rows at tt, mean and 3 sigma: high-pass at f0/10 -17.4 dB (-30 dB), notch 5.5
+       dB (20 dB), all-pass ripple 1.87 dB (1.5 dB), low-pass -1.10 to +1.04 dB, band-stop -1.37 to +1.60 dB,
        all on signoff/pending.0
 
 Matching plan
@@ -456,7 +456,7 @@ who had no part in it, before the copies were sized.
      - high
      - Budget per template with m, d, c and e3 (doc/matching.md), the all-pass's nominal ripple lowered by a
        phase lead on the zc copy, the mirror and the core's pfet copies tried larger.
-     - signoff run: all-pass nominal ripple 0.86 to 0.90 dB over the corners (1.10 to 1.42 dB before), 1.91
+     - signoff run: all-pass nominal ripple 0.87 to 0.92 dB over the corners (1.10 to 1.42 dB before), 1.87
        dB at 3 sigma at tt; a mirror of 120/0.5 gave no gain and cost 0.75 dB of dynamic range at ss_cold
        (doc/matching.md, attempt 3).
    * - M2
@@ -545,23 +545,41 @@ functions_mismatch stays on signoff/pending with its figure.
        with the pair.
      - medium
      - Size the pair and load from samples.
-     - signoff run: follower_input_level_3sigma -4.47 to +4.42 mV over 30 samples at tt (input_level bench),
-       met; nominal -0.92 to +1.47 mV over the corners; no-source margin 47.1 deg at ff_hot, met.
+     - signoff run: follower_input_level_3sigma -4.49 to +4.39 mV over 30 samples at tt (input_level bench),
+       met; nominal -0.39 to +0.63 mV over the corners; no-source margin 48.8 deg at ff_hot, met.
    * - T8
      - The all-pass budget reaches 4 sigma only with 0.5 dB of nominal ripple at ff_hot, which the plan needed but
        did not design, and the plan's 5.6% sigma does not follow from independent terms (7.8%).
      - medium
      - Design the lower ripple first, and take each template's sigma from the samples directly.
-     - signoff run: nominal ripple 0.86 to 0.90 dB; 3 sigma from the 30 samples directly (ap_ripple_3sigma,
-       1.91 dB)
+     - signoff run: nominal ripple 0.87 to 0.92 dB; 3 sigma from the 30 samples directly (ap_ripple_3sigma,
+       1.87 dB)
    * - T9
      - 3 ns more lag costs 0.41 dB of dynamic range at ss_cold, not 0.16 dB.
      - low
      - Take the figure from the dynamic_range bench.
-     - signoff run: 38.86 dB at ss_cold with the 2/4 copies and the zc lead
+     - signoff run: 39.25 dB at ss_cold with the 2/4 copies, the zc lead and the follower's 1.95 Ib tail
    * - T10
      - Enlarged copies need about 15 times the current at constant lag, not 76, and DEM at 10 MHz draws about
        2.3 uW, not 4 uW. Both rejections stand.
      - low
      - doc/matching.md corrected.
      - none needed
+
+Supply and temperature crossings
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - X1
+     - Slow or typical transistors at 70 C left the follower's pair 53 mV of drain room; three functions failed.
+     - high
+     - Common gate on its own source, 2.75/0.3; 1.25 um zero-sink units; tail 1.95 Ib.
+     - functions_slow_hot, osc_frequency_code31_slow_hot; make grid.

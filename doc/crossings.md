@@ -2,9 +2,59 @@
 
 The three sign-off corners pair slow transistors with the cold end, low supply and high capacitance, and fast
 transistors with the hot end, high supply and low capacitance. The crossings below pair them otherwise, to see
-whether a block stops working between the corners. They are the corners of benches/crossings.toml, run by
-`make crossings` with the drawn core's capacitance-only extraction and the other blocks as schematics, once,
-outside CI. Slow and cold is the ss_cold corner itself.
+whether a block stops working between the corners. They are the corners of benches/crossings.toml, run with the
+drawn core's capacitance-only extraction and the other blocks as schematics, once, outside CI. Slow and cold is the
+ss_cold corner itself.
+
+## Supply and temperature with each process
+
+`make grid` runs the functions bench and the test mode at codes 1, 10 and 31 at each end of the supply and
+temperature ranges with typical, slow and fast transistors (slow with high capacitance and resistance, fast with
+low, the PTAT reference at 227.5 nA at 0 C and 285.8 nA at 70 C). Every crossing holds all five templates, and the
+test mode is within 5% of band-pass f0 at every code. The figures are from one run of `make grid`, 80 CPU minutes
+and 11 minutes on 8 cores.
+
+| Crossing | Functions | High-pass, band-stop at 10 f0 | All-pass ripple | Notch | Band-pass f0, codes 1, 10, 31 | Test mode against f0, codes 1, 10, 31 | Start, codes 1, 10, 31 (periods) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.62 V, 0 C | 5 | +0.52, +0.19 dB | 0.97 dB | 26.4 dB | 10.19, 94.0, 268.5 kHz | +0.12, +0.37, +2.07% | 1.1, 1.1, 2.2 |
+| tt, 1.62 V, 70 C | 5 | +0.39, +0.08 dB | 0.69 dB | 36.1 dB | 10.20, 95.9, 284.5 kHz | +0.59, +1.36, +4.05% | 0.2, 2.1, 3.1 |
+| tt, 1.98 V, 0 C | 5 | +0.55, +0.25 dB | 1.02 dB | 40.1 dB | 10.54, 97.0, 275.9 kHz | +0.48, +0.15, +1.10% | 0.2, 0.2, 3.2 |
+| tt, 1.98 V, 70 C | 5 | +0.37, +0.08 dB | 0.74 dB | 29.7 dB | 10.50, 98.5, 289.8 kHz | +0.65, +0.93, +2.80% | 1.2, 2.2, 4.1 |
+| ss, 1.62 V, 0 C | 5 | +0.66, +0.34 dB | 0.87 dB | 26.4 dB | 9.12, 84.1, 239.7 kHz | +0.32, +0.59, +1.58% | 1.1, 1.1, 2.2 |
+| ss, 1.62 V, 70 C | 5 | +0.41, +0.10 dB | 0.55 dB | 41.1 dB | 9.12, 85.8, 254.2 kHz | +0.79, +1.68, +4.54% | 0.2, 1.1, 3.1 |
+| ss, 1.98 V, 0 C | 5 | +0.70, +0.39 dB | 0.93 dB | 33.5 dB | 9.44, 86.8, 246.6 kHz | +0.78, +0.44, +1.42% | 0.2, 0.2, 2.2 |
+| ss, 1.98 V, 70 C | 5 | +0.41, +0.11 dB | 0.61 dB | 25.6 dB | 9.41, 88.2, 259.1 kHz | +0.80, +1.18, +3.12% | 1.2, 2.2, 4.1 |
+| ff, 1.62 V, 0 C | 5 | +0.22, -0.10 dB | 1.07 dB | 26.2 dB | 11.47, 105.8, 302.6 kHz | +0.16, +0.03, +1.74% | 0.1, 1.2, 2.2 |
+| ff, 1.62 V, 70 C | 5 | +0.28, -0.02 dB | 0.91 dB | 29.1 dB | 11.50, 108.0, 320.5 kHz | +0.12, +0.96, +3.49% | 0.2, 2.1, 4.1 |
+| ff, 1.98 V, 0 C | 5 | +0.27, -0.03 dB | 1.13 dB | 33.8 dB | 11.86, 109.1, 310.7 kHz | +0.11, +0.21, +0.72% | 0.2, 0.2, 3.2 |
+| ff, 1.98 V, 70 C | 5 | +0.25, -0.03 dB | 0.92 dB | 29.1 dB | 11.84, 110.8, 326.4 kHz | +0.23, +0.56, +2.36% | 0.3, 2.2, 4.1 |
+
+The test mode runs highest against f0 at code 31 and 70 C with 1.62 V: +4.05% with typical and +4.54% with slow
+transistors. The oscillation does not pass the follower, so these figures are the test block's and the core's own,
+and the project's row osc_frequency_code31_slow_hot holds the slow case at every sign-off run.
+
+The follower's amplifier pair drains into the common gate's gate, so its drain room is the pair's v_sg less the
+common gate's v_gs. The pfet's v_sg falls as it warms, so the room is least at 70 C. The figures below are the
+room at code 10 from scratch operating points (ngspice on a copy of the functions bench's deck, extracted core,
+scripts not kept), for the follower as built and for the follower before its common gate was put on its own source
+and lengthened (the design failures, follower losing its regulation when hot). Codes 1 and 31 are within 4 mV of
+code 10. The kit's skewed fs models (the nfet_01v8_lvt threshold higher and the pfet_01v8 threshold lower than
+typical) at 1.98 V and 70 C, a corner that no requirement names, give the least room of all. There the functions
+bench holds all five templates (high-pass -0.01 dB and band-stop -0.31 dB at 10 f0, all-pass ripple 0.50 dB) and
+the test mode reads +0.38% at code 10 and +2.98% at code 31 (`signoff sim benches/crossings.toml functions testmode
+testmode_code31 --corner fs_1v98_70c --samples 0`). A scratch run of the same deck with the former follower
+passed one template of five there.
+
+As built, with the former follower in parentheses:
+
+| Transistors | 1.62 V, 0 C | 1.62 V, 70 C | 1.98 V, 0 C | 1.98 V, 70 C |
+|---|---|---|---|---|
+| tt | 317 mV (178 mV) | 215 mV (93 mV) | 328 mV (206 mV) | 225 mV (119 mV) |
+| ss | 302 mV (134 mV) | 201 mV (53 mV) | 314 mV (158 mV) | 211 mV (70 mV) |
+| ff | 330 mV (228 mV) | 228 mV (148 mV) | 341 mV (263 mV) | 238 mV (181 mV) |
+| fs | | | | 135 mV (31 mV) |
+
+## Other crossings
 
 | Crossing | functions | Band-pass f0, Q | Test-mode error, start | Core HD2 at 0.46 Ib | Follower at 1 MHz, HD2 | Power-up settling |
 |---|---|---|---|---|---|---|
@@ -12,20 +62,17 @@ outside CI. Slow and cold is the ss_cold corner itself.
 | slow and cold, low capacitance (ss, 0 C, 1.62 V, cap low) | 5 (band-stop +0.43 dB at 10 f0, all-pass ripple 1.47 dB) | 106.4 kHz, 1.058 | 1.99%, 1.2 periods | 0.51% | +0.61 dB, 1.53% | 738 us |
 | fast and hot, high capacitance (ff, 70 C, 1.98 V, cap high) | 5 (band-stop -0.34 dB at 10 f0) | 90.2 kHz, 0.987 | 0.01%, 2.1 periods | 0.38% | -0.36 dB, 1.72% | 839 us |
 
-The functions and follower columns, and the band-pass of the first row, are from the follower with its present input
-sizes (common gate 1.375/0.15, damping triode 1.5/0.6), each from
+None of this table is from the present follower. The functions and follower columns, and the band-pass of the
+first row, are from a former follower (common gate 1.375/0.15, damping triode 1.5/0.6), each from
 `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1 --samples 0`. The other columns are from
-`make crossings` with the former input sizes (1/0.15 and 3/0.6). The core bench has no follower, so its column
-holds. The test mode, the band-pass at the other two crossings and the power-up settling were not rerun.
-
-The core's column at slow and cold with low capacitance is from the core with its loop scaled five to one
+`make crossings` with the input sizes before that (1/0.15 and 3/0.6). The core's column at slow and cold with low
+capacitance is from the core with its loop scaled five to one
 (`signoff sim benches/crossings.toml core --corner ss_cold_cap_low -j 1 --samples 0`); the core's other
-figures are from the former four-to-one loop.
+figures are from the former four-to-one loop. These crossings have not been rerun since; the grid above covers the
+same supplies and temperatures with the present circuit.
 
-One figure misses at the crossings. At slow and cold with low capacitance the follower's ports peak 0.61 dB at 1 MHz
-against 0.5 dB (0.28 dB with the former input sizes). It is listed on signoff/pending as
-crossing_slow_cap_low_follower. The core's second harmonic there read 0.66% against the 0.65% of its row with the
-four-to-one loop and reads 0.51% with five to one.
+One figure missed at these crossings with the former follower: at slow and cold with low capacitance its ports
+peaked 0.61 dB at 1 MHz against 0.5 dB. It is listed on signoff/pending as crossing_slow_cap_low_follower.
 
 ## Follower at 1 MHz
 

@@ -16,7 +16,7 @@ Every figure names its run. The Verilog-A model's figures are in their own secti
 | iin | current input | electrode current, held at vcm by the input follower (impedance under Input) |
 | vcm | voltage input | channel common mode, 0.55 V, loads only the follower amplifier's gate |
 | iref | current input | PTAT reference, 250 nA at 27 C, sunk by the DAC's diode at about 0.48 V |
-| code[4:0] | static digital | bias code, f0 is 99.0 kHz at code 10 at tt (tuning bench) |
+| code[4:0] | static digital | bias code, f0 is 96.6 kHz at code 10 at tt (tuning bench) |
 | fsel[2:0] | static digital | function select, table below |
 | test_en | static digital | test mode |
 | iout | current output | 5/6 Ib1 of bias plus Iout, into a diode-connected nfet_01v8 (W 2 um, L 1 um), 541 nA at code 10 at tt (under Output) |
@@ -62,34 +62,34 @@ they use no mismatch samples.
 ### Tuning
 
 Band-pass f0 and Q follow the code as below (tuning bench, every code from 1 to 31 at each corner). At tt f0 is
-close to code × 10 kHz at low codes and falls 8.7% below it at code 31, while Q rises from 0.985 to 1.057.
+close to code × 10 kHz at low codes and falls 9.7% below it at code 31, while Q rises from 0.943 to 0.976.
 
 | Code | Nominal (kHz) | f0 tt (kHz) | f0 ss_cold (kHz) | f0 ff_hot (kHz) | Q tt | Q ss_cold | Q ff_hot |
 |---|---|---|---|---|---|---|---|
-| 1 | 10 | 10.7 | 9.4 | 12.2 | 0.985 | 0.980 | 0.992 |
-| 2 | 20 | 21.0 | 18.5 | 24.0 | 0.991 | 0.982 | 1.005 |
-| 3 | 30 | 31.2 | 27.4 | 35.5 | 0.994 | 0.983 | 1.012 |
-| 5 | 50 | 51.1 | 44.8 | 58.3 | 1.000 | 0.988 | 1.021 |
-| 10 | 100 | 99.0 | 86.1 | 113.4 | 1.012 | 0.999 | 1.035 |
-| 15 | 150 | 144.9 | 125.5 | 166.6 | 1.023 | 1.011 | 1.048 |
-| 20 | 200 | 189.3 | 163.4 | 218.5 | 1.034 | 1.022 | 1.060 |
-| 25 | 250 | 232.5 | 200.0 | 269.1 | 1.045 | 1.032 | 1.071 |
-| 31 | 310 | 283.0 | 242.7 | 328.6 | 1.057 | 1.043 | 1.085 |
+| 1 | 10 | 10.4 | 9.1 | 11.8 | 0.943 | 0.937 | 0.949 |
+| 2 | 20 | 20.4 | 18.0 | 23.3 | 0.946 | 0.937 | 0.960 |
+| 3 | 30 | 30.3 | 26.7 | 34.6 | 0.948 | 0.938 | 0.965 |
+| 5 | 50 | 49.8 | 43.6 | 56.8 | 0.952 | 0.940 | 0.971 |
+| 10 | 100 | 96.6 | 84.1 | 110.8 | 0.958 | 0.947 | 0.980 |
+| 15 | 150 | 141.8 | 122.8 | 163.4 | 0.964 | 0.953 | 0.985 |
+| 20 | 200 | 185.8 | 160.2 | 215.0 | 0.969 | 0.958 | 0.989 |
+| 25 | 250 | 228.9 | 196.8 | 266.0 | 0.973 | 0.961 | 0.991 |
+| 31 | 310 | 279.8 | 239.7 | 326.4 | 0.976 | 0.962 | 0.991 |
 
 ![Band-pass f0 and Q against code at tt, ss_cold and ff_hot, extracted core (tuning bench, make datasheet)](datasheet_tuning.png)
 
 At code 10 and tt, f0 moves with temperature and supply as below (temperature bench, with iref scaled as PTAT from
-250 nA at 27 C, and the bandpass bench run with `--at vdd=1.62,1.8,1.98`). The span over temperature is 1.64%, within the 2% of the project's own row f0_temperature_drift. Over the supply
+250 nA at 27 C, and the bandpass bench run with `--at vdd=1.62,1.8,1.98`). The span over temperature is 1.80%, within the 2% of the project's own row f0_temperature_drift. Over the supply
 range f0 moves by 2.9%.
 
 | Condition | f0 (kHz) | Q |
 |---|---|---|
-| 0 C, 1.8 V, PTAT iref | 97.9 | 1.005 |
-| 27 C, 1.8 V, PTAT iref | 99.0 | 1.012 |
-| 70 C, 1.8 V, PTAT iref | 99.5 | 1.026 |
-| 27 C, 1.62 V | 97.5 | 1.024 |
-| 27 C, 1.8 V | 99.0 | 1.012 |
-| 27 C, 1.98 V | 100.4 | 1.000 |
+| 0 C, 1.8 V, PTAT iref | 95.5 | 0.953 |
+| 27 C, 1.8 V, PTAT iref | 96.6 | 0.958 |
+| 70 C, 1.8 V, PTAT iref | 97.2 | 0.970 |
+| 27 C, 1.62 V | 95.2 | 0.969 |
+| 27 C, 1.8 V | 96.6 | 0.958 |
+| 27 C, 1.98 V | 98.0 | 0.948 |
 
 ### Supply power
 
@@ -99,17 +99,17 @@ diode. Power scales with the code, because every bias is a multiple of Ib.
 
 | Function | fsel | Code 1 (uW) | Code 10 (uW) | Code 31 (uW) |
 |---|---|---|---|---|
-| low-pass | 000 | 2.54 | 21.44 | 65.40 |
-| band-pass | 001 | 2.53 | 21.46 | 65.49 |
-| high-pass | 010 | 2.78 | 23.82 | 72.71 |
-| band-stop | 011 | 2.66 | 22.64 | 69.06 |
-| all-pass | 100 | 2.77 | 23.84 | 72.80 |
+| low-pass | 000 | 2.56 | 21.66 | 66.09 |
+| band-pass | 001 | 2.55 | 21.68 | 66.17 |
+| high-pass | 010 | 2.80 | 24.04 | 73.40 |
+| band-stop | 011 | 2.68 | 22.85 | 69.75 |
+| all-pass | 100 | 2.79 | 24.06 | 73.48 |
 
 | Case | fsel | test_en | Power (uW) |
 |---|---|---|---|
-| mute, code 10 | 101 | 0 | 20.25 |
+| mute, code 10 | 101 | 0 | 20.47 |
 | code 0 | 001 | 0 | 0.46 |
-| test mode, code 10 | 001 | 1 | 26.04 |
+| test mode, code 10 | 001 | 1 | 26.29 |
 
 At code 0 the supply delivers 255 nA, of which 250 nA is the reference current. The test-mode figure is averaged
 over the same window, which opens 45 us after test_en rises.
@@ -121,12 +121,12 @@ falls roughly as 1/Ib with the code, because the follower's common gate and ampl
 
 | Frequency | Code 1 | Code 10 | Code 31 |
 |---|---|---|---|
-| 100 Hz | 6.88 kOhm, 15 deg | 681 Ohm, 2 deg | 231 Ohm, 1 deg |
-| 1 kHz | 14 kOhm, 15 deg | 787 Ohm, 20 deg | 236 Ohm, 8 deg |
-| 10 kHz | 15.1 kOhm, 2 deg | 1.77 kOhm, 15 deg | 450 Ohm, 29 deg |
-| 100 kHz | 15.6 kOhm, 13 deg | 1.87 kOhm, 3 deg | 669 Ohm, 5 deg |
-| 1 MHz | 35.4 kOhm, 34 deg | 2.04 kOhm, 21 deg | 663 Ohm, 10 deg |
-| 10 MHz | 63.9 kOhm, -4 deg | 5.11 kOhm, 54 deg | 1.38 kOhm, 38 deg |
+| 100 Hz | 4.84 kOhm, 17 deg | 477 Ohm, 3 deg | 165 Ohm, 1 deg |
+| 1 kHz | 12.3 kOhm, 25 deg | 554 Ohm, 23 deg | 169 Ohm, 10 deg |
+| 10 kHz | 15 kOhm, 4 deg | 1.58 kOhm, 23 deg | 356 Ohm, 37 deg |
+| 100 kHz | 15.8 kOhm, 14 deg | 1.81 kOhm, 4 deg | 644 Ohm, 8 deg |
+| 1 MHz | 34.5 kOhm, 20 deg | 2.06 kOhm, 22 deg | 659 Ohm, 12 deg |
+| 10 MHz | 38.7 kOhm, -12 deg | 6.37 kOhm, 45 deg | 1.35 kOhm, 36 deg |
 
 ![Magnitude and phase of the impedance at iin, codes 1, 10 and 31, tt, extracted core (input_impedance bench, make datasheet)](datasheet_input.png)
 
@@ -142,9 +142,9 @@ for band-pass at code 10 (output and compliance benches).
 
 | Corner | Bias (nA) | Diode level (V) | abs(Zout) at 1 kHz | abs(Zout) at 100 kHz | abs(Zout) at 1 MHz | Peak-gain change, 0.2 to 1.4 V (%) |
 |---|---|---|---|---|---|---|
-| tt | 541 | 0.589 | 49.5 MOhm | 11.4 MOhm | 729 kOhm | 0.81 |
-| ss_cold | 492 | 0.622 | 49 MOhm | 9.64 MOhm | 704 kOhm | 0.95 |
-| ff_hot | 619 | 0.549 | 48.4 MOhm | 11.9 MOhm | 732 kOhm | 0.61 |
+| tt | 541 | 0.589 | 49.5 MOhm | 10.5 MOhm | 686 kOhm | 0.79 |
+| ss_cold | 492 | 0.622 | 49 MOhm | 8.95 MOhm | 666 kOhm | 0.93 |
+| ff_hot | 619 | 0.549 | 48.4 MOhm | 11.1 MOhm | 683 kOhm | 0.59 |
 
 The bias current with iout held by a voltage source is below (output bench, dc sweep in 50 mV steps). It rises
 below 0.2 V. Less than about 0.2 V below vdd the output leaves saturation and the current falls steeply (at tt it is
@@ -166,15 +166,15 @@ distortion rises steeply above 0.8 Ib.
 
 | Amplitude (Ib peak) | THD (%) | HD2 (%) | HD3 (%) | abs(Iout/Iin) |
 |---|---|---|---|---|
-| 0.10 | 0.0178 | 0.0178 | 0.00115 | 1.0008 |
-| 0.20 | 0.0362 | 0.0359 | 0.00489 | 1.0008 |
-| 0.30 | 0.0559 | 0.0546 | 0.0122 | 1.0007 |
-| 0.45 | 0.092 | 0.085 | 0.0346 | 1.0006 |
-| 0.60 | 0.148 | 0.122 | 0.0821 | 1.0003 |
-| 0.80 | 0.319 | 0.206 | 0.229 | 0.9996 |
-| 0.90 | 1.1 | 0.568 | 0.628 | 0.9963 |
-| 1.00 | 5.39 | 2.99 | 3.07 | 0.9782 |
-| 1.20 | 11.6 | 8.33 | 6.75 | 0.9234 |
+| 0.10 | 0.0191 | 0.0191 | 0.00128 | 1.0016 |
+| 0.20 | 0.0388 | 0.0384 | 0.00545 | 1.0015 |
+| 0.30 | 0.0599 | 0.0583 | 0.0136 | 1.0015 |
+| 0.45 | 0.0984 | 0.0905 | 0.0381 | 1.0013 |
+| 0.60 | 0.158 | 0.129 | 0.0893 | 1.0011 |
+| 0.80 | 0.337 | 0.215 | 0.246 | 1.0004 |
+| 0.90 | 1.19 | 0.607 | 0.681 | 0.9968 |
+| 1.00 | 5.49 | 3.06 | 3.15 | 0.9783 |
+| 1.20 | 11.7 | 8.38 | 6.82 | 0.9232 |
 
 ![Low-pass THD, HD2 and HD3 against amplitude, 10 kHz, code 10, tt, extracted core (distortion bench, make datasheet)](datasheet_distortion.png)
 
@@ -184,10 +184,10 @@ passband (`make function_distortion`, extracted core, the three corners):
 | Function | Tone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | low-pass | 10 kHz | 0.87 | 0.90 | 0.85 |
-| band-pass | 100 kHz | 0.68 | 0.64 | 0.75 |
-| high-pass | 300 kHz | 0.12 | 0.11 | 0.14 |
+| band-pass | 100 kHz | 0.68 | 0.64 | 0.74 |
+| high-pass | 300 kHz | 0.13 | 0.11 | 0.15 |
 | band-stop | 10 kHz | 0.84 | 0.77 | 0.85 |
-| all-pass | 100 kHz | 0.16 | 0.15 | 0.11 |
+| all-pass | 100 kHz | 0.16 | 0.14 | 0.11 |
 
 The high-pass and all-pass take port 3's current straight to the output, and port 3's delay gives a second
 harmonic that grows with the tone's frequency, so those functions reach 1% at 0.11 to 0.16 Ib. The band-stop at 10
@@ -199,17 +199,17 @@ The dynamic range of the specification is a band-pass figure at f0 (dynamic_rang
 
 The band-pass output noise at code 10 and tt comes from .noise, and the input-referred density is the output
 density over abs(Iout/Iin) on the same frequency grid, so it is referred to the Norton current (noise bench). The
-output noise integrated from 1 kHz to 1 MHz is 2.91 nA rms. The figures include the source model's 1 MOhm, which
+output noise integrated from 1 kHz to 1 MHz is 2.98 nA rms. The figures include the source model's 1 MOhm, which
 alone gives 0.129 pA/rtHz at the input.
 
 | Frequency | Output (pA/rtHz) | abs(Iout/Iin) | Input-referred (pA/rtHz) |
 |---|---|---|---|
-| 1 kHz | 1.97 | 0.0105 | 186 |
-| 10 kHz | 1.52 | 0.106 | 14.4 |
-| 30 kHz | 1.61 | 0.33 | 4.88 |
-| 100 kHz | 4.28 | 1.03 | 4.14 |
-| 300 kHz | 3.08 | 0.347 | 8.86 |
-| 1 MHz | 2.42 | 0.0869 | 27.8 |
+| 1 kHz | 2.08 | 0.0111 | 187 |
+| 10 kHz | 1.67 | 0.112 | 14.9 |
+| 30 kHz | 1.77 | 0.347 | 5.1 |
+| 100 kHz | 4.08 | 1.01 | 4.02 |
+| 300 kHz | 3.01 | 0.356 | 8.45 |
+| 1 MHz | 2.81 | 0.107 | 26.3 |
 
 ![Output and input-referred noise density, band-pass, code 10, tt, extracted core (noise bench, make datasheet)](datasheet_noise.png)
 
@@ -224,27 +224,27 @@ from the start, and f and z within 2 mV of theirs. Code 1, with the smallest bia
 
 | Corner | iout, code 1 (us) | iout, code 10 (us) | iout, code 31 (us) | Every node, every code (us) |
 |---|---|---|---|---|
-| tt | 775 | 167 | 76 | 775 |
-| ss_cold | 909 | 189 | 76 | 909 |
-| ff_hot | 732 | 215 | 79 | 732 |
+| tt | 788 | 119 | 72 | 788 |
+| ss_cold | 914 | 123 | 76 | 914 |
+| ff_hot | 737 | 151 | 79 | 737 |
 
 At power-up the output current swings far beyond its settled value before the bias settles. The peak of iout
 against its settled value, from the same runs (powerup bench, `signoff run`, extracted core):
 
 | Corner | Code 1 | Code 10 | Code 31 |
 |---|---|---|---|
-| tt | 1.82 uA, 33.6 times | 8.62 uA, 15.9 times | 15.1 uA, 9.0 times |
-| ss_cold | 1.81 uA, 36.7 times | 8.30 uA, 16.9 times | 13.9 uA, 9.1 times |
-| ff_hot | 1.79 uA, 28.9 times | 8.31 uA, 13.4 times | 14.2 uA, 7.4 times |
+| tt | 1.93 uA, 35.6 times | 8.73 uA, 16.1 times | 15.2 uA, 9.1 times |
+| ss_cold | 1.80 uA, 36.7 times | 8.42 uA, 17.1 times | 13.9 uA, 9.1 times |
+| ff_hot | 1.79 uA, 28.9 times | 8.28 uA, 13.4 times | 14.4 uA, 7.5 times |
 
 A next stage that would saturate on such a swing must ignore iout for the settling times above. The output is
 not held off inside the macro.
 
 ### Runs
 
-The 22 runs of `make datasheet` took 42.6 CPU minutes, with two simulations at a time on a shared machine. The
-longest are the test-mode transients (244 to 275 s each), testmode_quiet (274 s), the power-up transients (184 to
-207 s) and the distortion sweep (350 s). The CPU time of every run is at the end of build/datasheet/tables.md.
+The 22 runs of `make datasheet` took 51.9 CPU minutes, with two simulations at a time on a shared machine. The
+longest are the test-mode transients (293 to 320 s each), testmode_quiet (348 s), the power-up transients (238 to
+253 s) and the distortion sweep (488 s). The CPU time of every run is at the end of build/datasheet/tables.md.
 
 | Bench | Corners | Deck |
 |---|---|---|
@@ -277,23 +277,21 @@ testmode_code31 benches in `signoff run`, extracted core):
 
 | Code | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 1 | band-pass f0, oscillation | 10.36, 10.41 kHz | 9.12, 9.15 kHz | 11.83, 11.86 kHz |
-| 1 | difference | +0.52% | +0.31% | +0.24% |
-| 10 | band-pass f0, oscillation | 96.62, 97.20 kHz | 84.06, 84.56 kHz | 110.79, 111.45 kHz |
-| 10 | difference | +0.60% | +0.59% | +0.60% |
-| 31 | band-pass f0, oscillation | 279.7, 286.0 kHz | 239.6, 243.5 kHz | 326.3, 334.1 kHz |
-| 31 | difference | +2.24% | +1.60% | +2.40% |
-| 10 | start from test_en, periods | 0.17 | 1.14 | 2.16 |
+| 1 | band-pass f0, oscillation | 10.36, 10.41 kHz | 9.12, 9.15 kHz | 11.84, 11.86 kHz |
+| 1 | difference | +0.53% | +0.32% | +0.23% |
+| 10 | band-pass f0, oscillation | 96.63, 97.20 kHz | 84.06, 84.56 kHz | 110.83, 111.45 kHz |
+| 10 | difference | +0.59% | +0.59% | +0.56% |
+| 31 | band-pass f0, oscillation | 279.8, 286.0 kHz | 239.7, 243.5 kHz | 326.4, 334.1 kHz |
+| 31 | difference | +2.23% | +1.58% | +2.36% |
+| 10 | start from test_en, periods | 0.17 | 1.14 | 2.17 |
 | 10 | counter code, against the comparator's 8 periods | 823, -0.03 counts | 946, -0.09 counts | 718, +0.17 counts |
 | 10 | done after test_en | 747 us | 858 us | 653 us |
 
-Started from the test-mode operating point with a 1 nA kick, the oscillation takes 9.9 to 13.5 periods to settle
-(testmode_quiet). With 10 mismatch samples at code 10 and tt the difference is 0.06 to 2.18% (testmode_samples in
-`signoff run`). With 10 samples at code 31 and ss_cold it is -0.50 to +2.46%, mean +1.38% and sigma 0.81%
-(`signoff sim` of testmode_code31 with the present test block and core, before the follower's 2/4 copies, which
-are muted in test mode). `make testmode_offset` repeats the code-10 samples at ss_cold and ff_hot and the code-31
-samples at ss_cold. In the counter bench, done rises 2 to 3 clock cycles after the 73rd comparator rise (2.45, 2.50
-and 2.99 cycles in testmode_counter).
+Started from the test-mode operating point with a 1 nA kick, the oscillation takes 9.8 to 11.4 periods to settle
+(testmode_quiet). With 10 mismatch samples at code 10 and tt the difference is 0.11 to 1.86% (testmode_samples in
+`signoff run`). `make testmode_offset` repeats the code-10 samples at ss_cold and ff_hot, 0.09 to 1.54% and 0.08
+to 1.56%, and runs 10 samples at code 31 and ss_cold, +1.34 to +2.63%, mean +1.78% and sigma 0.43%. In the counter bench, done rises 2 to 3 clock cycles after the 73rd comparator rise (2.45, 2.54
+and 2.95 cycles in testmode_counter).
 
 A tester trims the bias code against f0 as follows:
 1. Hold test_en low at power-up, or for at least one clock cycle (100 ns) before the first measurement.
@@ -311,7 +309,7 @@ A tester trims the bias code against f0 as follows:
    filter returns to the function that fsel selects.
 
 The error left after trim is half a code step (5% at code 10) plus the reading's error against f0, which the
-samples above put within 2.2% at code 10 and tt and within 2.5% at code 31 and ss_cold, before the correction of
+samples above put within 1.9% at code 10 and within 2.7% at code 31 and ss_cold, before the correction of
 step 5.
 
 ## Counter
@@ -348,30 +346,30 @@ values set at time zero, and its recorded case replays the comparator edges of t
 run at tt. doc/counter.md gives its operation and cases.
 
 In filter mode the counter's clock stops at its gate. The gate's cells with the running 10 MHz clock draw 0.13 uW
-at tt (0.10 to 0.35 uW over the corners, clock_gate bench), so the filter-mode total at tt is 23.84 + 0.13 =
-23.97 uW against 25 uW. The clk pin presents about 12 fF, which costs the chip's clock driver 0.39 uW at 10 MHz.
+at tt (0.10 to 0.35 uW over the corners, clock_gate bench), so the filter-mode total at tt is 24.06 + 0.13 =
+24.19 uW against 25 uW. The clk pin presents about 12 fF, which costs the chip's clock driver 0.39 uW at 10 MHz.
 OpenROAD's estimate for the routed counter in test mode at 100 kHz is 49.9 uW (doc/counter.md).
 
 ## Behavioural model
 
 model/rakiq.va models the filter by its equations, with Rf, gm, the port and copy gains, the lags and the terminal
 parasitics taken at each corner from block runs (doc/model.md). Against the transistors the model's band-pass f0 is
-within 0.64%, 0.15% and 1.21% at tt, ss_cold and ff_hot (model bench in `signoff run`, row model_f0, 3%). The
-model's all-pass phase at f0 is 18.2, 15.8 and 21.1 deg from -180 deg, which misses the specification's 10 deg
+within 0.21%, 0.01% and 0.73% at tt, ss_cold and ff_hot (model bench in `signoff run`, row model_f0, 3%). The
+model's all-pass phase at f0 is 12.6, 10.8 and 13.3 deg from -180 deg, which misses the specification's 10 deg
 stretch row, as the transistors do (16.4 deg at tt on the netlist before the five-to-one loop). The model's records
 of THD and dynamic range against amplitude (`make model_records`, present netlist) and its long spectrum are in
-doc/model.md; they are figures of the model. The model's dynamic range is 41.3, 39.1 and 42.2 dB at tt, ss_cold
-and ff_hot, within 0.25 dB of the transistors' dynamic_range bench.
+doc/model.md; they are figures of the model. The model's dynamic range is 40.1, 37.9 and 41.7 dB at tt, ss_cold
+and ff_hot, 0.8 and 1.4 dB under the transistors' dynamic_range bench at tt and ss_cold and equal to it at ff_hot.
 
 ## Pin limits and layout
 
 | Pin | Limit |
 |---|---|
 | vdd | 1.62 to 1.98 V |
-| vcm | 0.55 V from a source of 10 kOhm or less; 0.56 to 0.59 Ohm of signal per ampere of electrode current at 300 kHz, code 31 |
+| vcm | 0.55 V from a source of 10 kOhm or less; 1.07 to 1.27 Ohm of signal per ampere of electrode current at 300 kHz, code 31 |
 | iref | PTAT, 250 nA at 27 C, no DC through any source impedance |
 | iin | electrode source of 1 MOhm and 0 to 100 pF; signal up to 0.11 Ib peak for 1% THD in every function (0.85 Ib in low-pass at 10 kHz), code 10 (Distortion) |
-| iout | 0.2 V to about vdd - 0.2 V; the peak gain changes by at most 0.95% from 0.2 to 1.4 V |
+| iout | 0.2 V to about vdd - 0.2 V; the peak gain changes by at most 0.93% from 0.2 to 1.4 V |
 | code, fsel, test_en | static CMOS levels, 0 and vdd |
 | clk | 10 MHz CMOS clock, about 12 fF |
 | comp | inverter output, loaded by the counter's input (25 fF in the benches) |
@@ -384,7 +382,7 @@ follower, DAC and test block are not drawn yet, so their area is not given.
 
 | Block | Cell | Design |
 |---|---|---|
-| Input follower | rakiq_follower | nfet common gate at 2 Ib with 1 Ib returned at its drain, regulated to vcm by a pfet pair at 1.75 Ib whose gain of about 20 is flat to a few MHz, low-voltage cascode mirrors (pfet then nfet, so no port inverts), unit and doubled copies cancelled by matched pfet sources, gate switches, static CMOS decoding, 7 pF on iin through a triode nfet that tracks Ib, 1.4 pF of delay on port 3 (doc/follower.md) |
+| Input follower | rakiq_follower | nfet common gate at 2 Ib on its own source in a deep n-well, with 1 Ib returned at its drain, regulated to vcm by a pfet pair at 1.95 Ib whose gain of about 18 is flat to a few MHz, low-voltage cascode mirrors (pfet then nfet, so no port inverts), unit and doubled copies cancelled by matched pfet sources, gate switches, static CMOS decoding, 7 pF on iin through a triode nfet that tracks Ib, 1.4 pF of delay on port 3 (doc/follower.md) |
 | CCFTA core | rakiq_ccfta | translinear loop of an nfet_01v8_lvt and a pfet_01v8 diode fed by ib1, the pfet diode's gate and drain at vss, scaled five to one (nfet diode five times its follower, pfet follower five times its diode) so f0 holds with the PTAT reference; followers to f sensed by an nfet diode and a flipped-follower pfet near vdd; cascoded z and zc copies; nfet_01v8_lvt multi-tanh doublet on z against vz into f; vz from a two-diode replica; 3 pF from z to f; drawn in common centroid (layout/rakiq_ccfta.tcl) |
 | Bias DAC | rakiq_dac | iref into four nfet units, 31 switched units in binary groups into one pfet diode, self-cascoded pfet quarter units for each output (ib1 6, ib2 7, ibf 6, ibt 6 switched by test_en, ibr 2, iob 5, against 6 in the diode) |
 | Test block | rakiq_test | a copy of k (Ip2 - In2), k = 1.5 from the sensors' own 7.5/5 fingers and cascoded, clipped near 0.25 Ib, back into f; a pair adding 0.3 Ib2 of gm in test mode only; a two-stage comparator with an inverter output |
@@ -393,7 +391,7 @@ follower, DAC and test block are not drawn yet, so their area is not given.
 
 Both pfets of the translinear loop share one n-well tied to y. The loop's nfet has its body on its source (deep
 n-well). With these and the pfet units of 165/1.2, the two followers have the same slope at f near 30 C, so If
-against v(f) is odd there. Rf reads 24.4, 25.2 and 23.9 kOhm at tt, ss_cold and ff_hot with Ib1 = 2.5 iref (ccfta_block
+against v(f) is odd there. Rf reads 23.5, 24.3 and 23.0 kOhm at tt, ss_cold and ff_hot with the DAC's Ib1 at code 10 (ccfta_block
 bench of signoff/rakiq_ccfta.toml, extracted core), about 31 mV / (2 Ib1) at tt rather than n UT / (2 Ib1).
 The specification's expression Q = 0.5 √((Ib2/Ib1)(C1/C2)) assumes n UT / (2 Ib1), so Ib2 is set to 7/6 Ib1 to centre Q with C1/C2 = 4. This
 departs from the specification's Ib1 = Ib2.
@@ -409,5 +407,5 @@ same lag as the filtered one. Each is one fixed capacitor or ratio for every cod
 Every transistor carries junction areas for a single finger: ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um
 and um². Every internal net carries a plain capacitor to vss as its wire load: 2 fF for a local net, 10 fF for a
 net that spans a block (a gate line shared by four or more devices, a bias line), and 20 fF for a net between
-blocks in rakiq_top. These capacitors model wiring, not devices, so they are not kit MIMs. The drawn core carries
+blocks in rakiq_top. These capacitors model wiring, not devices, so they are not kit MIMs. The one that models a device is the follower's 20 fF from iin to vdd, the common gate's p-well against its deep n-well. The drawn core carries
 none, because its extraction gives its wiring. Mismatch-critical devices are separate instances with no m=.

@@ -24,6 +24,9 @@ plan's fallback (a forward-biased n-well under the loop's pfets) is not used.
 The `headroom` bench reads the drain room of every current source and copy in the core, at codes 10 and 31 in
 high-pass (all ports on), on the extracted core. Its row core_headroom holds the least of them at 120 mV or more.
 In the sign-off run the least is 190 mV at ss_cold, the transconductor's drain at code 31. The follower's
-headroom at ss_cold and code 31 was read from a scratch operating point of the follower that is not kept in the
-project, with 0.46 Ib of dc input either way: every analog device stayed saturated, the least margins being 19 mV
-on the common gate and on the amplifier's tail source (doc/follower.md).
+headroom at ss_cold and code 31 was read from scratch operating points (ngspice on a copy of the functions bench's
+deck, extracted core, scripts not kept) with no dc input and with 0.46 Ib either way, as V_DS less the model's
+V_DSAT of each device that carries current. The least margin is 49 mV, on the amplifier's tail source at +0.46 Ib
+(54 mV with the follower before its common gate went on its own source). At -0.46 Ib the port copies sit 7 to 9 mV
+under V_DSAT in both followers, and the lower units of the stacked zero sink run in triode, as the lower units of
+any stacked long device do. The pair's own drain room at every crossing is in the corner crossings, supply and temperature with each process.

@@ -36,7 +36,7 @@ zc copy and sensor (5.3%, 5.1% and 5.1%), then the loop's diodes and the followe
 Attempt 9, the second input follower, moved the 1%-THD input to 0.57 Ib at ss_cold, 0.71 Ib at tt and 0.76 Ib at
 ff_hot. The noise rose with it, from 2.19, 1.96 and 2.50 nA rms in attempt 8 to 2.86, 2.55 and 3.20 nA, because
 the smaller amplifier's pair and its 1/10 loads now carry about half of the output noise at ff_hot (per-device
-listing of the dynamic_range bench). The bench's amplitude list now runs to 1.2 Ib. In the sign-off run on the
-extracted core (`signoff run signoff/rakiq.toml`, port 3's delay at 1.4 pF) the row is met: 40.4 dB at tt, 38.4 dB
-at ss_cold and 41.9 dB at ff_hot, with 2.89, 2.59 and 3.22 nA rms of noise and the 1%-THD input at 0.42, 0.30 and
-0.54 uA.
+listing of the dynamic_range bench). The bench's amplitude list now runs to 1.2 Ib. In the sign-off run of the
+present circuit on the extracted core (`signoff run signoff/rakiq.toml`, the follower's tail at 1.95 Ib) the row is
+met: 40.9 dB at tt, 39.3 dB at ss_cold and 41.7 dB at ff_hot, with 2.98, 2.73 and 3.31 nA rms of noise and the
+1%-THD input at 0.46, 0.36 and 0.55 uA.

@@ -306,3 +306,34 @@ closing rise (DONE_DELAY_CYCLES), against any time up to 8 cycles after the last
 check. CLEAR_CYCLES = 3 makes the check fail, not pass, when a comparator rise falls within 3 clock cycles of the
 counter's first sample or of the end of a direct count, where the counter may or may not count it. No constant was
 eased.
+
+## Follower losing its regulation when hot
+With slow transistors at 1.62 V, 70 C and high capacitance the functions bench passed 2 of 5 templates (high-pass
+-9.3 dB and band-stop -9.6 dB at 10 f0, all-pass ripple 9.3 dB), and the test mode read 7.9% above band-pass f0 at
+code 31. Typical transistors at 1.62 V and 70 C and slow ones at 1.98 V and 70 C failed the same way, less deeply.
+The amplifier's input device drains into the common gate's gate, so its drain room is its own v_sg less the common
+gate's v_gs. When hot the pfet's v_sg falls while a slow nfet's v_gs stays high, and the room at code 10 fell to
+53 mV (135 mV at ss_cold). The pair left saturation, the amplifier's gain fell from about 19 to 3, and the input
+impedance rose until the source's 50 pF took a growing share of the electrode current. The sign-off corners pair
+slow transistors with the cold end, so no bench had run slow or typical transistors at 70 C. The rows
+functions_slow_hot and osc_frequency_code31_slow_hot now hold that corner.
+
+The common gate now sits on its own source in a deep n-well, which removes its body effect, and is 2.75/0.3 in place
+of 1.375/0.15, since at the same W/L the lvt device's v_gs falls as its length grows. Together they take about
+150 mV off v_gs at ss, 1.62 V, 70 C, and the pair keeps 201 mV there and 135 mV with the kit's fs models at 1.98 V
+(31 mV before). With the pair saturated its output conductance no longer sets the amplifier's gain, and the zero
+diode's current does. The zero sink was two 0.42/20 units in series, whose current ran from 0.0145 Ib at ss_cold to
+0.021 Ib at ff_hot, so the gain and the ports' peaking at 1 MHz moved with process. It is now five 1.25/20 units,
+0.025 to 0.027 Ib at the sign-off corners. The longer gate adds capacitance on the drive node and the body tie
+lowers the common gate's gm by about 4%, so the amplifier's tail went from 1.75 to 1.95 Ib (24.06 uW at tt, from
+23.84 uW) to hold the ports' phase at 100 kHz and their gain at 1 MHz at ss_cold. The reference sink went to
+1.02/20 to recentre iin, and the damping triode to 3.75/0.6 to hold the no-source margin.
+
+Other cuts were tried in scratch runs of the follower bench's and the loop bench's decks (extracted core). The
+body tie alone gave 107 mV at ss, 1.62 V, 70 C, where the ports still fell 0.9 dB at 1 MHz, and made ss_cold peak
+1.1 dB at 1 MHz once the pair had its room. A common gate of 2.75/0.15 on its own source gave 165 mV, but its weaker
+inversion raised port 3's second harmonic at ss_cold from 1.83% to 1.87% in a sign-off run. A pair of 32/1 took its
+room from a higher pfet threshold and left the tail source 54 mV at ss_cold, code 31. Figures after the change are
+in the corner crossings, supply and temperature with each process, and in the input follower, results. The
+fixed-seed mismatch rows moved too, because the three added zero-sink units shift the draw of every device after
+them (Matching, measured terms).

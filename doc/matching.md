@@ -8,19 +8,19 @@ The matching bench (`make matching`) holds one filter, as the functions bench do
 
 | Term | Mean, 2/2 copies | Sigma, 2/2 copies | Mean, as built | Sigma, as built |
 |---|---|---|---|---|
-| m | -0.51% | 2.33% | -0.52% | 2.33% |
-| a1 | 1.68% | 5.45% | 0.90% | 2.76% |
-| a2 | -0.02% | 5.18% | 0.04% | 2.63% |
-| a3 | 1.01% | 5.23% | 0.48% | 2.63% |
-| a3 - a2 | 1.03% | 5.54% | 0.44% | 2.77% |
-| d | 1.96% | 4.98% | 1.03% | 2.53% |
-| kz | -1.48% | 0.79% | -1.73% | 0.78% |
-| kzc (c) | -1.69% | 0.74% | -1.73% | 0.78% |
-| kzc/kz | -0.21% | 0.86% | 0.00% | 0.71% |
-| e = a3 - a2 kzc/kz | 0.97% | 5.81% | 0.42% | 3.15% |
-| iin - vcm | 0.79 mV | 1.91 mV | -0.03 mV | 1.48 mV |
+| m | -0.51% | 2.33% | 0.10% | 2.85% |
+| a1 | 1.68% | 5.45% | 0.13% | 2.90% |
+| a2 | -0.02% | 5.18% | -0.01% | 2.46% |
+| a3 | 1.01% | 5.23% | -0.49% | 3.15% |
+| a3 - a2 | 1.03% | 5.54% | -0.47% | 2.75% |
+| d | 1.96% | 4.98% | -0.28% | 2.43% |
+| kz | -1.48% | 0.79% | -1.94% | 0.94% |
+| kzc (c) | -1.69% | 0.74% | -1.81% | 0.82% |
+| kzc/kz | -0.21% | 0.86% | 0.13% | 0.87% |
+| e = a3 - a2 kzc/kz | 0.97% | 5.81% | -0.51% | 2.71% |
+| iin - vcm | 0.79 mV | 1.91 mV | -0.05 mV | 1.48 mV |
 
-The means of kz and kzc include the share of the stepped current that the transconductor's output takes in the core's own testbench, so only their sigmas carry into the budgets. The nominal run (no mismatch) gives every port term within 0.12% of zero. In the matching run of the 2/2 copies the high-pass at 1 kHz of the functions bench equals e within 0.003 in the samples compared (1, 2, 3, 7 and 20), which shows that both benches draw the same chip. With the earlier bench of five filters and 10 samples, the high-pass at f0/10 followed |-0.0101 + e| within 1 dB wherever |e| exceeded 1.5%, and the low-pass gain followed m + a2 + kzc/kz - 1 within 0.03 dB.
+The as-built columns are from `make matching` on the present netlist. The samples are drawn with fixed seeds in netlist order, so the three zero-sink units that the follower gained with its common gate on its own source moved the draw of every device after them. A sigma over 30 samples is known to about 13%, and m went from 2.33% to 2.85% with the new draws, although the pfet mirror did not change. The means of kz and kzc include the share of the stepped current that the transconductor's output takes in the core's own testbench, so only their sigmas carry into the budgets. The nominal run (no mismatch) gives every port term within 0.12% of zero. In the matching run of the 2/2 copies the high-pass at 1 kHz of the functions bench equals e within 0.003 in the samples compared (1, 2, 3, 7 and 20), which shows that both benches draw the same chip. With the earlier bench of five filters and 10 samples, the high-pass at f0/10 followed |-0.0101 + e| within 1 dB wherever |e| exceeded 1.5%, and the low-pass gain followed m + a2 + kzc/kz - 1 within 0.03 dB.
 
 ## Budget
 
@@ -28,18 +28,18 @@ Every template is to hold at about 4 sigma at its worst corner. The windows belo
 
 | Template | Window | Error in terms | 3 sigma, 2/2 copies | 3 sigma, as built |
 |---|---|---|---|---|
-| High-pass at f0/10 | -30 dB or less | e = a3 - a2 kzc/kz | -7.0 dB | -17.5 dB |
-| High-pass at 10 f0 | within 1 dB | m + a3 | -1.54 to +2.14 dB | -0.92 to +1.64 dB |
-| Notch depth | 20 dB or more | a3 - a1 kzc at f0 | 6.6 dB | 6.6 dB |
-| All-pass ripple | within 1.5 dB | m + 2(d + c) - a3 at f0, m + a3 at f0/10 and 10 f0 | 2.86 dB | 1.91 dB |
-| Low-pass gain | within 1 dB | m + a2 + kzc/kz - 1 | -1.71 to +1.52 dB | -1.16 to +0.98 dB |
-| Band-stop at f0/10 and 10 f0 | within 1 dB | m + a3, m + a1 kzc | -1.85 to +1.83 dB | -1.21 to +1.34 dB |
+| High-pass at f0/10 | -30 dB or less | e = a3 - a2 kzc/kz | -7.0 dB | -17.4 dB |
+| High-pass at 10 f0 | within 1 dB | m + a3 | -1.54 to +2.14 dB | -1.04 to +1.92 dB |
+| Notch depth | 20 dB or more | a3 - a1 kzc at f0 | 6.6 dB | 5.5 dB |
+| All-pass ripple | within 1.5 dB | m + 2(d + c) - a3 at f0, m + a3 at f0/10 and 10 f0 | 2.86 dB | 1.87 dB |
+| Low-pass gain | within 1 dB | m + a2 + kzc/kz - 1 | -1.71 to +1.52 dB | -1.10 to +1.04 dB |
+| Band-stop at f0/10 and 10 f0 | within 1 dB | m + a3, m + a1 kzc | -1.85 to +1.83 dB | -1.37 to +1.60 dB |
 
-The zc copy's phase lead took the all-pass's nominal ripple from 1.16, 1.10 and 1.42 dB to 0.86, 0.90 and 0.89 dB at tt, ss_cold and ff_hot, which gives the all-pass most of its window for the copies' errors. The high-pass at f0/10 stays the worst template, because e is the difference of two unit copies.
+The zc copy's phase lead took the all-pass's nominal ripple from 1.16, 1.10 and 1.42 dB to 0.86, 0.90 and 0.89 dB at tt, ss_cold and ff_hot, which gives the all-pass most of its window for the copies' errors. With the follower's common gate on its own source it reads 0.91, 0.87 and 0.92 dB. The high-pass at f0/10 stays the worst template, because e is the difference of two unit copies.
 
 ## Copies cannot close it by area
 
-A copy's ratio error falls as 1/sqrt(WL), and its lag rises as WL over the diode's gm, which is set by Ib. The high-pass needs 0.4% per copy (0.6% for e with 0.3% left for kzc/kz), which is 3.5% reduced 8.7 times and needs 76 times the area, about 300 um2 per device against 4 um2 today. In weak and moderate inversion the gm of the line grows with its current while its capacitance grows with WL, and the copy's own gm/I falls as the inversion level rises, so at constant lag the current must rise about 15 times rather than 76. That is still 15 times the 4 Ib copy chain, far beyond the power row, and with the 1.42 Ib that the power row and the follower's own bias feed leave, the high-pass stays near 1 sigma. A port line that lags by tau gives about 0.23 (2 pi f tau) of second harmonic at 0.46 Ib, and the band-pass range at ss_cold (38.96 dB against 38 dB) leaves about 0.1% of extra second harmonic, that is 7 ns of extra lag at 100 kHz.
+A copy's ratio error falls as 1/sqrt(WL), and its lag rises as WL over the diode's gm, which is set by Ib. The high-pass needs 0.4% per copy (0.6% for e with 0.3% left for kzc/kz), which is 3.5% reduced 8.7 times and needs 76 times the area, about 300 um2 per device against 4 um2 today. In weak and moderate inversion the gm of the line grows with its current while its capacitance grows with WL, and the copy's own gm/I falls as the inversion level rises, so at constant lag the current must rise about 15 times rather than 76. That is still 15 times the 4 Ib copy chain, far beyond the power row, and with the 1.42 Ib that the power row and the follower's own bias feed leave, the high-pass stays near 1 sigma. A port line that lags by tau gives about 0.23 (2 pi f tau) of second harmonic at 0.46 Ib, and the band-pass range at ss_cold (39.25 dB against 38 dB in the present sign-off run) leaves about 0.15% of extra second harmonic, that is 10 ns of extra lag at 100 kHz.
 
 Dynamic element matching of the five nfet units on the 10 MHz clock needs about 25 steering switches and a five-state ring running in filter mode. It draws about 2.3 uW, twice the power left, so it is not used.
 
@@ -58,7 +58,9 @@ Three enlargements of the follower's copies were run within the power row, each 
 
 The first row is the project's 30-sample run of its own rows. Attempt 2 drew 24.51 uW, all that the row leaves with 0.5 uW spare, and its all-pass reached 1.51 dB at ff_hot without mismatch, so the stronger inversion of attempt 1 does more for the copies than their current. Attempt 3 lengthens the mirror's line, which raises the port's second harmonic from 1.73 to 1.92% at tt and takes the range at ss_cold to 38.12 dB, while its better m shows only in the low-pass and band-stop passbands. Attempt 1 is kept. It meets every function without mismatch at tt, ss_cold and ff_hot (all-pass 1.16, 1.09 and 1.42 dB), with f0 and Q at ss_cold and ff_hot of 86.1 kHz, 0.999 and 113.4 kHz, 1.035.
 
-Attempt 1 was kept, with the amplifier pair and damping triode of the next section. With the core's zc lead and the test copy on the sensors' driven nodes added, the circuit as built passes all five templates in 7, 6 and 7 of 10 samples at tt, ss_cold and ff_hot (`signoff run`, functions bench, extracted core), against the 10 of 10 that the specification's mismatch row needs. The high-pass at f0/10 fails in 3, 4 and 3 samples, the all-pass in 0, 1 and 1, and the band-stop in 0, 0 and 1. The high-pass at f0/10 is the worst template, at -17.5 dB at 3 sigma over 30 samples at tt against -30 dB, so the row stays open with this figure.
+Attempt 1 was kept, with the amplifier pair and damping triode of the next section. With the core's zc lead, the test copy on the sensors' driven nodes and the follower's common gate on its own source added, the circuit as built passes all five templates in 5, 3 and 6 of 10 samples at tt, ss_cold and ff_hot (`signoff run`, functions bench, extracted core), against the 10 of 10 that the specification's mismatch row needs. The high-pass fails in 5, 7 and 3 samples (at f0/10 in 3, 3 and 3, at 10 f0 in 2, 4 and 0), the all-pass in 0, 1 and 1, and the band-pass in 0, 0 and 1. The high-pass at f0/10 is the worst template, at -17.4 dB at 3 sigma over 30 samples at tt against -30 dB, so the row stays open with this figure.
+
+With the draws before the follower gained its three zero-sink units (Measured terms) the same rows read 7, 6 and 7 of 10. The former follower with three idle devices in the same places, which gives it the present draws, passes 6, 4 and 5 of 10 and reads -17.4 dB, +1.84 dB at 10 f0, 5.5 dB of notch and 1.80 dB of all-pass ripple at 3 sigma (`signoff sim signoff/rakiq.toml functions` on a scratch copy of the worktree, not kept), so most of the change in these figures comes from the draws. The follower's own share is the high-pass at 10 f0 at tt, 0.13 dB higher without mismatch (0.49 against 0.36 dB), and at ss_cold 4 samples fail there against 3.
 
 ## Sizes
 
@@ -69,7 +71,7 @@ Attempt 1 was kept, with the amplifier pair and damping triode of the next secti
 | Port pfet sources | 30/5 | their mismatch is a DC offset only |
 | Amplifier pair | pfet_01v8 64/0.5 in two fingers | input offset |
 | Amplifier loads | nfet_01v8_lvt 1/10 | larger loads slow the mirror pole and peak the ports at 1 MHz |
-| Reference sink | 1.15/20 | centres iin on vcm with the wider pair |
-| Input damping triode | nfet_01v8 3/0.6 | restores the no-source margin that the wider pair takes |
+| Reference sink | 1.02/20 | centres iin on vcm |
+| Input damping triode | nfet_01v8 3.75/0.6 | restores the no-source margin that the wider pair and the common gate's gate take |
 
-The amplifier pair sets the spread of iin against vcm. Over 30 samples at tt (the step bench's operating point), 32/0.5 gives 0.79 mV mean and 1.91 mV sigma, -5.0 to +6.5 mV at 3 sigma. 64/0.5 gives -0.03 mV and 1.48 mV, -4.47 to +4.42 mV. A wider pair or larger loads bring the sigma to 1.2 to 1.34 mV, but the drive node's capacitance then peaks the ports by 0.7 to 1.3 dB at 1 MHz or takes the loop's margin with no source under 45 degrees at ff_hot. The wider pair alone took that margin from 51.9 to 35.8 degrees at ff_hot, code 31, and the 3/0.6 damping triode brings it back to 47.1 degrees.
+The amplifier pair sets the spread of iin against vcm. Over 30 samples at tt (the step bench's operating point), 32/0.5 gives 0.79 mV mean and 1.91 mV sigma, -5.0 to +6.5 mV at 3 sigma. 64/0.5 gives -0.03 mV and 1.48 mV, -4.47 to +4.42 mV, and -4.49 to +4.39 mV with the present follower (sign-off run). A wider pair or larger loads bring the sigma to 1.2 to 1.34 mV, but the drive node's capacitance then peaks the ports by 0.7 to 1.3 dB at 1 MHz or takes the loop's margin with no source under 45 degrees at ff_hot. The wider pair alone took that margin from 51.9 to 35.8 degrees at ff_hot, code 31, and the damping triode, now 3.75/0.6, brings it back to 48.8 degrees.

@@ -79,8 +79,8 @@ At the low-frequency point every conductance at f is counted as the f-stage's, b
 what flows into the x terminal from what the transconductor's and the ports' outputs leak. kz and kzc are therefore
 referred to the whole current into f, and gf is what the f node loses at 100 kHz beyond that. The sensed current's
 lag shows equally in both copies, and what the z copy's current has beyond kz times the zc copy's is a clean
-capacitor at every frequency up to 300 kHz, so czf is measured and not read from the netlist (3.07 pF at tt against
-3.02 pF for the MIM alone).
+capacitor at every frequency up to 300 kHz, so czf is measured and not read from the netlist (7.24 pF at tt on the
+present card).
 
 The noise sources are sized from the per-device listing of a band-pass .noise of the transistor filter (1 kHz to
 1 MHz, 20 points a decade). The devices are summed by block: the follower's noise is fitted with the pin current and
@@ -89,33 +89,33 @@ and flicker sources, and the test block's with the f and z sources. Each fit is 
 power spectra with relative weights, against the model's own spectra at unit densities. The bench's source resistor,
 vcm resistor and load diode are in both circuits and are not fitted.
 
-Values taken by `signoff sim signoff/rakiq.toml model --corner X --out build/model/X` (model figures; the core is
-the drawn core's extraction, the other blocks schematics):
+Values taken by the model bench in `signoff run signoff/rakiq.toml` on the present netlist (model figures; the core
+is the drawn core's extraction, the other blocks schematics):
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| rf (kOhm) | 24.34 | 25.43 | 23.53 |
-| gm (uS) | 11.01 | 10.76 | 11.22 |
-| kz | 0.9816 | 0.9797 | 0.9826 |
-| kzc | 0.9819 | 0.9801 | 0.9829 |
-| taux (ns) | 197.3 | 201.1 | 195.2 |
-| taug (ns) | 69.8 | 72.9 | 66.3 |
-| vq (mV) | 42.75 | 40.94 | 45.05 |
-| h2 (uA/V^2) | -8.62 | -42.92 | 42.37 |
-| q2 (pA s/V^2) | 23.38 | 18.63 | 28.43 |
+| rf (kOhm) | 23.84 | 24.73 | 23.31 |
+| gm (uS) | 11.54 | 11.38 | 11.80 |
+| kz | 0.9815 | 0.9795 | 0.9825 |
+| kzc | 0.9818 | 0.9799 | 0.9829 |
+| taux (ns) | 152.9 | 147.7 | 148.5 |
+| taug (ns) | 356.8 | 387.0 | 368.0 |
+| vq (mV) | 43.05 | 41.64 | 45.00 |
+| h2 (uA/V^2) | 4.52 | -33.52 | 56.41 |
+| q2 (pA s/V^2) | 38.37 | 43.61 | 38.01 |
 | vs, vo (mV) | 71.9, 50.4 | 66.3, 46.8 | 81.7, 56.7 |
-| cf (pF), gf (nS) | 7.557, 288.6 | 7.544, 289.4 | 7.622, 289.5 |
-| cz (pF), gz (nS) | 0.427, 0.361 | 0.435, 0.867 | 0.421, -0.063 |
-| czf (pF) | 3.075 | 3.438 | 2.731 |
-| cout (pF), gout (nS) | 0.215, 20.77 | 0.222, 21.08 | 0.214, 21.10 |
+| cf (pF), gf (nS) | 2.707, 60.1 | 2.221, 19.3 | 2.346, 43.8 |
+| cz (pF), gz (nS) | -2.708, -0.158 | -2.921, 0.360 | -2.938, -0.624 |
+| czf (pF) | 7.239 | 7.941 | 7.008 |
+| cout (pF), gout (nS) | 0.225, 20.83 | 0.233, 21.18 | 0.225, 21.12 |
 | c1, c2 (pF) | 60.41, 15.10 | 67.66, 16.91 | 53.53, 13.38 |
 | iout_dc (uA), vout_dc (V) | 0.541, 0.589 | 0.492, 0.622 | 0.619, 0.549 |
-| rin (kOhm), lin (mH) | 1.985, 0.136 | 1.992, 0.118 | 2.039, 0.167 |
-| a1, a1x, a2, a3 | 1.0001, 2.0001, 0.9999, 0.9991 | 0.9998, 1.9997, 0.9998, 0.9986 | 1.0003, 2.0005, 1.0000, 0.9995 |
-| tau1, tau1x, tau2, tau3 (ns) | 32.4, 38.3, 32.5, 104.3 | 36.3, 42.5, 36.3, 116.7 | 28.8, 34.4, 28.8, 92.2 |
+| rin (kOhm), lin (mH) | 1.804, 0.219 | 1.916, 0.223 | 1.718, 0.216 |
+| a1, a1x, a2, a3 | 1.0002, 2.0005, 1.0001, 0.9990 | 1.0000, 2.0001, 1.0001, 0.9986 | 1.0004, 2.0008, 1.0001, 0.9994 |
+| tau1, tau1x, tau2, tau3 (ns) | 38.5, 50.0, 38.5, 116.1 | 43.5, 55.3, 43.5, 129.7 | 33.9, 45.1, 33.9, 103.0 |
 | ibq (uA) | 0.650 | 0.592 | 0.743 |
-| noise pin, fstage, f, z, out (pA/rtHz) | 2.37, 0.85, 2.12, 0.54, 1.12 | 2.22, 0.79, 2.04, 0.55, 1.05 | 2.62, 0.93, 2.26, 0.50, 1.22 |
-| noise vin (nV/rtHz), flicker (pA at 1 Hz) | 77.8, 55.3 | 80.7, 49.0 | 74.4, 65.4 |
+| noise pin, fstage, f, z, out (pA/rtHz) | 2.41, 0.91, 2.13, 0.55, 1.32 | 2.26, 0.84, 2.04, 0.56, 1.26 | 2.67, 1.02, 2.29, 0.51, 1.43 |
+| noise vin (nV/rtHz), flicker (pA at 1 Hz) | 68.1, 55.0 | 71.1, 48.7 | 64.8, 65.0 |
 
 The copy gains and the transconductance agree with the polarity bench's dc step at the same corners
 (`signoff sim signoff/rakiq.toml polarity --corner X`, extracted core): z copy 0.982, 0.980, 0.983, zc copy 0.982,
@@ -134,27 +134,22 @@ model is older than model/rakiq.va.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| transistor f0 (kHz), Q | 98.06, 1.017 | 85.00, 1.010 | 113.01, 1.032 |
-| model f0 (kHz), Q | 98.56, 0.993 | 85.03, 0.984 | 114.19, 1.010 |
-| f0_error_pct (limit 3) | 0.51 | 0.05 | 1.04 |
-| model all-pass phase at f0 (deg) | -197.8 | -195.6 | -200.6 |
-| ap_phase_error_deg (stretch limit 10) | 17.8 | 15.6 | 20.6 |
-| output noise, 1 kHz to 1 MHz, model and transistors (nA rms) | 2.78, 2.89 | 2.46, 2.59 | 3.15, 3.23 |
-| noise fit, rms error of the density | 6.8% | 6.9% | 6.7% |
-| ngspice CPU time of the bench, one thread | 51 to 56 s | 51 to 55 s | 52 to 54 s |
+| transistor f0 (kHz), Q | 96.63, 0.958 | 84.06, 0.947 | 110.83, 0.980 |
+| model f0 (kHz), Q | 96.43, 0.970 | 84.06, 0.968 | 110.03, 0.990 |
+| f0_error_pct (limit 3) | 0.21 | 0.01 | 0.73 |
+| model all-pass phase at f0 (deg) | -192.6 | -190.8 | -193.3 |
+| ap_phase_error_deg (stretch limit 10) | 12.6 | 10.8 | 13.3 |
+| output noise, 1 kHz to 1 MHz, model and transistors (nA rms) | 2.89, 2.98 | 2.62, 2.73 | 3.25, 3.31 |
+| noise fit, rms error of the density | 5.1% | 5.1% | 5.3% |
+| ngspice time of the bench, one thread | 106 s | 112 s | 89 s |
 
-These are from `signoff sim signoff/rakiq.toml model --corner X --samples 0 --out build/model/X` (model against the
-transistor filter with the extracted core). The model_f0 row is met at every corner.
-
-Those runs were made before the core's loop went from four to one to five to one and before the follower's input
-was resized (the corner crossings, follower at 1 MHz). On the present netlist the sign-off run
-(`signoff run signoff/rakiq.toml`) gives f0_error_pct of 0.64, 0.15 and 1.21% and ap_phase_error_deg of 18.2, 15.8
-and 21.1 deg at tt, ss_cold and ff_hot. The parameter table above was not taken again; the records below were.
+These are from the same sign-off run (model against the transistor filter with the extracted core). The model_f0
+row is met at every corner.
 
 The stretch row allpass_phase is missed at every corner. The transistor filter itself sits about as far from
--180 deg: its all-pass phase at its band-pass f0 is -196.4 deg at tt (the ac_ap record of
-`signoff sim signoff/rakiq.toml functions --corner tt`). In the model the lag comes from the follower's input
-division against the source's 50 pF (3.6 deg at 100 kHz), the sensors' lag taux (7.1 deg at 100 kHz on If, which
+-180 deg: its all-pass phase at its band-pass f0 is -193.9 deg at tt (the ac_ap record of the functions bench in
+the same sign-off run). In the model the lag comes from the follower's input division against the source's 50 pF
+(3.2 deg at 100 kHz at tt), the sensors' lag taux (5.5 deg at 100 kHz on If, which
 the all-pass doubles because port 1 carries twice port 3), and the ports' lags, of which port 3's 1.4 pF delay offsets
 only part.
 
@@ -168,31 +163,35 @@ section comes from the model.
 
 | Amplitude (Ib) | tt BP THD (%) | tt LP THD (%) | tt SNDR (dB) | ss_cold BP THD (%) | ss_cold LP THD (%) | ss_cold SNDR (dB) | ff_hot BP THD (%) | ff_hot LP THD (%) | ff_hot SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.05 | 0.042 | 0.009 | 18.4 | 0.080 | 0.009 | 18.4 | 0.043 | 0.009 | 18.9 |
-| 0.08 | 0.068 | 0.014 | 22.5 | 0.128 | 0.015 | 22.5 | 0.068 | 0.015 | 22.9 |
-| 0.12 | 0.103 | 0.022 | 26.0 | 0.193 | 0.023 | 26.0 | 0.102 | 0.022 | 26.5 |
-| 0.20 | 0.174 | 0.037 | 30.5 | 0.325 | 0.039 | 30.4 | 0.166 | 0.037 | 30.9 |
-| 0.35 | 0.324 | 0.068 | 35.2 | 0.586 | 0.072 | 34.8 | 0.269 | 0.068 | 35.6 |
-| 0.50 | 0.520 | 0.108 | 37.7 | 0.886 | 0.114 | 36.5 | 0.344 | 0.109 | 38.5 |
-| 0.70 | 1.021 | 0.219 | 37.5 | 1.463 | 0.232 | 35.4 | 0.640 | 0.216 | 39.7 |
-| 0.85 | 3.060 | 0.861 | 30.1 | 2.816 | 0.944 | 30.7 | 3.994 | 0.813 | 27.8 |
-| 1.00 | 10.815 | 3.525 | 19.3 | 9.597 | 4.195 | 20.3 | 12.319 | 2.812 | 18.2 |
-| 1.20 | 16.866 | 8.501 | 15.5 | 15.802 | 9.100 | 16.0 | 14.411 | 7.920 | 16.8 |
-| 1.50 | 16.745 | 15.112 | 15.5 | 18.568 | 15.620 | 14.6 | 13.982 | 14.626 | 17.1 |
-| 2.00 | 17.594 | 22.498 | 15.1 | 19.040 | 22.950 | 14.4 | 15.520 | 22.077 | 16.2 |
+| 0.05 | 0.058 | 0.010 | 18.0 | 0.092 | 0.011 | 17.9 | 0.043 | 0.011 | 18.3 |
+| 0.08 | 0.093 | 0.016 | 22.1 | 0.148 | 0.017 | 22.0 | 0.068 | 0.017 | 22.4 |
+| 0.12 | 0.140 | 0.025 | 25.6 | 0.222 | 0.026 | 25.5 | 0.102 | 0.026 | 25.9 |
+| 0.20 | 0.236 | 0.042 | 30.0 | 0.373 | 0.044 | 29.9 | 0.168 | 0.044 | 30.4 |
+| 0.35 | 0.430 | 0.077 | 34.7 | 0.670 | 0.081 | 34.2 | 0.282 | 0.081 | 35.1 |
+| 0.50 | 0.663 | 0.123 | 36.9 | 1.003 | 0.128 | 35.8 | 0.387 | 0.127 | 37.9 |
+| 0.70 | 1.171 | 0.242 | 36.6 | 1.608 | 0.255 | 34.7 | 0.702 | 0.244 | 39.1 |
+| 0.85 | 2.606 | 0.904 | 31.3 | 2.715 | 0.987 | 31.0 | 2.826 | 0.861 | 30.7 |
+| 1.00 | 9.063 | 3.700 | 20.8 | 8.168 | 4.396 | 21.7 | 10.163 | 2.964 | 19.8 |
+| 1.20 | 15.098 | 8.770 | 16.4 | 14.185 | 9.434 | 17.0 | 15.205 | 8.149 | 16.4 |
+| 1.50 | 17.809 | 15.357 | 15.0 | 19.734 | 15.928 | 14.1 | 14.996 | 14.834 | 16.5 |
+| 2.00 | 18.954 | 22.279 | 14.4 | 20.441 | 22.738 | 13.8 | 16.922 | 21.839 | 15.4 |
 
 Ib is 650, 591.5 and 743.1 nA at tt, ss_cold and ff_hot.
 
 | Corner | Model noise (nA rms) | Model 1%-THD input (nA peak) | Model dynamic range (dB) | Transistors, dynamic_range bench |
 |---|---|---|---|---|
-| tt | 2.80 | 450.4 (0.69 Ib) | 41.28 | 41.03 dB, 448 nA, 2.91 nA rms |
-| ss_cold | 2.50 | 320.8 (0.54 Ib) | 39.12 | 38.96 dB, 325 nA, 2.63 nA rms |
-| ff_hot | 3.13 | 545.4 (0.73 Ib) | 42.19 | 41.99 dB, 541 nA, 3.20 nA rms |
+| tt | 2.89 | 414.5 (0.64 Ib) | 40.12 | 40.93 dB, 462 nA, 2.98 nA rms |
+| ss_cold | 2.62 | 294.9 (0.50 Ib) | 37.87 | 39.25 dB, 355 nA, 2.73 nA rms |
+| ff_hot | 3.25 | 546.5 (0.74 Ib) | 41.68 | 41.69 dB, 549 nA, 3.31 nA rms |
 
 The last column is the dynamic_range bench of `signoff run signoff/rakiq.toml` in CI, on the transistors with the
-extracted core. The model's 1%-THD input is within 1.4% of the transistors' at every corner and its dynamic range
-within 0.25 dB. These records and the table above were made again by `make model_records` on the present netlist
-(the five-to-one loop and the present follower input sizes); the long spectrum below was not.
+extracted core. These records and the table above were made again by `make model_records` on the present netlist;
+the long spectrum below was not. At ff_hot the model's 1%-THD input is within 0.4% of the transistors' and its
+dynamic range within 0.01 dB, but at tt and ss_cold its band-pass second harmonic is higher, so its 1%-THD input is
+10% and 17% lower and its dynamic range 0.8 and 1.4 dB lower than the transistors'. The gap is not the follower's
+present sizes: the same records on the netlist before its common gate went on its own source give 39.91, 37.70 and
+41.51 dB against the transistors' 40.62, 38.85 and 41.52 dB. It was not traced further, so the model's dynamic
+range is a lower bound at tt and ss_cold.
 
 `make model_spectrum` runs `python3 -m rakiq_meas.records spectrum` at tt (benches/model_spectrum.sp): the model's
 band-pass at its f0 with a 0.46 Ib tone, ten periods to settle and 256 coherent periods at 128 samples a period with

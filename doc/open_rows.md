@@ -13,14 +13,13 @@ attempt below has a figure for all three.
 
 | Row | Limit | Figure as built | Corner | Best attempt |
 |---|---|---|---|---|
-| follower_phase | 3 deg | 7.6 deg (port 3; 8.0 deg before the present input sizes) | ss_cold | 5.3 deg, port 3's delay removed |
-| follower_hd2 | 0.4% | 1.77% (port 3; 1.71% before) | ss_cold | 0.55%, port 3's delay removed |
-| follower_copy_hd2 | 0.25% | 1.67% (port 3; 1.66% before) | ss_cold | 0.50%, port 3's delay removed |
-| f0_temperature_drift | 2% | 2.58% with four to one | tt | 1.59%, loop scaled five to one, kept; 1.64% in the sign-off run with the present follower |
+| follower_phase | 3 deg | 8.3 deg (port 3) | ss_cold | 5.3 deg, port 3's delay removed |
+| follower_hd2 | 0.4% | 1.82% (port 3) | ss_cold | 0.55%, port 3's delay removed |
+| follower_copy_hd2 | 0.25% | 1.73% (port 3) | ss_cold | 0.50%, port 3's delay removed |
+| f0_temperature_drift | 2% | 2.58% with four to one | tt | 1.59%, loop scaled five to one, kept; 1.80% in the sign-off run of the present circuit |
 
-The figures before the present input sizes were run again here (follower bench at ss_cold, temperature bench at
-tt). The attempts below were made on those sizes; the sign-off run with the present ones gives the figures in
-the first column (`signoff run signoff/rakiq.toml`).
+The figures as built are from the sign-off run of the present circuit (`signoff run signoff/rakiq.toml`). The
+attempts below were made on earlier sizes of the follower, which each names.
 
 ## Port copies at 2/4
 
@@ -32,25 +31,25 @@ The follower's port copies and their diode were then enlarged to 2/4 for the mat
 | follower_hd2 | 1.73% | 1.85% | 1.52% | 0.4% |
 | follower_copy_hd2 | 1.62% | 1.75% | 1.41% | 0.25% |
 
-The tt column is from the copies alone (attempt 1 of the enlargement), and the others from the follower bench on the circuit as built, port 3 in every case. Port copies at 2.4/2 with 1.2 Ib brought the second harmonic at tt to 1.14% with the source and 1.05% without, but drew 24.51 uW and broke the all-pass at ff_hot.
+The tt column is from the copies alone (attempt 1 of the enlargement), and the others from the follower bench on the circuit of that time, port 3 in every case. With the common gate since put on its own source and the tail at 1.95 Ib (the input follower, drain room), the sign-off run reads 7.56, 8.32 and 6.88 deg, 1.70, 1.82 and 1.50%, and 1.61, 1.73 and 1.41% at tt, ss_cold and ff_hot. Port copies at 2.4/2 with 1.2 Ib brought the second harmonic at tt to 1.14% with the source and 1.05% without, but drew 24.51 uW and broke the all-pass at ff_hot.
 
 ## follower_phase
 
 A port current lags the source's Norton current by the input division plus the copy chain. The model card at
 ss_cold (the model section, parameters, `signoff sim signoff/rakiq.toml model --corner ss_cold`) gives the follower
-an input impedance of rin = 1.99 kOhm with lin = 0.118 mH at 100 kHz. Against the 50 pF source the division lags
-atan(2 pi f Csrc rin) = atan(0.063) = 3.6 deg. The copies add 2 pi f tau, with tau1 = tau2 = 36.3 ns (1.3 deg) and
-tau3 = 116.7 ns (4.2 deg). The sums, 4.9 deg for ports 1 and 2 and 7.8 deg for port 3, come within 0.3 deg of the
-follower bench's 5.2 and 8.0 deg.
+an input impedance of rin = 1.92 kOhm with lin = 0.223 mH at 100 kHz. Against the 50 pF source the division lags
+atan(2 pi f Csrc rin) = atan(0.060) = 3.4 deg. The copies add 2 pi f tau, with tau1 = tau2 = 43.5 ns (1.6 deg) and
+tau3 = 129.7 ns (4.7 deg). The sums, 5.0 deg for ports 1 and 2 and 8.1 deg for port 3, come within 0.6 deg of the
+follower bench's 5.5 and 8.3 deg.
 
-Port 3's extra 80 ns is its 1.4 pF delay, which matches the lag of the core's sensors (taux = 201 ns, 7.2 deg at
+Port 3's extra 86 ns is its 1.4 pF delay, which offsets the lag of the core's sensors (taux = 148 ns, 5.3 deg at
 100 kHz on the same card) so that the all-pass and band-stop stay within their templates. With the delay gone,
-port 3 still lags as ports 1 and 2 do. Meeting 3 deg then needs the division under 1.7 deg, so rin under about
-0.94 kOhm, half its value. rin goes as 1/(gm of the common gate times the amplifier's gain). The amplifier's gain
+port 3 still lags as ports 1 and 2 do. Meeting 3 deg then needs the division under 1.4 deg, so rin under about
+0.78 kOhm, 40% of its value. rin goes as 1/(gm of the common gate times the amplifier's gain). The amplifier's gain
 is set by the zero diode's current, and raising it moves the loop's crossover with no source, where the 1 MHz
 gain and the margin are set (attempt 4 below). Doubling the common gate's and the pair's transconductance costs
-about twice their current, 3.75 Ib or 4.4 uW at code 10, against the 1.2 uW between the filter's 23.79 uW and the
-25 uW row.
+about twice their current, 3.95 Ib or about 4.6 uW at code 10, against the 0.94 uW between the filter's 24.06 uW
+and the 25 uW row.
 
 | Attempt | Change | Port 3 lag at 100 kHz, ss_cold | Record | Why not kept |
 |---|---|---|---|---|
@@ -60,18 +59,18 @@ about twice their current, 3.75 Ib or 4.4 uW at code 10, against the 1.2 uW betw
 | 4 | the amplifier's zero sink made a stack of four 0.42/20 in place of two, which halves the zero diode's current and roughly doubles the gain above 15 kHz | 6.86 deg (ports 1 and 2 4.03 and 4.11 deg) | follower bench, ss_cold, new | the ports peak 1.37 dB at 1 MHz against the 0.5 dB of follower_gain_1m, and port 3's second harmonic rose to 1.74% |
 
 Best figure: 5.3 deg at ss_cold, with port 3's delay removed, which breaks the all-pass. With the circuit as built
-the figure is 8.0 deg. The row is left unmet, because the division against 50 pF alone takes 3.6 deg at the loop
+the figure is 8.3 deg. The row is left unmet, because the division against 50 pF alone takes 3.4 deg at the loop
 gain that the power row pays for, and port 3's delay is needed by the all-pass.
 
 ## follower_hd2
 
 The copies are class A. A gate line's lag goes as ibq over the current in its diode, ibq - I_pin, so a port that
 lags by tau carries tau (1 + I_pin/ibq) dI_pin/dt. At a peak of A = 0.46 Ib this is a second harmonic of
-2 pi f tau A / (2 ibq) = 0.23 (2 pi f tau). With the lags of the model card at ss_cold it gives 0.52% for ports 1
-and 2 (tau 36.3 ns) and 1.69% for port 3 (tau 116.7 ns), against 0.45 to 0.50% and 1.71% from the follower bench.
-The row's 0.4% therefore allows at most 28 ns, or 1.0 deg at 100 kHz, on any port. Port 3's delay adds 80 ns by
-itself, and of the 36 ns on ports 1 and 2 most is the pfet mirror's gate line (0.31% of the 0.43% with no source
-at tt, the input follower, open points). The division against the 50 pF source adds 0.05 to 0.06% on top, as the
+2 pi f tau A / (2 ibq) = 0.23 (2 pi f tau). With the lags of the model card at ss_cold it gives 0.63% for ports 1
+and 2 (tau 43.5 ns) and 1.87% for port 3 (tau 129.7 ns), against 0.60% and 1.82% from the follower bench.
+The row's 0.4% therefore allows at most 28 ns, or 1.0 deg at 100 kHz, on any port. Port 3's delay adds 86 ns by
+itself, and of the 44 ns on ports 1 and 2 most is the pfet mirror's gate line (0.31% of the 0.43% with no source
+at tt, the input follower, open points). The division against the 50 pF source adds 0.08 to 0.09% on top, as the
 common gate's conductance follows the signal.
 
 A lag that adds no second harmonic has to sit on a node of fixed resistance, which means a second-order section,
@@ -85,15 +84,15 @@ an all-pass copy or class-AB copies, and the power row leaves no current for the
 | 4 | the zero sink as a stack of four, as under follower_phase | 1.74% (port 3; ports 1 and 2 0.53%) | follower bench, ss_cold, new | more gain at the loop's crossover raised the ports' distortion and broke follower_gain_1m |
 
 Best figure: 0.55% at ss_cold with port 3's delay removed, and 0.35% on ports 1 and 2 alone with 2 Ib in the pfet
-mirror, which drew 0.25 uW more than the power row allows. With the circuit as built the figure is 1.71%. The row
+mirror, which drew 0.25 uW more than the power row allows. With the circuit as built the figure is 1.82%. The row
 is left unmet, because a class-A copy's second harmonic is fixed at 0.23 times its lag in radians, and the delay
 that port 3 needs for the all-pass is three times the lag that 0.4% allows.
 
 ## follower_copy_hd2
 
 With no source the pin current is the electrode current, and the row measures the copy chain alone. The same
-0.23 (2 pi f tau) holds: 0.25% allows tau of 17 ns, or 0.62 deg at 100 kHz, against 36 ns on ports 1 and 2 and
-117 ns on port 3 at ss_cold. The pfet mirror's gate line, 60/0.5 with 100/0.5 cascodes, can't be made smaller
+0.23 (2 pi f tau) holds: 0.25% allows tau of 17 ns, or 0.62 deg at 100 kHz, against 44 ns on ports 1 and 2 and
+130 ns on port 3 at ss_cold. The pfet mirror's gate line, 60/0.5 with 100/0.5 cascodes, can't be made smaller
 because the common gate then runs out of drain room at ss_cold, code 31 (design failures, follower common gate in
 triode at ss_cold).
 
@@ -105,7 +104,7 @@ triode at ss_cold).
 | 4 | the zero sink as a stack of four | 1.66% (port 3; ports 1 and 2 0.45%) | follower bench, ss_cold, new | no change to the copy chain, and follower_gain_1m broken |
 
 Best figure: 0.50% at ss_cold with port 3's delay removed, 0.28% on ports 1 and 2 alone with 2 Ib in the pfet
-mirror. With the circuit as built the figure is 1.66%. The row is left unmet for the reason given under
+mirror. With the circuit as built the figure is 1.73%. The row is left unmet for the reason given under
 follower_hd2, with a lag budget of 17 ns that even the mirror at 2 Ib does not reach.
 
 ## f0_temperature_drift
@@ -119,7 +118,7 @@ Band-pass f0 goes as sqrt(gm / (Rf C1 C2)). With iref scaled as T/300.15 K, Ib i
 | nfet_01v8_lvt slope (follower, transconductor) | near 1.39 UT over the range | design failures, band-pass f0 rising 8% |
 | pfet_01v8 follower slope | falls from 1.51 to 1.25 UT, so Rf falls and f0 rises; with an equal loop the span was 8% (89.4, 92.7 and 96.5 kHz, schematic) | the same entry |
 | loop ratio k | the followers idle at Ib1 k^((n_p - n_n)/(n_p + n_n)), which falls as n_p falls and holds Rf; the span moves by about 1.1% per unit of k (table below) | temperature bench, tt |
-| sensors' lag | taux is 195 to 201 ns over the corners on the model card, with C over a gm that the PTAT bias holds; its thermal part was not separated | the model section, parameters |
+| sensors' lag | taux is 148 to 153 ns over the corners on the model card, with C over a gm that the PTAT bias holds; its thermal part was not separated | the model section, parameters |
 | follower's lag | port 1 lags 5 deg and holds its gain within 0.14 dB at 100 kHz, which moves the band-pass phase but not its peak; not separated | follower bench |
 
 The four-to-one loop as built leaves f0 at 96.59, 98.06 and 99.12 kHz at 0, 27 and 70 C (temperature bench, tt),
@@ -157,4 +156,5 @@ checked.
 The five-to-one loop was then taken into the circuit. With it the 30-sample bandpass bench put f0 at 83.2 to
 117.6 kHz and Q at 0.953 to 1.088, and the mismatch row of the test mode read 0.05 to 1.56%, and the sign-off run
 with the present follower input sizes met every row that was met before, with f0_temperature_drift at 1.64%
-(`signoff run signoff/rakiq.toml`). The row is no longer on signoff/pending.
+(`signoff run signoff/rakiq.toml`). The row is no longer on signoff/pending. With the follower's common gate on its
+own source and the tail at 1.95 Ib the sign-off run reads 1.80%.

@@ -117,8 +117,8 @@ pfet half. The zc copy, the follower's 4 um2 copies and the MIM units do not mov
 | Total | 12% of the 15% | 10.5% | 8.4% |
 
 Against the nominal Q of 1 the transistors' corner values sit -0.1 to 3.5% away, so the mean shift is within
-the spread's budget as well. The full sign-off run puts the 30-sample Q between 0.953 and 1.088 over the three
-corners (mean +- 3 sigma), so the largest departure from 1 is 8.8% against 15%.
+the spread's budget as well. The full sign-off run puts the 30-sample Q between 0.907 and 1.022 over the three
+corners (mean +- 3 sigma), so the largest departure from 1 is 9.3% against 15%.
 
 ## Runs
 
@@ -129,7 +129,12 @@ corners (mean +- 3 sigma), so the largest departure from 1 is 8.8% against 15%.
 | tables above | `python3 -m rakiq_meas.q_budget build/qbudget build/qbudget/bandpass_tt build/qbudget/tables.md` | model runs of the cards, kit coefficients, schematic sizes |
 
 `make q_budget` runs all three and writes the tables to build/qbudget/tables.md; the tables here were copied from
-that file. They were made on the present netlist, with the core's five-to-one loop and the present follower input sizes. tests/test_q_budget.py checks the script against the ideal Q formula and known mismatch cases.
+that file. They were made with the core's five-to-one loop, before the core's sensors were drawn as the layout's
+7.5 um fingers and before the follower's common gate went on its own source. On the present netlist the runs
+complete, but the script stops with "device rakiq_ccfta.xms is not in the netlists", because it names each sensor
+as one device, so the tables were not made again. The model bench of the present sign-off run gives the
+transistor Q as 0.958, 0.947 and 0.980 at tt, ss_cold and ff_hot, and its 30-sample Q lies between 0.907 and
+1.022 over the three corners at 3 sigma. tests/test_q_budget.py checks the script against the ideal Q formula and known mismatch cases.
 
 ## Not covered
 
