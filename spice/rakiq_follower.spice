@@ -15,12 +15,16 @@ xcascode_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.1
 
 * input branch
 * the common gate runs at 2 Ib for twice the input conductance. the return source feeds 1 Ib of it at the drain,
-* so the pfet mirror carries Ib minus the electrode current
+* so the pfet mirror carries Ib minus the electrode current. in band-pass, where port 1 is the only port on, the
+* return source is off and the whole chain runs at 2 Ib. each class-a copy's second harmonic goes as its current
+* swing over its bias times its lag, so the port's second harmonic falls by more than half, and the band-pass
+* output's no longer rests on the core's cancelling it when warm. the current that ports 2 and 3 leave idle pays
+* for it, so the worst function's power does not change
 xsink_a iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 2 Ib, low gm/I for noise
 xsink_b iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 2 Ib, low gm/I for noise
 xsink_c iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 2 Ib, low gm/I for noise
 xsink_d iin ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units, 2 Ib, low gm/I for noise
-xreturn pdiode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1 Ib, long for low noise
+xreturn pdiode pbias return_source vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 1 Ib, long for low noise; off in band-pass
 * the pair's input device drains into this gate, so its drain room is the pair's v_sg less this v_gs. the pfet's
 * v_sg falls faster when hot, and slow nfets hold v_gs high, so the common gate sits on its own source in a deep
 * n-well, which drops the body effect. at the same w/l the lvt device's v_gs falls as l grows from 0.15 um, by
@@ -102,8 +106,13 @@ xsource_on_p1 pbias on_p1 pgate_p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xsource_off_p1 pgate_p1 on_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_on_extra ndiode on_extra ngate_extra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_off_extra ngate_extra off_extra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsource_on_extra pbias on_extra pgate_extra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsource_off_extra pgate_extra on_extra vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the second unit's source is on in all-pass with its copy, and in band-pass alone, where it cancels the 2 Ib bias
+* of port 1's single copy
+xsource_on_extra pbias source_extra_on pgate_extra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_off_extra pgate_extra source_extra_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the return source is switched at its source, so its gate stays on pbias with the port sources': a switch on its
+* gate added 0.002 deg to port 3's phase at 100 kHz in high-pass. the switch's drop takes about 0.2% off its current
+xreturn_switch return_source narrow vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a small drop
 xgate_on_p2 ndiode on_p2 ngate_p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_off_p2 ngate_p2 off_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource_on_p2 pbias on_p2 pgate_p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -185,6 +194,21 @@ xoff_p3_n off_p3 on_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xoff_extra_p off_extra on_extra vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_extra_n off_extra on_extra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* band-pass alone: port 1 on and port 3 off, so narrow_n is low
+xnarrow_p1 narrow_n on_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnarrow_p2 narrow_n off_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnarrow_n1 narrow_n on_p1 narrow_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnarrow_n2 narrow_s off_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xnarrow_inv_p narrow narrow_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnarrow_inv_n narrow narrow_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* second unit's source on in all-pass or band-pass alone
+xsource_extra_p1 source_extra_on allpass_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource_extra_p2 source_extra_on narrow_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource_extra_n1 source_extra_on allpass_n source_extra_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_extra_n2 source_extra_s narrow_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * wire loads
 * the common gate's p-well against its deep n-well, about 30 um2 and 22 um of edge
 cw_iin_well iin vdd 20f
@@ -243,4 +267,10 @@ cw_highpass_s2 highpass_s2 vss 2f
 cw_on_p3 on_p3 vss 2f
 cw_on_p3_s on_p3_s vss 2f
 cw_off_p3 off_p3 vss 2f
+cw_return_source return_source vss 2f
+cw_narrow narrow vss 2f
+cw_narrow_n narrow_n vss 2f
+cw_narrow_s narrow_s vss 2f
+cw_source_extra_on source_extra_on vss 2f
+cw_source_extra_s source_extra_s vss 2f
 .ends rakiq_follower
