@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all setup functions plots test check signoff pending clean layout layout_plot devices crossings counter flow \
-	edges model rtl cells grid testmode_clock testmode_offset model_records model_spectrum q_budget datasheet \
+	edges model rtl cells grid range_crossings testmode_clock testmode_offset model_records model_spectrum q_budget datasheet \
 	matching function_distortion
 
 all: functions plots
@@ -59,6 +59,12 @@ GRID := $(foreach process,tt ss ff,$(foreach supply,1v62 1v98,$(foreach temp,0c 
 grid: setup layout
 	signoff sim -j $(shell nproc) benches/crossings.toml functions testmode testmode_code1 testmode_code31 \
 	  --corner $(subst $(space),$(comma),$(GRID)) --out build/grid
+
+# the band-pass dynamic range at every crossing of doc/crossings.md, about 80 CPU minutes
+RANGE_CROSSINGS := $(GRID) ss_cold_cap_low ff_hot_cap_high ff_1v98_0c_cap_high fs_1v98_70c
+range_crossings: setup layout
+	signoff sim -j $(shell nproc) benches/crossings.toml dynamic_range \
+	  --corner $(subst $(space),$(comma),$(RANGE_CROSSINGS)) --out build/range_crossings
 
 # counter testbench in Icarus, and the stock OpenROAD flow of the counter in build/flow
 counter:

@@ -59,7 +59,7 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - high
      - The second follower's amplifier runs at 1.95 Ib with loads of 1/10 in strong inversion.
      - dynamic_range bench per-device listing: the amplifier's pair and loads carry about half of the output
-       noise at ff_hot. The row is met, 39.25 dB at ss_cold (doc/dynamic_range.md).
+       noise at ff_hot. The row is met, 40.60 dB at ss_cold (doc/dynamic_range.md).
    * - R7
      - The loop's own noise is high-passed and flat above f0; unfiltered sources and nfet_01v8 flicker take the
        range to 37.7 dB.
@@ -90,7 +90,7 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - high
      - The counter's clock is gated by test_en (with the counter), the comparator output is tied low in filter
        mode, power budgeted branch by branch.
-     - power bench: 24.06 uW at tt (all-pass), branch currents in its log. The counter is not in the power
+     - power bench: 24.07 uW at tt (all-pass), branch currents in its log. The counter is not in the power
        bench, whose transient would then carry the clock's edges. The clock_gate bench runs the cells that the
        flow placed on clk and test_en (input buffer, latch, and gate, the tree's root and leaves) on the kit's
        transistors with the 10 MHz clock running: 0.096 to 0.352 uW in filter mode (row counter_filter_power,
@@ -194,8 +194,8 @@ scratch decks, and the revised plan (P1 to P5) was read once more before the fol
      - high
      - The loop scaled four to one with 165/1.2 pfet units, so the two followers' slopes match near 30 C; ib1
        held by 10 pF. The loop was later taken to five to one for the f0 drift over temperature.
-     - core bench, row core_hd2: 0.10, 0.48 and 0.57% at tt, ss_cold and ff_hot with five to one (0.24, 0.61
-       and 0.41% with four to one), met; row f0_temperature_drift 1.80% against 2%.
+     - core bench, row core_hd2: 0.18, 0.42 and 0.63% at tt, ss_cold and ff_hot in the present sign-off run
+       (0.24, 0.61 and 0.41% with four to one), met; row f0_temperature_drift 1.82% against 2%.
    * - C5
      - The DAC's reference chain carried a fifth of the output noise.
      - medium
@@ -207,8 +207,8 @@ scratch decks, and the revised plan (P1 to P5) was read once more before the fol
      - medium
      - The loop scaled four to one, and then five to one, lets the followers' current fall against Ib1 as the
        pfet's slope falls.
-     - temperature bench, row f0_temperature_drift (span over 0 to 70 C): 95.5, 96.6 and 97.2 kHz with five
-       to one, a span of 1.80% against 2%, met (2.6% with four to one; doc/open_rows.md).
+     - temperature bench, row f0_temperature_drift (span over 0 to 70 C): 95.4, 96.5 and 97.1 kHz with five
+       to one, a span of 1.82% against 2%, met (2.6% with four to one; doc/open_rows.md).
    * - C7
      - The f-stage's flipped-follower sensor loop had no bench, and the comparator's positive feedback was not
        stated.
@@ -264,7 +264,7 @@ scratch decks, and the revised plan (P1 to P5) was read once more before the fol
      - A faster follower widens the band of its amplifier's noise.
      - high
      - Noise budget rebuilt from the per-device listing.
-     - dynamic_range: noise 2.73 to 3.31 nA rms, range 39.3 to 41.7 dB.
+     - dynamic_range: noise 2.73 to 3.31 nA rms, range 40.6 to 41.6 dB.
    * - P5
      - A pfet class-AB input has no headroom at ss_cold, code 31.
      - medium
@@ -312,14 +312,14 @@ single stages at tt, ss_cold and ff_hot. The fixes below were taken into the bui
        noise budget.
      - high
      - Fix F2, take the 15 pF off iin, and count the sink, source and flicker in the budget.
-     - dynamic_range bench: 39.3 dB at ss_cold, 40.9 dB at tt, 41.7 dB at ff_hot, met; the 1%-THD input is
-       0.60 to 0.74 Ib and the noise 2.73 to 3.31 nA rms.
+     - dynamic_range bench: 40.6 dB at ss_cold, 41.3 dB at tt, 41.6 dB at ff_hot, met; the 1%-THD input is
+       0.70 to 0.74 Ib and the noise 2.73 to 3.31 nA rms.
    * - F4
      - 12.7 Ib in the follower is 14.4 uW, and the filter 27.6 uW at tt against 25 uW.
      - high
      - The low-power variant (common gate 4 Ib, booster 1 Ib) with current found in the first cut's overrun; the
        1 MHz target recorded as unmet if the power can't pay for it.
-     - power bench: 24.06 uW at tt, with the follower at 8.7 Ib. The 1 MHz target was met without the booster
+     - power bench: 24.07 uW at tt, with the follower at 8.7 Ib. The 1 MHz target was met without the booster
        (next row).
    * - F5
      - The copy chain adds 1.7 deg and 0.2 dB, so the port lags 4.5 deg at 100 kHz (target 3 deg) and reads
@@ -361,9 +361,9 @@ named there, with the extracted core.
      - Port copies and their diode at nfet_01v8_lvt 2/4, a phase lead on the core's zc copy for the all-pass's
        nominal ripple, and the functions bench on one chip a sample. Three enlargements and a trim mode were
        worked (doc/matching.md). The trim mode did not hold its review (T1 to T10) and was not built.
-     - signoff run: functions_mismatch 5, 3 and 6 of 10 at tt, ss_cold and ff_hot, missed and on
-       signoff/pending; 30-sample rows at tt, mean and 3 sigma: high-pass at f0/10 -17.4 dB (-30 dB), notch 5.5
-       dB (20 dB), all-pass ripple 1.87 dB (1.5 dB), low-pass -1.10 to +1.04 dB, band-stop -1.37 to +1.60 dB,
+     - signoff run: functions_mismatch 7, 5 and 9 of 10 at tt, ss_cold and ff_hot, missed and on
+       signoff/pending; 30-sample rows at tt, mean and 3 sigma: high-pass at f0/10 -16.1 dB (-30 dB), notch 13.8
+       dB (20 dB), all-pass ripple 1.90 dB (1.5 dB), low-pass -1.0008 to +0.96 dB, band-stop -1.37 to +1.60 dB,
        all on signoff/pending.
    * - D2
      - The follower's pair (pfet 32/0.5) gives iin 2.7 mV sigma about vcm, 8.1 mV at 3 sigma against 5 mV.
@@ -395,9 +395,9 @@ named there, with the extracted core.
      - medium
      - Rows osc_frequency_code1 and osc_frequency_code31 at every corner, mismatch runs at ss_cold and ff_hot
        (make testmode_offset), and trim steps that rest on them.
-     - signoff run: +0.23 to +0.53% at code 1, +0.56 to +0.59% at code 10 and +1.58 to +2.36% at code 31
-       over the corners, met. Code 31 at ss_cold, 10 samples (make testmode_offset): +1.34 to +2.63%, mean
-       +1.78%, sigma 0.43%, with the test copy on the sensors' driven nodes (-4.27% nominal before).
+     - signoff run: +0.33 to +0.61% at code 1, +0.66 to +0.70% at code 10 and +1.73 to +2.47% at code 31
+       over the corners, met. Code 31 at ss_cold, 10 samples (make testmode_offset): +0.60 to +3.32%, mean
+       +1.82%, sigma 0.70%, with the test copy on the sensors' driven nodes (-4.27% nominal before).
    * - D6
      - THD was measured in low-pass only, while port 3's second harmonic limits the high-pass, band-stop and
        all-pass.
@@ -430,10 +430,8 @@ named there, with the extracted core.
      - low
      - The powerup bench prints each code's output peak against its settled value at every corner, and the
        datasheet states it. The output is not held off, because the next stage is not specified.
-     - signoff run: functions_mismatch 5, 3 and 6 of 10 at tt, ss_cold and ff_hot, missed and on
-       signoff/pending; 30-sample rows at tt, mean and 3 sigma: high-pass at f0/10 -17.4 dB (-30 dB), notch 5.5
-       dB (20 dB), all-pass ripple 1.87 dB (1.5 dB), low-pass -1.10 to +1.04 dB, band-stop -1.37 to +1.60 dB,
-       all on signoff/pending.0
+     - signoff run, powerup bench: the output's peak is 7.5 to 36.4 times its settled value over the codes and
+       corners (datasheet, Start-up).
 
 Matching plan
 -------------
@@ -553,12 +551,13 @@ functions_mismatch stays on signoff/pending with its figure.
      - medium
      - Design the lower ripple first, and take each template's sigma from the samples directly.
      - signoff run: nominal ripple 0.87 to 0.92 dB; 3 sigma from the 30 samples directly (ap_ripple_3sigma,
-       1.87 dB)
+       1.90 dB)
    * - T9
      - 3 ns more lag costs 0.41 dB of dynamic range at ss_cold, not 0.16 dB.
      - low
      - Take the figure from the dynamic_range bench.
-     - signoff run: 39.25 dB at ss_cold with the 2/4 copies, the zc lead and the follower's 1.95 Ib tail
+     - signoff run: 40.60 dB at ss_cold with the 2/4 copies, the zc lead, the follower's 1.95 Ib tail and its
+       band-pass bias
    * - T10
      - Enlarged copies need about 15 times the current at constant lag, not 76, and DEM at 10 MHz draws about
        2.3 uW, not 4 uW. Both rejections stand.
@@ -583,3 +582,8 @@ Supply and temperature crossings
      - high
      - Common gate on its own source, 2.75/0.3; 1.25 um zero-sink units; tail 1.95 Ib.
      - functions_slow_hot, osc_frequency_code31_slow_hot; make grid.
+   * - X2
+     - Fast transistors at 0 C: band-pass range 37.05 dB; follower and core second harmonics add when cold.
+     - high
+     - Band-pass runs the follower's copy chain at 2 Ib.
+     - dynamic_range_fast_cold; dynamic_range at every crossing.

@@ -63,7 +63,8 @@ xzero_sink_e zero_stack4 ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=20 ad=
 xzero_cap zero vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80 $ 12.8 pF, zero near 6 kHz at code 10, well below the loop crossover
 
 * pfet mirror
-* w/l of 120 at l 0.5 keeps the common gate 0.12 V of drain room at ss_cold, code 31
+* w/l of 120 at l 0.5 keeps the common gate 0.12 V of drain room at ss_cold, code 31, and 87 mV in band-pass,
+* where the mirror carries 2 Ib
 xmirror_diode pdiode_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 30 um2, gate line near 10 MHz at code 10
 xmirror_diode_cas pdiode pbias pdiode_top vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ low-voltage cascode
 xmirror_copy pcopy_top pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches the diode

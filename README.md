@@ -35,56 +35,57 @@ run at one corner or at every corner as the rows say. The datasheet is [doc/data
 |---|---|---|---|
 | Functions meeting their template, tt | 5 | 5 | met |
 | Functions meeting their template, every corner | 5 | 5 | met |
-| Functions meeting their template, 10 mismatch samples at each corner | 5 in every sample | 5, 3 and 6 of 10 samples at tt, ss_cold, ff_hot | missed |
-| Band-pass f0 at code 1 | ≤ 20 kHz | 9.12 to 11.84 kHz | met |
-| Band-pass f0 at code 31 | ≥ 200 kHz | 239.7 to 326.5 kHz | met |
-| Band-pass f0 at code 10, with mismatch | 75 to 125 kHz | 80.7 to 115.3 kHz | met |
-| Band-pass Q at code 10, with mismatch | 0.85 to 1.15 | 0.907 to 1.022 | met |
-| Low-pass THD, 10 kHz at 0.3 Ib | ≤ 1% | 0.040 to 0.075% | met |
-| Band-pass dynamic range | ≥ 38 dB | 39.25 to 41.69 dB | met |
-| Filter-mode power, tt | ≤ 25 uW | 24.06 uW | met |
-| Test-mode start from test enable | ≤ 50 periods | 0.17 to 2.17 | met |
-| Test-mode frequency against band-pass f0 | ≤ 5% | 0.56 to 0.59% | met |
+| Functions meeting their template, 10 mismatch samples at each corner | 5 in every sample | 7, 5 and 9 of 10 samples at tt, ss_cold, ff_hot | missed |
+| Band-pass f0 at code 1 | ≤ 20 kHz | 9.11 to 11.82 kHz | met |
+| Band-pass f0 at code 31 | ≥ 200 kHz | 239.3 to 326.2 kHz | met |
+| Band-pass f0 at code 10, with mismatch | 75 to 125 kHz | 80.3 to 115.7 kHz | met |
+| Band-pass Q at code 10, with mismatch | 0.85 to 1.15 | 0.910 to 1.019 | met |
+| Low-pass THD, 10 kHz at 0.3 Ib | ≤ 1% | 0.039 to 0.075% | met |
+| Band-pass dynamic range | ≥ 38 dB | 40.60 to 41.57 dB | met |
+| Filter-mode power, tt | ≤ 25 uW | 24.07 uW | met |
+| Test-mode start from test enable | ≤ 50 periods | 0.18 to 2.18 | met |
+| Test-mode frequency against band-pass f0 | ≤ 5% | 0.66 to 0.70% | met |
 | Follower phase margin, 50 pF source, codes 1, 10, 31 | ≥ 45 deg | 61.1 to 62.6 deg | met |
-| Model against transistors on band-pass f0 | ≤ 3% | 0.01 to 0.73% | met |
+| Model against transistors on band-pass f0 | ≤ 3% | 0.10 to 0.62% | met |
 | Counter testbench failures (Icarus) | 0 | 0 | met |
 | Counter testbench checks | ≥ 20 | 483 | met |
 | Counter setup slack, slow and fast Liberty, 5% derate, routed | ≥ 0 ns | 39.642 ns | met |
 | Counter hold slack, same | ≥ 0 ns | 0.173 ns | met |
 | Counter routing violations after detailed route | 0 | 0 | met |
-| Band-stop notch depth (stretch) | ≥ 30 dB | 29.1 to 40.4 dB without mismatch, 5.5 dB at 3 sigma of 30 samples at tt | missed |
-| All-pass phase at f0 from the model (stretch) | ≤ 10 deg | 10.8 to 13.3 deg | missed |
+| Band-stop notch depth (stretch) | ≥ 30 dB | 29.1 to 40.4 dB without mismatch, 13.8 dB at 3 sigma of 30 samples at tt | missed |
+| All-pass phase at f0 from the model (stretch) | ≤ 10 deg | 10.8 to 13.2 deg | missed |
 
 Rows of the project's own:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Counter's code against the comparator's 8 periods, counter and transistors in one run | ±1 count | -0.09 to 0.17 counts (codes 823, 946, 718) | met |
+| Counter's code against the comparator's 8 periods, counter and transistors in one run | ±1 count | -0.04 to 0.93 counts (codes 823, 947, 718) | met |
 | Gated clock pulses missing, extra or cut short, real-edged 10 MHz clock | 0 | 0 of 40 | met |
 | Counter clock gate and tree root, filter-mode supply power | ≤ 0.5 uW | 0.096 to 0.352 uW | met |
-| Power-up settling, codes 1, 10, 31 | ≤ 2000 us | 737 to 914 us | met |
-| f0 span over 0 to 70 C, PTAT reference, tt | ≤ 2% | 1.80% | met |
+| Power-up settling, codes 1, 10, 31 | ≤ 2000 us | 725 to 910 us | met |
+| f0 span over 0 to 70 C, PTAT reference, tt | ≤ 2% | 1.82% | met |
 | Core-alone second harmonic at 0.46 Ib | ≤ 0.65% | 0.18 to 0.63% | met |
-| Test-mode start from a 1 nA kick | ≤ 50 periods | 9.8 to 11.4 | met |
-| Test-mode frequency at code 1 and at code 31 | ≤ 5% | 0.23 to 0.53%, 1.58 to 2.36% | met |
-| Test-mode frequency, 10 samples at tt | ≤ 5% | 0.11 to 1.86% | met |
+| Test-mode start from a 1 nA kick | ≤ 50 periods | 9.7 to 11.3 | met |
+| Test-mode frequency at code 1 and at code 31 | ≤ 5% | 0.33 to 0.61%, 1.73 to 2.47% | met |
+| Test-mode frequency, 10 samples at tt | ≤ 5% | 0.17 to 1.36% | met |
 | vcm pin signal per ampere, code 31, 300 kHz | ≤ 100 Ohm | 1.07 to 1.27 Ohm | met |
-| Peak-gain change, iout from 0.2 to 1.4 V | ≤ 2% | 0.59 to 0.93% | met |
+| Peak-gain change, iout from 0.2 to 1.4 V | ≤ 2% | 0.60 to 0.94% | met |
 | Functions meeting their template, ss at 1.62 V, 70 C, cap high | 5 | 5 | met |
-| Test-mode frequency at code 31, ss at 1.62 V, 70 C, cap high | ≤ 5% | 4.54% | met |
+| Test-mode frequency at code 31, ss at 1.62 V, 70 C, cap high | ≤ 5% | 4.67% | met |
+| Band-pass dynamic range, ff at 1.98 V, 0 C, cap low | ≥ 38 dB | 38.39 dB | met |
 | Flipped-follower sensor margin, codes 1, 10, 31 | ≥ 45 deg | 48.6 to 52.1 deg | met |
 | Least drain room in the core | ≥ 120 mV | 190 mV | met |
 | z and zc copy gains | 0.9 to 1.1 | 0.980 to 0.983 | met |
 | Transconductance z to f | 5 to 20 uS | 10.7 to 11.2 uS | met |
 | Follower phase at 100 kHz | ≤ 3 deg | 6.9 to 8.3 deg | missed |
 | Follower gain at 100 kHz, at 1 MHz, copy chain at 1 MHz | ≤ 0.3, 0.5, 0.5 dB | 0.16, 0.40, 0.27 dB at most | met |
-| Follower port second harmonic, 50 pF and no source | ≤ 0.4%, 0.25% | 1.82%, 1.73% at most (port 3) | missed |
+| Follower port second harmonic, 50 pF and no source | ≤ 0.4%, 0.25% | 1.81%, 1.72% at most (port 3) | missed |
 | Follower margin, no source and 100 pF | ≥ 45 deg | 48.8 deg, 70.1 deg at least | met |
 | iin against vcm | ±5 mV | -0.39 to 0.63 mV | met |
 | iin against vcm, mean and 3 sigma of 30 samples at tt | ±5 mV | -4.49 to 4.39 mV | met |
-| Low-pass gain, high-pass at f0/10 and at 10 f0, mean and 3 sigma of 30 samples at tt | ±1 dB, ≤ -30 dB, ±1 dB | -1.10 to 1.04, -17.4, -1.04 to 1.92 dB | missed |
-| Notch depth, band-stop at f0/10 and at 10 f0, same | ≥ 20 dB, ±1 dB, ±1 dB | 5.5, -1.37 to 1.12, -1.33 to 1.60 dB | missed |
-| All-pass ripple, same | ≤ 1.5 dB | 1.87 dB | missed |
+| Low-pass gain, high-pass at f0/10 and at 10 f0, mean and 3 sigma of 30 samples at tt | ±1 dB, ≤ -30 dB, ±1 dB | -1.0008 to 0.96, -16.1, -1.03 to 1.92 dB | missed |
+| Notch depth, band-stop at f0/10 and at 10 f0, same | ≥ 20 dB, ±1 dB, ±1 dB | 13.8, -1.37 to 1.12, -1.32 to 1.60 dB | missed |
+| All-pass ripple, same | ≤ 1.5 dB | 1.90 dB | missed |
 | rakiq_ccfta alone (signoff/rakiq_ccfta.toml): DRC, LVS, Rf at code 10 | 0 errors, match, 20 to 35 kOhm | clean, match, 23.0 to 24.3 kOhm | met |
 
 The rows that are missed, and the stretch rows, are on signoff/pending with their analysis and attempts
@@ -115,7 +116,7 @@ under PDK_ROOT. Only a last line of `SIGNOFF PASS` means signed off;
 | `make matching` | the follower's and core's copy gains over 30 mismatch samples at tt, each term's mean and sigma (doc/matching.md) |
 | `make function_distortion` | the 1%-THD input of every function at the three corners (datasheet, Distortion) |
 | `make testmode_offset` | the test mode's frequency against band-pass f0 with 10 mismatch samples at ss_cold and ff_hot, and at code 31 at ss_cold |
-| `make devices`, `make crossings`, `make grid` | the device table of doc/devices.md, and the corner crossings and the supply and temperature grid of doc/crossings.md |
+| `make devices`, `make crossings`, `make grid`, `make range_crossings` | the device table of doc/devices.md, and the corner crossings, the supply and temperature grid and the band-pass range at each crossing of doc/crossings.md |
 | `make model` | compiles the Verilog-A model model/rakiq.va with OpenVAF into build/model/rakiq.osdi |
 | `make model_records`, `make model_spectrum` | the model's THD and dynamic range against amplitude at each corner, and its long spectrum (doc/model.md, doc/model_spectrum.png) |
 | `make datasheet` | the runs, tables and plots of doc/datasheet.md (about 17 minutes with two simulations at a time; not part of CI) |

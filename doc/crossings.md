@@ -11,25 +11,25 @@ ss_cold corner itself.
 `make grid` runs the functions bench and the test mode at codes 1, 10 and 31 at each end of the supply and
 temperature ranges with typical, slow and fast transistors (slow with high capacitance and resistance, fast with
 low, the PTAT reference at 227.5 nA at 0 C and 285.8 nA at 70 C). Every crossing holds all five templates, and the
-test mode is within 5% of band-pass f0 at every code. The figures are from one run of `make grid`, 80 CPU minutes
-and 11 minutes on 8 cores.
+test mode is within 5% of band-pass f0 at every code. The figures are from one run of `make grid` on the present
+netlist.
 
 | Crossing | Functions | High-pass, band-stop at 10 f0 | All-pass ripple | Notch | Band-pass f0, codes 1, 10, 31 | Test mode against f0, codes 1, 10, 31 | Start, codes 1, 10, 31 (periods) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.62 V, 0 C | 5 | +0.52, +0.19 dB | 0.97 dB | 26.4 dB | 10.19, 94.0, 268.5 kHz | +0.12, +0.37, +2.07% | 1.1, 1.1, 2.2 |
-| tt, 1.62 V, 70 C | 5 | +0.39, +0.08 dB | 0.69 dB | 36.1 dB | 10.20, 95.9, 284.5 kHz | +0.59, +1.36, +4.05% | 0.2, 2.1, 3.1 |
-| tt, 1.98 V, 0 C | 5 | +0.55, +0.25 dB | 1.02 dB | 40.1 dB | 10.54, 97.0, 275.9 kHz | +0.48, +0.15, +1.10% | 0.2, 0.2, 3.2 |
-| tt, 1.98 V, 70 C | 5 | +0.37, +0.08 dB | 0.74 dB | 29.7 dB | 10.50, 98.5, 289.8 kHz | +0.65, +0.93, +2.80% | 1.2, 2.2, 4.1 |
-| ss, 1.62 V, 0 C | 5 | +0.66, +0.34 dB | 0.87 dB | 26.4 dB | 9.12, 84.1, 239.7 kHz | +0.32, +0.59, +1.58% | 1.1, 1.1, 2.2 |
-| ss, 1.62 V, 70 C | 5 | +0.41, +0.10 dB | 0.55 dB | 41.1 dB | 9.12, 85.8, 254.2 kHz | +0.79, +1.68, +4.54% | 0.2, 1.1, 3.1 |
-| ss, 1.98 V, 0 C | 5 | +0.70, +0.39 dB | 0.93 dB | 33.5 dB | 9.44, 86.8, 246.6 kHz | +0.78, +0.44, +1.42% | 0.2, 0.2, 2.2 |
-| ss, 1.98 V, 70 C | 5 | +0.41, +0.11 dB | 0.61 dB | 25.6 dB | 9.41, 88.2, 259.1 kHz | +0.80, +1.18, +3.12% | 1.2, 2.2, 4.1 |
-| ff, 1.62 V, 0 C | 5 | +0.22, -0.10 dB | 1.07 dB | 26.2 dB | 11.47, 105.8, 302.6 kHz | +0.16, +0.03, +1.74% | 0.1, 1.2, 2.2 |
-| ff, 1.62 V, 70 C | 5 | +0.28, -0.02 dB | 0.91 dB | 29.1 dB | 11.50, 108.0, 320.5 kHz | +0.12, +0.96, +3.49% | 0.2, 2.1, 4.1 |
-| ff, 1.98 V, 0 C | 5 | +0.27, -0.03 dB | 1.13 dB | 33.8 dB | 11.86, 109.1, 310.7 kHz | +0.11, +0.21, +0.72% | 0.2, 0.2, 3.2 |
-| ff, 1.98 V, 70 C | 5 | +0.25, -0.03 dB | 0.92 dB | 29.1 dB | 11.84, 110.8, 326.4 kHz | +0.23, +0.56, +2.36% | 0.3, 2.2, 4.1 |
+| tt, 1.62 V, 0 C | 5 | +0.52, +0.19 dB | 0.97 dB | 26.4 dB | 10.19, 93.9, 268.2 kHz | +0.19, +0.47, +2.19% | 1.1, 1.2, 2.2 |
+| tt, 1.62 V, 70 C | 5 | +0.40, +0.09 dB | 0.69 dB | 36.1 dB | 10.19, 95.9, 284.2 kHz | +0.67, +1.46, +4.15% | 0.2, 2.1, 3.1 |
+| tt, 1.98 V, 0 C | 5 | +0.56, +0.26 dB | 1.02 dB | 40.1 dB | 10.53, 96.8, 275.5 kHz | +0.57, +0.27, +1.23% | 0.2, 0.2, 3.2 |
+| tt, 1.98 V, 70 C | 5 | +0.38, +0.09 dB | 0.74 dB | 29.8 dB | 10.49, 98.4, 289.5 kHz | +0.75, +1.04, +2.90% | 1.3, 2.2, 4.1 |
+| ss, 1.62 V, 0 C | 5 | +0.67, +0.34 dB | 0.87 dB | 26.4 dB | 9.11, 84.0, 239.3 kHz | +0.38, +0.70, +1.73% | 1.1, 1.2, 2.2 |
+| ss, 1.62 V, 70 C | 5 | +0.42, +0.10 dB | 0.55 dB | 41.2 dB | 9.11, 85.8, 253.9 kHz | +0.86, +1.78, +4.67% | 0.2, 1.2, 3.1 |
+| ss, 1.98 V, 0 C | 5 | +0.70, +0.39 dB | 0.94 dB | 33.5 dB | 9.44, 86.7, 246.3 kHz | +0.86, +0.57, +1.56% | 0.2, 0.2, 2.2 |
+| ss, 1.98 V, 70 C | 5 | +0.41, +0.11 dB | 0.61 dB | 25.7 dB | 9.40, 88.1, 258.9 kHz | +0.90, +1.29, +3.24% | 1.3, 2.2, 4.1 |
+| ff, 1.62 V, 0 C | 5 | +0.23, -0.10 dB | 1.07 dB | 26.2 dB | 11.47, 105.6, 302.3 kHz | +0.09, +0.13, +1.86% | 0.1, 1.2, 2.2 |
+| ff, 1.62 V, 70 C | 5 | +0.28, -0.02 dB | 0.91 dB | 29.1 dB | 11.49, 107.8, 320.2 kHz | +0.21, +1.05, +3.58% | 0.2, 2.2, 4.1 |
+| ff, 1.98 V, 0 C | 5 | +0.27, -0.02 dB | 1.13 dB | 33.8 dB | 11.85, 109.0, 310.3 kHz | +0.20, +0.08, +0.85% | 0.2, 0.2, 3.2 |
+| ff, 1.98 V, 70 C | 5 | +0.25, -0.03 dB | 0.92 dB | 29.1 dB | 11.82, 110.7, 326.1 kHz | +0.33, +0.66, +2.47% | 0.3, 2.2, 4.1 |
 
-The test mode runs highest against f0 at code 31 and 70 C with 1.62 V: +4.05% with typical and +4.54% with slow
+The test mode runs highest against f0 at code 31 and 70 C with 1.62 V: +4.15% with typical and +4.67% with slow
 transistors. The oscillation does not pass the follower, so these figures are the test block's and the core's own,
 and the project's row osc_frequency_code31_slow_hot holds the slow case at every sign-off run.
 
@@ -41,7 +41,7 @@ and lengthened (the design failures, follower losing its regulation when hot). C
 code 10. The kit's skewed fs models (the nfet_01v8_lvt threshold higher and the pfet_01v8 threshold lower than
 typical) at 1.98 V and 70 C, a corner that no requirement names, give the least room of all. There the functions
 bench holds all five templates (high-pass -0.01 dB and band-stop -0.31 dB at 10 f0, all-pass ripple 0.50 dB) and
-the test mode reads +0.38% at code 10 and +2.98% at code 31 (`signoff sim benches/crossings.toml functions testmode
+the test mode reads +0.49% at code 10 and +3.09% at code 31 (`signoff sim benches/crossings.toml functions testmode
 testmode_code31 --corner fs_1v98_70c --samples 0`). A scratch run of the same deck with the former follower
 passed one template of five there.
 
@@ -53,6 +53,42 @@ As built, with the former follower in parentheses:
 | ss | 302 mV (134 mV) | 201 mV (53 mV) | 314 mV (158 mV) | 211 mV (70 mV) |
 | ff | 330 mV (228 mV) | 228 mV (148 mV) | 341 mV (263 mV) | 238 mV (181 mV) |
 | fs | | | | 135 mV (31 mV) |
+
+## Band-pass range at each crossing
+
+The dynamic_range bench was run once at each crossing of supply and temperature, at slow and cold and fast and hot
+with the other capacitance, at fast transistors with high capacitance at 0 C, and with the fs models at 1.98 V and
+70 C (`make range_crossings`, which runs `signoff sim benches/crossings.toml dynamic_range` at those corners, code 10,
+extracted core; the as-built column is from one `signoff sim` of that bench at those corners with the functions
+bench beside it, the former column from the same bench on the netlist before the change). Before the
+follower's band-pass bias (the design failures, band-pass range lost when cold) the same bench missed at four cold
+crossings; with it the range holds at every one. The least is 38.39 dB at ff, 1.98 V, 0 C with low capacitance,
+the corner that the row dynamic_range_fast_cold holds.
+
+| Crossing | Before | As built |
+|---|---|---|
+| tt, 1.62 V, 0 C | 38.40 dB | 39.66 dB |
+| tt, 1.62 V, 70 C | 42.13 dB | 41.87 dB |
+| tt, 1.98 V, 0 C | 37.92 dB | 39.35 dB |
+| tt, 1.98 V, 70 C | 42.29 dB | 42.09 dB |
+| ss, 1.62 V, 0 C, cap high | 39.25 dB | 40.60 dB |
+| ss, 1.62 V, 70 C, cap high | 42.54 dB | 42.25 dB |
+| ss, 1.98 V, 0 C, cap high | 38.70 dB | 40.19 dB |
+| ss, 1.98 V, 70 C, cap high | 42.85 dB | 42.63 dB |
+| ff, 1.62 V, 0 C, cap low | 37.52 dB | 38.67 dB |
+| ff, 1.62 V, 70 C, cap low | 41.65 dB | 41.44 dB |
+| ff, 1.98 V, 0 C, cap low | 37.05 dB | 38.39 dB |
+| ff, 1.98 V, 70 C, cap low | 41.69 dB | 41.57 dB |
+| ss, 1.62 V, 0 C, cap low | 37.57 dB | 38.81 dB |
+| ff, 1.98 V, 70 C, cap high | 42.89 dB | 42.67 dB |
+| ff, 1.98 V, 0 C, cap high | 38.81 dB | 40.22 dB |
+| fs, 1.98 V, 70 C | not run | 42.28 dB |
+
+The range is lowest at 0 C with fast transistors, where the core's own second harmonic is large and adds to the
+follower's. At 0 C the band-pass bias raises it by 1.1 to 1.5 dB; at 70 C it lowers it by 0.1 to 0.3 dB, because
+the smaller follower term no longer cancels as much of the core's. The noise moves by less than 0.01 nA rms between
+the two columns, so the change is in the 1%-THD input. The functions bench, run beside it, holds all five templates
+at each of these corners.
 
 ## Other crossings
 

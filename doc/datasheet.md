@@ -16,7 +16,7 @@ Every figure names its run. The Verilog-A model's figures are in their own secti
 | iin | current input | electrode current, held at vcm by the input follower (impedance under Input) |
 | vcm | voltage input | channel common mode, 0.55 V, loads only the follower amplifier's gate |
 | iref | current input | PTAT reference, 250 nA at 27 C, sunk by the DAC's diode at about 0.48 V |
-| code[4:0] | static digital | bias code, f0 is 96.6 kHz at code 10 at tt (tuning bench) |
+| code[4:0] | static digital | bias code, f0 is 96.5 kHz at code 10 at tt (tuning bench) |
 | fsel[2:0] | static digital | function select, table below |
 | test_en | static digital | test mode |
 | iout | current output | 5/6 Ib1 of bias plus Iout, into a diode-connected nfet_01v8 (W 2 um, L 1 um), 541 nA at code 10 at tt (under Output) |
@@ -66,50 +66,51 @@ close to code × 10 kHz at low codes and falls 9.7% below it at code 31, while Q
 
 | Code | Nominal (kHz) | f0 tt (kHz) | f0 ss_cold (kHz) | f0 ff_hot (kHz) | Q tt | Q ss_cold | Q ff_hot |
 |---|---|---|---|---|---|---|---|
-| 1 | 10 | 10.4 | 9.1 | 11.8 | 0.943 | 0.937 | 0.949 |
-| 2 | 20 | 20.4 | 18.0 | 23.3 | 0.946 | 0.937 | 0.960 |
-| 3 | 30 | 30.3 | 26.7 | 34.6 | 0.948 | 0.938 | 0.965 |
-| 5 | 50 | 49.8 | 43.6 | 56.8 | 0.952 | 0.940 | 0.971 |
-| 10 | 100 | 96.6 | 84.1 | 110.8 | 0.958 | 0.947 | 0.980 |
-| 15 | 150 | 141.8 | 122.8 | 163.4 | 0.964 | 0.953 | 0.985 |
-| 20 | 200 | 185.8 | 160.2 | 215.0 | 0.969 | 0.958 | 0.989 |
-| 25 | 250 | 228.9 | 196.8 | 266.0 | 0.973 | 0.961 | 0.991 |
-| 31 | 310 | 279.8 | 239.7 | 326.4 | 0.976 | 0.962 | 0.991 |
+| 1 | 10 | 10.3 | 9.1 | 11.8 | 0.942 | 0.937 | 0.949 |
+| 2 | 20 | 20.4 | 18.0 | 23.3 | 0.946 | 0.937 | 0.959 |
+| 3 | 30 | 30.3 | 26.6 | 34.6 | 0.948 | 0.938 | 0.964 |
+| 5 | 50 | 49.7 | 43.5 | 56.7 | 0.951 | 0.940 | 0.971 |
+| 10 | 100 | 96.5 | 84.0 | 110.7 | 0.958 | 0.947 | 0.979 |
+| 15 | 150 | 141.6 | 122.6 | 163.3 | 0.964 | 0.953 | 0.984 |
+| 20 | 200 | 185.6 | 160.0 | 214.8 | 0.969 | 0.958 | 0.988 |
+| 25 | 250 | 228.6 | 196.5 | 265.7 | 0.972 | 0.961 | 0.990 |
+| 31 | 310 | 279.4 | 239.3 | 326.1 | 0.975 | 0.962 | 0.990 |
 
 ![Band-pass f0 and Q against code at tt, ss_cold and ff_hot, extracted core (tuning bench, make datasheet)](datasheet_tuning.png)
 
 At code 10 and tt, f0 moves with temperature and supply as below (temperature bench, with iref scaled as PTAT from
-250 nA at 27 C, and the bandpass bench run with `--at vdd=1.62,1.8,1.98`). The span over temperature is 1.80%, within the 2% of the project's own row f0_temperature_drift. Over the supply
+250 nA at 27 C, and the bandpass bench run with `--at vdd=1.62,1.8,1.98`). The span over temperature is 1.82%, within the 2% of the project's own row f0_temperature_drift. Over the supply
 range f0 moves by 2.9%.
 
 | Condition | f0 (kHz) | Q |
 |---|---|---|
-| 0 C, 1.8 V, PTAT iref | 95.5 | 0.953 |
-| 27 C, 1.8 V, PTAT iref | 96.6 | 0.958 |
-| 70 C, 1.8 V, PTAT iref | 97.2 | 0.970 |
-| 27 C, 1.62 V | 95.2 | 0.969 |
-| 27 C, 1.8 V | 96.6 | 0.958 |
-| 27 C, 1.98 V | 98.0 | 0.948 |
+| 0 C, 1.8 V, PTAT iref | 95.4 | 0.953 |
+| 27 C, 1.8 V, PTAT iref | 96.5 | 0.958 |
+| 70 C, 1.8 V, PTAT iref | 97.1 | 0.969 |
+| 27 C, 1.62 V | 95.1 | 0.969 |
+| 27 C, 1.8 V | 96.5 | 0.958 |
+| 27 C, 1.98 V | 97.9 | 0.948 |
 
 ### Supply power
 
 Power is the average supply current times vdd from 50 to 100 us of a transient with test_en low (power_modes bench
 at tt, the power bench's method). It includes the reference current and the output bias that flows into the load
-diode. Power scales with the code, because every bias is a multiple of Ib.
+diode. Power scales with the code, because every bias is a multiple of Ib. Band-pass draws about as much as
+high-pass and all-pass, because its follower chain runs at 2 Ib with the current that ports 2 and 3 leave idle.
 
 | Function | fsel | Code 1 (uW) | Code 10 (uW) | Code 31 (uW) |
 |---|---|---|---|---|
-| low-pass | 000 | 2.56 | 21.66 | 66.09 |
-| band-pass | 001 | 2.55 | 21.68 | 66.17 |
-| high-pass | 010 | 2.80 | 24.04 | 73.40 |
-| band-stop | 011 | 2.68 | 22.85 | 69.75 |
-| all-pass | 100 | 2.79 | 24.06 | 73.48 |
+| low-pass | 000 | 2.56 | 21.67 | 66.12 |
+| band-pass | 001 | 2.80 | 24.00 | 73.29 |
+| high-pass | 010 | 2.80 | 24.05 | 73.45 |
+| band-stop | 011 | 2.68 | 22.86 | 69.79 |
+| all-pass | 100 | 2.79 | 24.07 | 73.54 |
 
 | Case | fsel | test_en | Power (uW) |
 |---|---|---|---|
-| mute, code 10 | 101 | 0 | 20.47 |
+| mute, code 10 | 101 | 0 | 20.48 |
 | code 0 | 001 | 0 | 0.46 |
-| test mode, code 10 | 001 | 1 | 26.29 |
+| test mode, code 10 | 001 | 1 | 26.28 |
 
 At code 0 the supply delivers 255 nA, of which 250 nA is the reference current. The test-mode figure is averaged
 over the same window, which opens 45 us after test_en rises.
@@ -121,12 +122,12 @@ falls roughly as 1/Ib with the code, because the follower's common gate and ampl
 
 | Frequency | Code 1 | Code 10 | Code 31 |
 |---|---|---|---|
-| 100 Hz | 4.84 kOhm, 17 deg | 477 Ohm, 3 deg | 165 Ohm, 1 deg |
-| 1 kHz | 12.3 kOhm, 25 deg | 554 Ohm, 23 deg | 169 Ohm, 10 deg |
-| 10 kHz | 15 kOhm, 4 deg | 1.58 kOhm, 23 deg | 356 Ohm, 37 deg |
-| 100 kHz | 15.8 kOhm, 14 deg | 1.81 kOhm, 4 deg | 644 Ohm, 8 deg |
-| 1 MHz | 34.5 kOhm, 20 deg | 2.06 kOhm, 22 deg | 659 Ohm, 12 deg |
-| 10 MHz | 38.7 kOhm, -12 deg | 6.37 kOhm, 45 deg | 1.35 kOhm, 36 deg |
+| 100 Hz | 4.75 kOhm, 17 deg | 466 Ohm, 3 deg | 162 Ohm, 1 deg |
+| 1 kHz | 12.1 kOhm, 25 deg | 542 Ohm, 23 deg | 166 Ohm, 10 deg |
+| 10 kHz | 14.7 kOhm, 4 deg | 1.55 kOhm, 23 deg | 348 Ohm, 37 deg |
+| 100 kHz | 15.4 kOhm, 13 deg | 1.78 kOhm, 4 deg | 631 Ohm, 8 deg |
+| 1 MHz | 35.2 kOhm, 22 deg | 1.98 kOhm, 21 deg | 646 Ohm, 11 deg |
+| 10 MHz | 38.7 kOhm, -12 deg | 6.14 kOhm, 42 deg | 1.29 kOhm, 42 deg |
 
 ![Magnitude and phase of the impedance at iin, codes 1, 10 and 31, tt, extracted core (input_impedance bench, make datasheet)](datasheet_input.png)
 
@@ -142,9 +143,9 @@ for band-pass at code 10 (output and compliance benches).
 
 | Corner | Bias (nA) | Diode level (V) | abs(Zout) at 1 kHz | abs(Zout) at 100 kHz | abs(Zout) at 1 MHz | Peak-gain change, 0.2 to 1.4 V (%) |
 |---|---|---|---|---|---|---|
-| tt | 541 | 0.589 | 49.5 MOhm | 10.5 MOhm | 686 kOhm | 0.79 |
-| ss_cold | 492 | 0.622 | 49 MOhm | 8.95 MOhm | 666 kOhm | 0.93 |
-| ff_hot | 619 | 0.549 | 48.4 MOhm | 11.1 MOhm | 683 kOhm | 0.59 |
+| tt | 541 | 0.589 | 49.5 MOhm | 10.4 MOhm | 686 kOhm | 0.80 |
+| ss_cold | 492 | 0.622 | 49 MOhm | 8.95 MOhm | 666 kOhm | 0.94 |
+| ff_hot | 619 | 0.549 | 48.4 MOhm | 11.1 MOhm | 683 kOhm | 0.60 |
 
 The bias current with iout held by a voltage source is below (output bench, dc sweep in 50 mV steps). It rises
 below 0.2 V. Less than about 0.2 V below vdd the output leaves saturation and the current falls steeply (at tt it is
@@ -166,15 +167,15 @@ distortion rises steeply above 0.8 Ib.
 
 | Amplitude (Ib peak) | THD (%) | HD2 (%) | HD3 (%) | abs(Iout/Iin) |
 |---|---|---|---|---|
-| 0.10 | 0.0191 | 0.0191 | 0.00128 | 1.0016 |
-| 0.20 | 0.0388 | 0.0384 | 0.00545 | 1.0015 |
-| 0.30 | 0.0599 | 0.0583 | 0.0136 | 1.0015 |
-| 0.45 | 0.0984 | 0.0905 | 0.0381 | 1.0013 |
-| 0.60 | 0.158 | 0.129 | 0.0893 | 1.0011 |
-| 0.80 | 0.337 | 0.215 | 0.246 | 1.0004 |
-| 0.90 | 1.19 | 0.607 | 0.681 | 0.9968 |
-| 1.00 | 5.49 | 3.06 | 3.15 | 0.9783 |
-| 1.20 | 11.7 | 8.38 | 6.82 | 0.9232 |
+| 0.10 | 0.019 | 0.019 | 0.00128 | 1.0016 |
+| 0.20 | 0.0385 | 0.0382 | 0.00545 | 1.0016 |
+| 0.30 | 0.0595 | 0.0579 | 0.0136 | 1.0015 |
+| 0.45 | 0.0977 | 0.0898 | 0.038 | 1.0014 |
+| 0.60 | 0.157 | 0.128 | 0.0891 | 1.0011 |
+| 0.80 | 0.334 | 0.212 | 0.244 | 1.0005 |
+| 0.90 | 1.11 | 0.571 | 0.651 | 0.9971 |
+| 1.00 | 5.39 | 2.99 | 3.09 | 0.9790 |
+| 1.20 | 11.6 | 8.3 | 6.79 | 0.9240 |
 
 ![Low-pass THD, HD2 and HD3 against amplitude, 10 kHz, code 10, tt, extracted core (distortion bench, make datasheet)](datasheet_distortion.png)
 
@@ -183,11 +184,11 @@ passband (`make function_distortion`, extracted core, the three corners):
 
 | Function | Tone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| low-pass | 10 kHz | 0.87 | 0.90 | 0.85 |
-| band-pass | 100 kHz | 0.68 | 0.64 | 0.74 |
-| high-pass | 300 kHz | 0.13 | 0.11 | 0.15 |
-| band-stop | 10 kHz | 0.84 | 0.77 | 0.85 |
-| all-pass | 100 kHz | 0.16 | 0.14 | 0.11 |
+| low-pass | 10 kHz | 0.87 | 0.90 | 0.86 |
+| band-pass | 100 kHz | 0.73 | 0.71 | 0.71 |
+| high-pass | 300 kHz | 0.13 | 0.12 | 0.15 |
+| band-stop | 10 kHz | 0.84 | 0.76 | 0.85 |
+| all-pass | 100 kHz | 0.16 | 0.15 | 0.11 |
 
 The high-pass and all-pass take port 3's current straight to the output, and port 3's delay gives a second
 harmonic that grows with the tone's frequency, so those functions reach 1% at 0.11 to 0.16 Ib. The band-stop at 10
@@ -204,12 +205,12 @@ alone gives 0.129 pA/rtHz at the input.
 
 | Frequency | Output (pA/rtHz) | abs(Iout/Iin) | Input-referred (pA/rtHz) |
 |---|---|---|---|
-| 1 kHz | 2.08 | 0.0111 | 187 |
+| 1 kHz | 2.08 | 0.0112 | 186 |
 | 10 kHz | 1.67 | 0.112 | 14.9 |
-| 30 kHz | 1.77 | 0.347 | 5.1 |
-| 100 kHz | 4.08 | 1.01 | 4.02 |
-| 300 kHz | 3.01 | 0.356 | 8.45 |
-| 1 MHz | 2.81 | 0.107 | 26.3 |
+| 30 kHz | 1.8 | 0.349 | 5.15 |
+| 100 kHz | 4.14 | 1.01 | 4.08 |
+| 300 kHz | 3.01 | 0.355 | 8.48 |
+| 1 MHz | 2.79 | 0.105 | 26.4 |
 
 ![Output and input-referred noise density, band-pass, code 10, tt, extracted core (noise bench, make datasheet)](datasheet_noise.png)
 
@@ -224,27 +225,27 @@ from the start, and f and z within 2 mV of theirs. Code 1, with the smallest bia
 
 | Corner | iout, code 1 (us) | iout, code 10 (us) | iout, code 31 (us) | Every node, every code (us) |
 |---|---|---|---|---|
-| tt | 788 | 119 | 72 | 788 |
-| ss_cold | 914 | 123 | 76 | 914 |
-| ff_hot | 737 | 151 | 79 | 737 |
+| tt | 779 | 237 | 65 | 779 |
+| ss_cold | 910 | 213 | 68 | 910 |
+| ff_hot | 725 | 149 | 77 | 725 |
 
 At power-up the output current swings far beyond its settled value before the bias settles. The peak of iout
 against its settled value, from the same runs (powerup bench, `signoff run`, extracted core):
 
 | Corner | Code 1 | Code 10 | Code 31 |
 |---|---|---|---|
-| tt | 1.93 uA, 35.6 times | 8.73 uA, 16.1 times | 15.2 uA, 9.1 times |
-| ss_cold | 1.80 uA, 36.7 times | 8.42 uA, 17.1 times | 13.9 uA, 9.1 times |
-| ff_hot | 1.79 uA, 28.9 times | 8.28 uA, 13.4 times | 14.4 uA, 7.5 times |
+| tt | 1.93 uA, 35.6 times | 8.41 uA, 15.5 times | 15.3 uA, 9.1 times |
+| ss_cold | 1.79 uA, 36.4 times | 8.18 uA, 16.6 times | 14.1 uA, 9.2 times |
+| ff_hot | 1.73 uA, 27.9 times | 8.33 uA, 13.5 times | 14.3 uA, 7.5 times |
 
 A next stage that would saturate on such a swing must ignore iout for the settling times above. The output is
 not held off inside the macro.
 
 ### Runs
 
-The 22 runs of `make datasheet` took 51.9 CPU minutes, with two simulations at a time on a shared machine. The
-longest are the test-mode transients (293 to 320 s each), testmode_quiet (348 s), the power-up transients (238 to
-253 s) and the distortion sweep (488 s). The CPU time of every run is at the end of build/datasheet/tables.md.
+The 22 runs of `make datasheet` took 38.0 CPU minutes, with two simulations at a time on a shared machine. The
+longest are the test-mode transients (235 to 305 s each), testmode_quiet (273 s), the power-up transients (142 to
+166 s) and the distortion sweep (324 s). The CPU time of every run is at the end of build/datasheet/tables.md.
 
 | Bench | Corners | Deck |
 |---|---|---|
@@ -277,21 +278,22 @@ testmode_code31 benches in `signoff run`, extracted core):
 
 | Code | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 1 | band-pass f0, oscillation | 10.36, 10.41 kHz | 9.12, 9.15 kHz | 11.84, 11.86 kHz |
-| 1 | difference | +0.53% | +0.32% | +0.23% |
-| 10 | band-pass f0, oscillation | 96.63, 97.20 kHz | 84.06, 84.56 kHz | 110.83, 111.45 kHz |
-| 10 | difference | +0.59% | +0.59% | +0.56% |
-| 31 | band-pass f0, oscillation | 279.8, 286.0 kHz | 239.7, 243.5 kHz | 326.4, 334.1 kHz |
-| 31 | difference | +2.23% | +1.58% | +2.36% |
-| 10 | start from test_en, periods | 0.17 | 1.14 | 2.17 |
-| 10 | counter code, against the comparator's 8 periods | 823, -0.03 counts | 946, -0.09 counts | 718, +0.17 counts |
+| 1 | band-pass f0, oscillation | 10.35, 10.41 kHz | 9.11, 9.15 kHz | 11.82, 11.86 kHz |
+| 1 | difference | +0.61% | +0.38% | +0.33% |
+| 10 | band-pass f0, oscillation | 96.53, 97.20 kHz | 83.97, 84.56 kHz | 110.71, 111.45 kHz |
+| 10 | difference | +0.70% | +0.70% | +0.66% |
+| 31 | band-pass f0, oscillation | 279.4, 286.0 kHz | 239.3, 243.5 kHz | 326.1, 334.2 kHz |
+| 31 | difference | +2.34% | +1.73% | +2.47% |
+| 10 | start from test_en, periods | 0.18 | 1.15 | 2.18 |
+| 10 | counter code, against the comparator's 8 periods | 823, -0.04 counts | 947, +0.93 counts | 718, +0.17 counts |
 | 10 | done after test_en | 747 us | 858 us | 653 us |
 
-Started from the test-mode operating point with a 1 nA kick, the oscillation takes 9.8 to 11.4 periods to settle
-(testmode_quiet). With 10 mismatch samples at code 10 and tt the difference is 0.11 to 1.86% (testmode_samples in
-`signoff run`). `make testmode_offset` repeats the code-10 samples at ss_cold and ff_hot, 0.09 to 1.54% and 0.08
-to 1.56%, and runs 10 samples at code 31 and ss_cold, +1.34 to +2.63%, mean +1.78% and sigma 0.43%. In the counter bench, done rises 2 to 3 clock cycles after the 73rd comparator rise (2.45, 2.54
-and 2.95 cycles in testmode_counter).
+Started from the test-mode operating point with a 1 nA kick, the oscillation takes 9.7 to 11.3 periods to settle
+(testmode_quiet). With 10 mismatch samples at code 10 and tt the difference is 0.17 to 1.36% (testmode_samples in
+`signoff run`). `make testmode_offset` (its three commands, run side by side) repeats the code-10 samples at ss_cold and
+ff_hot, 0.23 to 1.86% and 0.02 to 0.99%, and runs 10 samples at code 31 and ss_cold, +0.60 to +3.32%, mean +1.82%
+and sigma 0.70%. In the counter bench, done rises 2 to 4 clock cycles after the 73rd comparator rise (2.92, 3.07
+and 2.38 cycles in testmode_counter).
 
 A tester trims the bias code against f0 as follows:
 1. Hold test_en low at power-up, or for at least one clock cycle (100 ns) before the first measurement.
@@ -302,14 +304,14 @@ A tester trims the bias code against f0 as follows:
 4. Reject the part if timeout is set (no oscillation) or overflow is set (the frequency fell below 4.88 kHz during
    the measurement).
 5. The test-mode frequency is 80 MHz / count with range low, and 20 MHz / count with range high. Divide it by one
-   plus the difference of the table above at that code (+0.6% at code 10, +2% at code 31) to estimate f0.
+   plus the difference of the table above at that code (+0.7% at code 10, +2% at code 31) to estimate f0.
 6. f0 is not proportional to the code (at code 31 it is 7% under 3.1 times its code-10 value at tt). Measure at the
    estimated code and its neighbours, and keep the code whose corrected reading is nearest the target.
 7. Lower test_en between measurements and at the end. The counter clears at once and its clock stops, and the
    filter returns to the function that fsel selects.
 
 The error left after trim is half a code step (5% at code 10) plus the reading's error against f0, which the
-samples above put within 1.9% at code 10 and within 2.7% at code 31 and ss_cold, before the correction of
+samples above put within 1.9% at code 10 and within 3.4% at code 31 and ss_cold, before the correction of
 step 5.
 
 ## Counter
@@ -346,20 +348,20 @@ values set at time zero, and its recorded case replays the comparator edges of t
 run at tt. doc/counter.md gives its operation and cases.
 
 In filter mode the counter's clock stops at its gate. The gate's cells with the running 10 MHz clock draw 0.13 uW
-at tt (0.10 to 0.35 uW over the corners, clock_gate bench), so the filter-mode total at tt is 24.06 + 0.13 =
-24.19 uW against 25 uW. The clk pin presents about 12 fF, which costs the chip's clock driver 0.39 uW at 10 MHz.
+at tt (0.10 to 0.35 uW over the corners, clock_gate bench), so the filter-mode total at tt is 24.07 + 0.13 =
+24.20 uW against 25 uW. The clk pin presents about 12 fF, which costs the chip's clock driver 0.39 uW at 10 MHz.
 OpenROAD's estimate for the routed counter in test mode at 100 kHz is 49.9 uW (doc/counter.md).
 
 ## Behavioural model
 
 model/rakiq.va models the filter by its equations, with Rf, gm, the port and copy gains, the lags and the terminal
 parasitics taken at each corner from block runs (doc/model.md). Against the transistors the model's band-pass f0 is
-within 0.21%, 0.01% and 0.73% at tt, ss_cold and ff_hot (model bench in `signoff run`, row model_f0, 3%). The
-model's all-pass phase at f0 is 12.6, 10.8 and 13.3 deg from -180 deg, which misses the specification's 10 deg
+within 0.10%, 0.11% and 0.62% at tt, ss_cold and ff_hot (model bench in `signoff run`, row model_f0, 3%). The
+model's all-pass phase at f0 is 12.6, 10.8 and 13.2 deg from -180 deg, which misses the specification's 10 deg
 stretch row, as the transistors do (16.4 deg at tt on the netlist before the five-to-one loop). The model's records
 of THD and dynamic range against amplitude (`make model_records`, present netlist) and its long spectrum are in
-doc/model.md; they are figures of the model. The model's dynamic range is 40.1, 37.9 and 41.7 dB at tt, ss_cold
-and ff_hot, 0.8 and 1.4 dB under the transistors' dynamic_range bench at tt and ss_cold and equal to it at ff_hot.
+doc/model.md; they are figures of the model. The model's dynamic range is 40.7, 38.4 and 41.7 dB at tt, ss_cold
+and ff_hot, 0.5 and 2.2 dB under the transistors' dynamic_range bench at tt and ss_cold and 0.2 dB over it at ff_hot.
 
 ## Pin limits and layout
 

@@ -1,9 +1,10 @@
 # Band-pass dynamic range
 
 The specification's row asks for 38 dB at the 100 kHz code: the 1%-THD input amplitude at f0 against the output
-noise integrated from 1 kHz to 1 MHz. The `dynamic_range` bench runs `.noise` with a per-device listing, then six
-input amplitudes from 0.05 to 0.5 Ib at f0, and its post script interpolates the 1%-THD point. The row is not met.
-Each attempt below names the run that gave its figure, all on the schematic.
+noise integrated from 1 kHz to 1 MHz. The `dynamic_range` bench runs `.noise` with a per-device listing, then ten
+input amplitudes from 0.05 to 1.2 Ib at f0, and its post script interpolates the 1%-THD point. The row is met at the
+sign-off corners and at every crossing of supply and temperature (section Present circuit). The attempts below
+brought it there; each names the run that gave its figure, all on the schematic.
 
 | Attempt | Change | Result |
 |---|---|---|
@@ -36,7 +37,23 @@ zc copy and sensor (5.3%, 5.1% and 5.1%), then the loop's diodes and the followe
 Attempt 9, the second input follower, moved the 1%-THD input to 0.57 Ib at ss_cold, 0.71 Ib at tt and 0.76 Ib at
 ff_hot. The noise rose with it, from 2.19, 1.96 and 2.50 nA rms in attempt 8 to 2.86, 2.55 and 3.20 nA, because
 the smaller amplifier's pair and its 1/10 loads now carry about half of the output noise at ff_hot (per-device
-listing of the dynamic_range bench). The bench's amplitude list now runs to 1.2 Ib. In the sign-off run of the
-present circuit on the extracted core (`signoff run signoff/rakiq.toml`, the follower's tail at 1.95 Ib) the row is
-met: 40.9 dB at tt, 39.3 dB at ss_cold and 41.7 dB at ff_hot, with 2.98, 2.73 and 3.31 nA rms of noise and the
-1%-THD input at 0.46, 0.36 and 0.55 uA.
+listing of the dynamic_range bench). The bench's amplitude list now runs to 1.2 Ib. 
+
+## Present circuit
+
+The band-pass output's second harmonic is the sum of the core's own term and port 1's. The core's is least near
+30 C and changes sign there, while port 1's, a class-A copy's lag term, does not, so the two cancel when warm and
+add when cold. With fast transistors at 1.98 V and 0 C the range read 37.05 dB (the design failures, band-pass
+range lost when cold). In band-pass the follower's copy chain now runs at 2 Ib (the input follower, band-pass
+bias), which takes port 1's second harmonic at 0.5 Ib from 0.64% to 0.24% there.
+
+In the sign-off run of the present circuit on the extracted core (`signoff run signoff/rakiq.toml`) the row is met:
+41.3 dB at tt, 40.6 dB at ss_cold and 41.6 dB at ff_hot, with 2.98, 2.73 and 3.31 nA rms of noise and the 1%-THD
+input at 479, 414 and 541 nA (0.74, 0.70 and 0.73 Ib). The project's row dynamic_range_fast_cold reads 38.39 dB
+at ff, 1.98 V, 0 C with low capacitance, the least of every crossing (the corner crossings, band-pass range at
+each crossing).
+
+The follower's regulation amplifier is the largest noise source: at ff, 1.98 V, 0 C its loads and pair give 36%
+and 21% of the output noise power (per-device listing of the bench). Two 0.42/20 triode nfets under the loads took
+the output noise there from 3.10 to 2.81 nA rms in a scratch .noise run on a copy of the bench's deck; that change
+was not tried against the loop's margins and is not in the circuit.

@@ -337,3 +337,26 @@ room from a higher pfet threshold and left the tail source 54 mV at ss_cold, cod
 in the corner crossings, supply and temperature with each process, and in the input follower, results. The
 fixed-seed mismatch rows moved too, because the three added zero-sink units shift the draw of every device after
 them (Matching, measured terms).
+
+## Band-pass range lost when cold
+With fast transistors at 1.98 V, 0 C and low capacitance the dynamic_range bench gave 37.05 dB against 38 dB
+(`signoff sim benches/crossings.toml dynamic_range --corner ff_1v98_0c`), and typical transistors at 1.98 V, 0 C,
+fast ones at 1.62 V, 0 C and slow ones at 1.62 V, 0 C with low capacitance gave 37.92, 37.52 and 37.57 dB. At 0.5 Ib
+and f0 the output carried 0.95% of second harmonic, port 1's current into f 0.64%, and with port 1 made an exact
+copy of the pin current the core alone gave 0.52% there, 0.66% at ff_hot and 0.19% at tt. The two add when cold
+and cancel when warm: the core's term is least near 30 C, where its loop's follower slopes match, and changes sign
+there, so the sign-off corners, which pair fast transistors with 70 C, read 41.7 dB. The row dynamic_range_fast_cold now holds that corner.
+
+Port 1's second harmonic is dynamic: in the follower bench's deck it fell from 0.50% at 100 kHz to 0.052% at 10 kHz
+with no source. Each class-A copy carries Ib less the electrode current, and its gate line charges as dI over that
+current, so its second harmonic goes as the swing over the bias times the lag. Meters in the band-pass deck at
+ff, 1.98 V, 0 C put 0.52% of port 1's 0.64% at the pfet mirror's copy and 0.11% in the pin current. In band-pass, where port 1 is the only port on, the return source is now off and
+port 1's second pfet source on, so the pfet mirror, the nfet diode and port 1's copy all run at 2 Ib, paid by the
+current that ports 2 and 3 leave idle: band-pass draws 24.00 uW at tt, under the all-pass's 24.07 uW. Port 1's
+second harmonic fell to 0.24% and the output's to 0.72% at 0.5 Ib, and the bench gave 38.39 dB.
+
+Two cuts that held every function at the same bias were tried first, in scratch runs of the bench's deck with the
+follower edited: the return source halved with 0.5 Ib sunk at the nfet diode gave 37.79 dB for 0.5 Ib more in
+every function, and the whole 2 Ib through the pfet mirror with Ib sunk at the nfet diode gave 38.09 dB for Ib more,
+25.2 uW at tt. With port 1 an exact copy the range would be about 39.8 dB there, so the core's own term is what is
+left. Figures after the change are in the corner crossings, band-pass range at each crossing.

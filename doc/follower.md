@@ -7,7 +7,9 @@ the core. An nfet_01v8_lvt common gate of 2.75/0.3 carries 2 Ib from the input s
 capacitor sets the amplifier's gain to about 18 above 15 kHz, flat to a few MHz, so the source capacitance is the
 loop's dominant pole and the loop gain is 10.5 to 11.7 at 100 kHz. A series triode and 7 pF on iin damp the loop
 when no source capacitance is present. The pfet mirror feeds an nfet mirror with four copies, and each port pairs
-an nfet copy with a pfet source that cancels its bias. Port 3 carries a 1.4 pF delay on its cascode source, which
+an nfet copy with a pfet source that cancels its bias. In band-pass, where port 1 is the only port on, the return
+source is off and port 1's second pfet source on, so the pfet mirror, the nfet diode and port 1's copy carry 2 Ib
+less the electrode current (Band-pass bias). Port 3 carries a 1.4 pF delay on its cascode source, which
 matches the lag of the drawn core's sensors and keeps the all-pass within its ripple.
 
 The booster amplifier of the earlier plan was not built. Its nfet booster had no room under its source at ss_cold,
@@ -37,14 +39,15 @@ without a servo. A common gate at 6 Ib did not fit the power row (F4 of the same
 | 101 to 111 | mute | off | off | off |
 
 A disabled port has its copy's gate and its source's gate pulled to the rails, so neither the copy nor the source
-draws current.
+draws current. The return source and the second source of port 1 are switched the same way, from the decoded
+band-pass state (port 1 on, port 3 off) and the all-pass state.
 
 ## Devices
 
 | Group | Devices | Size (W/L, um) | Current at code 10 |
 |---|---|---|---|
 | bias | ibf diode, feed, input sink units | nfet_01v8_lvt 4/20 each | Ib, 0.5 Ib, 2 Ib |
-| bias | pfet diode; return, tail, port sources | pfet_01v8 15/5; 30/5, 58.5/5, 30/5 | 0.5 Ib; Ib, 1.95 Ib, Ib |
+| bias | pfet diode; return, tail, port sources | pfet_01v8 15/5; 30/5, 58.5/5, 30/5 | 0.5 Ib; Ib (none in band-pass), 1.95 Ib, Ib |
 | bias | cascode feed into an nfet_01v8 4/20 diode | pfet_01v8 3.75/5 | 0.125 Ib |
 | input | common gate, body on its source in a deep n-well | nfet_01v8_lvt 2.75/0.3 | 2 Ib |
 | input | damping triode, capacitor | nfet_01v8 3.75/0.6, MIM 60 by 60 (7 pF) | none |
@@ -52,12 +55,29 @@ draws current.
 | amplifier | load diode and copy | nfet_01v8_lvt 1/10 | 0.875 Ib, 0.95 Ib |
 | amplifier | zero diode; zero sink; reference sink | nfet_01v8_lvt 0.42/0.5; five 1.25/20 in series; 1.02/20 | 0.025 Ib; 0.1 Ib |
 | amplifier | zero capacitor | MIM 80 by 80 (12.8 pF) | none |
-| pfet mirror | diode and copy, low-voltage cascodes | pfet_01v8 60/0.5, cascodes 100/0.5 | Ib |
-| nfet mirror | diode and four copies, low-voltage cascodes | nfet_01v8_lvt 2/4, cascodes 40/1 | Ib each |
+| pfet mirror | diode and copy, low-voltage cascodes | pfet_01v8 60/0.5, cascodes 100/0.5 | Ib (2 Ib in band-pass) |
+| nfet mirror | diode and four copies, low-voltage cascodes | nfet_01v8_lvt 2/4, cascodes 40/1 | Ib each (diode and port 1 2 Ib in band-pass) |
 | port 3 | delay capacitor on the cascode source | MIM 26.3 by 26.3 (1.4 pF) | none |
 | logic | switches, inverters, gates | minimum static CMOS | none |
 
-The follower draws 8.7 Ib in high-pass and all-pass at code 10, without the DAC's Ib into its bias diode.
+The follower draws 8.7 Ib in high-pass, all-pass and band-pass at code 10, without the DAC's Ib into its bias
+diode.
+
+## Band-pass bias
+
+Each class-A copy carries its bias less the electrode current, and its gate line charges as dI over that current, so
+its second harmonic goes as the current swing over the bias times the copy's lag; it is a dynamic term, and in the
+follower bench's deck it falls from 0.50% at 100 kHz to 0.052% at 10 kHz with no source. The band-pass output adds
+port 1's term to the core's own, which is least near 30 C and changes sign there, so when cold the two add. In band-
+pass the chain therefore runs at 2 Ib: the return source is off, so the whole common-gate current passes the pfet
+mirror, and port 1's second source cancels the 2 Ib bias of its single copy. Ports 2 and 3 are off in band-pass, and
+their current pays for it: band-pass draws 24.00 uW at tt against the all-pass's 24.07 uW (power bench, extracted
+core). The pfet mirror's v_sg rises with its current, and the common gate keeps 87 mV of drain room at ss_cold, code
+31, in band-pass, against its v_dsat of 68 mV and 123 mV with the chain at Ib (scratch operating points on a copy of
+the dynamic_range bench's deck). At ff, 1.98 V, 0 C and 0.5 Ib, port 1's current into f carries 0.24% of second
+harmonic in band-pass against 0.64% with the chain at Ib, and the output 0.72% against 0.95% (scratch transients on
+a copy of the dynamic_range bench's deck, extracted core). The other functions keep the chain at Ib, which the power
+row requires, so the follower bench, which runs in high-pass, does not see it (Results).
 
 ## Drain room
 
@@ -92,9 +112,9 @@ capacitance gives the copy chain alone. Port 3 is the worst port in every row th
 | Largest gain error at 1 MHz | 0.36 dB | 0.40 dB | 0.28 dB | 0.5 dB | follower |
 | Copy chain and port 3's delay at 1 MHz, largest | 0.13 dB | 0.27 dB | 0.06 dB | 0.5 dB | follower |
 | Ports 1 and 2 second harmonic at 0.46 Ib, 50 pF | 0.59% | 0.60% | 0.54% | 0.4% | follower |
-| Port 3 second harmonic at 0.46 Ib, 50 pF | 1.70% | 1.82% | 1.50% | 0.4% | follower |
-| Ports 1 and 2 second harmonic, no source | 0.50% | 0.53% | 0.45% | 0.25% | follower |
-| Port 3 second harmonic, no source | 1.61% | 1.73% | 1.41% | 0.25% | follower |
+| Port 3 second harmonic at 0.46 Ib, 50 pF | 1.69% | 1.81% | 1.49% | 0.4% | follower |
+| Ports 1 and 2 second harmonic, no source | 0.50% | 0.52% | 0.45% | 0.25% | follower |
+| Port 3 second harmonic, no source | 1.60% | 1.72% | 1.40% | 0.25% | follower |
 | Loop gain at 100 kHz, 50 pF, code 10 | 11.1 | 10.5 | 11.7 | | loop |
 | Phase margin, 50 pF, codes 1, 10, 31 | 61.1 deg | 62.0 deg | 62.6 deg | 45 deg | loop |
 | Phase margin, no source, codes 1, 10, 31 | 55.4 deg | 63.5 deg | 48.8 deg | 45 deg | loop |
@@ -105,31 +125,31 @@ capacitance gives the copy chain alone. Port 3 is the worst port in every row th
 | All-pass ripple | 0.91 dB | 0.87 dB | 0.92 dB | 1.5 dB | functions |
 | High-pass and band-stop at 10 f0 | +0.49, +0.18 dB | +0.66, +0.34 dB | +0.25, -0.03 dB | within 1 dB | functions |
 | Band-stop notch depth | 40.4 dB | 35.9 dB | 29.1 dB | 30 dB, stretch | notch |
-| Filter power, worst function | 24.06 uW | | | 25 uW | power |
-| Band-pass dynamic range | 40.9 dB | 39.3 dB | 41.7 dB | 38 dB | dynamic_range |
-| Power-up settling | 788 us | 914 us | 737 us | 2000 us | powerup |
+| Filter power, worst function | 24.07 uW | | | 25 uW | power |
+| Band-pass dynamic range | 41.3 dB | 40.6 dB | 41.6 dB | 38 dB | dynamic_range |
+| Power-up settling | 779 us | 910 us | 725 us | 2000 us | powerup |
 
-The margins are the smallest over codes 1, 10 and 31. Against the follower before its common gate was put on its
-own source (`signoff sim` of the follower bench on the former netlist), the phase at 100 kHz fell at every corner (7.77, 8.34 and 7.34 deg
-before at tt, ss_cold and ff_hot), port 3's second harmonic with the source fell at every corner (1.73, 1.83 and
-1.51% before), and without the source it fell at tt and ss_cold and rose by 0.004% at ff_hot (1.61, 1.74 and 1.403%
-before). The largest gain error at 1 MHz rose at tt and ff_hot (0.22 and 0.05 dB before) and fell at ss_cold (0.45
-dB before).
+The margins are the smallest over codes 1, 10 and 31. The follower bench runs in high-pass, where the chain stays
+at Ib, so the band-pass bias does not reach these rows; against the same bench on the netlist before it (`signoff
+sim` of the follower bench at tt), port 3's phase at 100 kHz is 7.555 deg against 7.561 deg and its second harmonic
+1.695% and 1.600% against 1.702% and 1.607%, with the return source now switched at its source.
 
 ## Open points
 
 The phase at 100 kHz misses by 2.6 degrees on ports 1 and 2, and by 5.3 degrees on port 3 with its delay, at
 ss_cold. The division against the 50 pF source sets about 3.4 degrees of it (rin of 1.92 kOhm on the model card at
-ss_cold, from the same sign-off run), and the copy chain adds about 1.6 degrees (tau1 of 43.5 ns). A loop gain of 18
+ss_cold before the band-pass bias, when its block runs had the chain at Ib), and the copy chain adds about 1.6
+degrees (tau2 of 43.5 ns on the present card). A loop gain of 18
 needs about twice the product of the common gate's and the pair's transconductance, which the power row does not
 leave.
 
 The second harmonic of ports 1 and 2 comes mostly from the pfet mirror's gate line (0.31% of the 0.43% with no
-source, scratch transient on the pfet copy's current, tt). Running the whole 2 Ib through the pfet mirror brought
-the ports to 0.35% with the source and 0.28% without, met the functions at every corner, and drew 25.25 uW at tt
-(follower and power benches, schematic), so it was not kept. Port 3's delay capacitor sits on a node whose
-resistance is 1/gm of a class-A device, and it adds about 0.8% of second harmonic to port 3 per picofarad. Without
-it the all-pass ripple was 1.59 dB at tt against 1.5 dB (functions, schematic, before the final sizes).
+source, scratch transient on the pfet copy's current, tt). Running the whole 2 Ib through the pfet mirror in every
+function brought the ports to 0.35% with the source and 0.28% without, met the functions at every corner, and drew
+25.25 uW at tt (follower and power benches, schematic), so it is done only in band-pass (Band-pass bias). Port 3's
+delay capacitor sits on a node whose resistance is 1/gm of a class-A device, and it adds about 0.8% of second
+harmonic to port 3 per picofarad. Without it the all-pass ripple was 1.59 dB at tt against 1.5 dB (functions,
+schematic, before the final sizes).
 
 On the extracted core the delay is a compromise between two templates at ff_hot. The filtered path lags port 3 by
 7.5, 3.4 and 5.0 degrees at f0 at tt, ss_cold and ff_hot with 1 pF, so no single value matches every corner, and

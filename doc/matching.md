@@ -9,18 +9,18 @@ The matching bench (`make matching`) holds one filter, as the functions bench do
 | Term | Mean, 2/2 copies | Sigma, 2/2 copies | Mean, as built | Sigma, as built |
 |---|---|---|---|---|
 | m | -0.51% | 2.33% | 0.10% | 2.85% |
-| a1 | 1.68% | 5.45% | 0.13% | 2.90% |
-| a2 | -0.02% | 5.18% | -0.01% | 2.46% |
+| a1 | 1.68% | 5.45% | 0.13% | 2.89% |
+| a2 | -0.02% | 5.18% | -0.01% | 2.45% |
 | a3 | 1.01% | 5.23% | -0.49% | 3.15% |
 | a3 - a2 | 1.03% | 5.54% | -0.47% | 2.75% |
-| d | 1.96% | 4.98% | -0.28% | 2.43% |
-| kz | -1.48% | 0.79% | -1.94% | 0.94% |
-| kzc (c) | -1.69% | 0.74% | -1.81% | 0.82% |
-| kzc/kz | -0.21% | 0.86% | 0.13% | 0.87% |
-| e = a3 - a2 kzc/kz | 0.97% | 5.81% | -0.51% | 2.71% |
+| d | 1.96% | 4.98% | -0.28% | 2.42% |
+| kz | -1.48% | 0.79% | -1.65% | 0.88% |
+| kzc (c) | -1.69% | 0.74% | -1.58% | 0.81% |
+| kzc/kz | -0.21% | 0.86% | 0.08% | 0.75% |
+| e = a3 - a2 kzc/kz | 0.97% | 5.81% | -0.68% | 3.01% |
 | iin - vcm | 0.79 mV | 1.91 mV | -0.05 mV | 1.48 mV |
 
-The as-built columns are from `make matching` on the present netlist. The samples are drawn with fixed seeds in netlist order, so the three zero-sink units that the follower gained with its common gate on its own source moved the draw of every device after them. A sigma over 30 samples is known to about 13%, and m went from 2.33% to 2.85% with the new draws, although the pfet mirror did not change. The means of kz and kzc include the share of the stepped current that the transconductor's output takes in the core's own testbench, so only their sigmas carry into the budgets. The nominal run (no mismatch) gives every port term within 0.12% of zero. In the matching run of the 2/2 copies the high-pass at 1 kHz of the functions bench equals e within 0.003 in the samples compared (1, 2, 3, 7 and 20), which shows that both benches draw the same chip. With the earlier bench of five filters and 10 samples, the high-pass at f0/10 followed |-0.0101 + e| within 1 dB wherever |e| exceeded 1.5%, and the low-pass gain followed m + a2 + kzc/kz - 1 within 0.03 dB.
+The as-built columns are from `make matching` on the present netlist. The samples are drawn with fixed seeds in netlist order, so the three zero-sink units that the follower gained with its common gate on its own source moved the draw of every device after them, and the eleven switch and logic devices of its band-pass bias, which follow its port copies, moved the core's draws again (kz, kzc and e; the follower's terms are unchanged). A sigma over 30 samples is known to about 13%, and m went from 2.33% to 2.85% with the new draws, although the pfet mirror did not change. The means of kz and kzc include the share of the stepped current that the transconductor's output takes in the core's own testbench, so only their sigmas carry into the budgets. The nominal run (no mismatch) gives every port term within 0.12% of zero. In the matching run of the 2/2 copies the high-pass at 1 kHz of the functions bench equals e within 0.003 in the samples compared (1, 2, 3, 7 and 20), which shows that both benches draw the same chip. With the earlier bench of five filters and 10 samples, the high-pass at f0/10 followed |-0.0101 + e| within 1 dB wherever |e| exceeded 1.5%, and the low-pass gain followed m + a2 + kzc/kz - 1 within 0.03 dB.
 
 ## Budget
 
@@ -28,11 +28,11 @@ Every template is to hold at about 4 sigma at its worst corner. The windows belo
 
 | Template | Window | Error in terms | 3 sigma, 2/2 copies | 3 sigma, as built |
 |---|---|---|---|---|
-| High-pass at f0/10 | -30 dB or less | e = a3 - a2 kzc/kz | -7.0 dB | -17.4 dB |
-| High-pass at 10 f0 | within 1 dB | m + a3 | -1.54 to +2.14 dB | -1.04 to +1.92 dB |
-| Notch depth | 20 dB or more | a3 - a1 kzc at f0 | 6.6 dB | 5.5 dB |
-| All-pass ripple | within 1.5 dB | m + 2(d + c) - a3 at f0, m + a3 at f0/10 and 10 f0 | 2.86 dB | 1.87 dB |
-| Low-pass gain | within 1 dB | m + a2 + kzc/kz - 1 | -1.71 to +1.52 dB | -1.10 to +1.04 dB |
+| High-pass at f0/10 | -30 dB or less | e = a3 - a2 kzc/kz | -7.0 dB | -16.1 dB |
+| High-pass at 10 f0 | within 1 dB | m + a3 | -1.54 to +2.14 dB | -1.03 to +1.92 dB |
+| Notch depth | 20 dB or more | a3 - a1 kzc at f0 | 6.6 dB | 13.8 dB |
+| All-pass ripple | within 1.5 dB | m + 2(d + c) - a3 at f0, m + a3 at f0/10 and 10 f0 | 2.86 dB | 1.90 dB |
+| Low-pass gain | within 1 dB | m + a2 + kzc/kz - 1 | -1.71 to +1.52 dB | -1.0008 to +0.96 dB |
 | Band-stop at f0/10 and 10 f0 | within 1 dB | m + a3, m + a1 kzc | -1.85 to +1.83 dB | -1.37 to +1.60 dB |
 
 The zc copy's phase lead took the all-pass's nominal ripple from 1.16, 1.10 and 1.42 dB to 0.86, 0.90 and 0.89 dB at tt, ss_cold and ff_hot, which gives the all-pass most of its window for the copies' errors. With the follower's common gate on its own source it reads 0.91, 0.87 and 0.92 dB. The high-pass at f0/10 stays the worst template, because e is the difference of two unit copies.
@@ -58,9 +58,9 @@ Three enlargements of the follower's copies were run within the power row, each 
 
 The first row is the project's 30-sample run of its own rows. Attempt 2 drew 24.51 uW, all that the row leaves with 0.5 uW spare, and its all-pass reached 1.51 dB at ff_hot without mismatch, so the stronger inversion of attempt 1 does more for the copies than their current. Attempt 3 lengthens the mirror's line, which raises the port's second harmonic from 1.73 to 1.92% at tt and takes the range at ss_cold to 38.12 dB, while its better m shows only in the low-pass and band-stop passbands. Attempt 1 is kept. It meets every function without mismatch at tt, ss_cold and ff_hot (all-pass 1.16, 1.09 and 1.42 dB), with f0 and Q at ss_cold and ff_hot of 86.1 kHz, 0.999 and 113.4 kHz, 1.035.
 
-Attempt 1 was kept, with the amplifier pair and damping triode of the next section. With the core's zc lead, the test copy on the sensors' driven nodes and the follower's common gate on its own source added, the circuit as built passes all five templates in 5, 3 and 6 of 10 samples at tt, ss_cold and ff_hot (`signoff run`, functions bench, extracted core), against the 10 of 10 that the specification's mismatch row needs. The high-pass fails in 5, 7 and 3 samples (at f0/10 in 3, 3 and 3, at 10 f0 in 2, 4 and 0), the all-pass in 0, 1 and 1, and the band-pass in 0, 0 and 1. The high-pass at f0/10 is the worst template, at -17.4 dB at 3 sigma over 30 samples at tt against -30 dB, so the row stays open with this figure.
+Attempt 1 was kept, with the amplifier pair and damping triode of the next section. With the core's zc lead, the test copy on the sensors' driven nodes, the follower's common gate on its own source and its band-pass bias added, the circuit as built passes all five templates in 7, 5 and 9 of 10 samples at tt, ss_cold and ff_hot (`signoff run`, functions bench, extracted core), against the 10 of 10 that the specification's mismatch row needs. The high-pass fails in 3, 5 and 1 samples (at f0/10 in 1, 1 and 1, at 10 f0 in 2, 4 and 0) and the band-stop in 0, 0 and 1. The high-pass at f0/10 is the worst template, at -16.1 dB at 3 sigma over 30 samples at tt against -30 dB, so the row stays open with this figure.
 
-With the draws before the follower gained its three zero-sink units (Measured terms) the same rows read 7, 6 and 7 of 10. The former follower with three idle devices in the same places, which gives it the present draws, passes 6, 4 and 5 of 10 and reads -17.4 dB, +1.84 dB at 10 f0, 5.5 dB of notch and 1.80 dB of all-pass ripple at 3 sigma (`signoff sim signoff/rakiq.toml functions` on a scratch copy of the worktree, not kept), so most of the change in these figures comes from the draws. The follower's own share is the high-pass at 10 f0 at tt, 0.13 dB higher without mismatch (0.49 against 0.36 dB), and at ss_cold 4 samples fail there against 3.
+The samples are drawn in netlist order, and the follower sits before the core and the test block, so every device that the follower gains moves the draws after it. The band-pass bias added eleven devices to the follower's switches and logic; before them the same rows read 5, 3 and 6 of 10 and -17.4 dB, 5.5 dB of notch and 1.87 dB of all-pass ripple at 3 sigma. The follower as built with its band-pass switches held in the other functions' state, which keeps the present draws with the former bias, passes 7, 5 and 9 of 10 with the same failing samples and reads the same 3-sigma figures within 0.003 dB (`signoff sim signoff/rakiq.toml functions --samples 10` at the three corners and `--samples 30` at tt, on a scratch copy of the worktree, not kept), so the change in these figures comes from the draws. The band-pass bias reaches only the band-pass template, which fails in no sample.
 
 ## Sizes
 

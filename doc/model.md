@@ -94,28 +94,28 @@ is the drawn core's extraction, the other blocks schematics):
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| rf (kOhm) | 23.84 | 24.73 | 23.31 |
-| gm (uS) | 11.54 | 11.38 | 11.80 |
-| kz | 0.9815 | 0.9795 | 0.9825 |
-| kzc | 0.9818 | 0.9799 | 0.9829 |
+| rf (kOhm) | 23.82 | 24.71 | 23.29 |
+| gm (uS) | 11.54 | 11.38 | 11.79 |
+| kz | 0.9808 | 0.9789 | 0.9818 |
+| kzc | 0.9812 | 0.9793 | 0.9821 |
 | taux (ns) | 152.9 | 147.7 | 148.5 |
-| taug (ns) | 356.8 | 387.0 | 368.0 |
+| taug (ns) | 356.8 | 386.9 | 368.0 |
 | vq (mV) | 43.05 | 41.64 | 45.00 |
-| h2 (uA/V^2) | 4.52 | -33.52 | 56.41 |
-| q2 (pA s/V^2) | 38.37 | 43.61 | 38.01 |
-| vs, vo (mV) | 71.9, 50.4 | 66.3, 46.8 | 81.7, 56.7 |
-| cf (pF), gf (nS) | 2.707, 60.1 | 2.221, 19.3 | 2.346, 43.8 |
-| cz (pF), gz (nS) | -2.708, -0.158 | -2.921, 0.360 | -2.938, -0.624 |
-| czf (pF) | 7.239 | 7.941 | 7.008 |
+| h2 (uA/V^2) | 4.52 | -33.54 | 56.46 |
+| q2 (pA s/V^2) | 38.40 | 43.64 | 38.04 |
+| vs, vo (mV) | 71.9, 50.5 | 66.4, 46.8 | 81.7, 56.7 |
+| cf (pF), gf (nS) | 2.716, 63.5 | 2.229, 22.7 | 2.356, 45.8 |
+| cz (pF), gz (nS) | -2.708, -0.150 | -2.921, 0.341 | -2.936, -0.578 |
+| czf (pF) | 7.239 | 7.941 | 7.007 |
 | cout (pF), gout (nS) | 0.225, 20.83 | 0.233, 21.18 | 0.225, 21.12 |
 | c1, c2 (pF) | 60.41, 15.10 | 67.66, 16.91 | 53.53, 13.38 |
 | iout_dc (uA), vout_dc (V) | 0.541, 0.589 | 0.492, 0.622 | 0.619, 0.549 |
-| rin (kOhm), lin (mH) | 1.804, 0.219 | 1.916, 0.223 | 1.718, 0.216 |
-| a1, a1x, a2, a3 | 1.0002, 2.0005, 1.0001, 0.9990 | 1.0000, 2.0001, 1.0001, 0.9986 | 1.0004, 2.0008, 1.0001, 0.9994 |
-| tau1, tau1x, tau2, tau3 (ns) | 38.5, 50.0, 38.5, 116.1 | 43.5, 55.3, 43.5, 129.7 | 33.9, 45.1, 33.9, 103.0 |
+| rin (kOhm), lin (mH) | 1.771, 0.216 | 1.877, 0.219 | 1.695, 0.215 |
+| a1, a1x, a2, a3 | 1.0053, 2.0005, 1.0001, 0.9990 | 1.0053, 2.0001, 1.0001, 0.9986 | 1.0043, 2.0008, 1.0001, 0.9994 |
+| tau1, tau1x, tau2, tau3 (ns) | 29.2, 49.9, 38.5, 115.9 | 33.9, 55.3, 43.5, 129.5 | 26.2, 45.0, 33.9, 102.9 |
 | ibq (uA) | 0.650 | 0.592 | 0.743 |
-| noise pin, fstage, f, z, out (pA/rtHz) | 2.41, 0.91, 2.13, 0.55, 1.32 | 2.26, 0.84, 2.04, 0.56, 1.26 | 2.67, 1.02, 2.29, 0.51, 1.43 |
-| noise vin (nV/rtHz), flicker (pA at 1 Hz) | 68.1, 55.0 | 71.1, 48.7 | 64.8, 65.0 |
+| noise pin, fstage, f, z, out (pA/rtHz) | 2.63, 0.91, 2.14, 0.55, 1.32 | 2.48, 0.84, 2.05, 0.56, 1.26 | 2.91, 1.02, 2.29, 0.51, 1.43 |
+| noise vin (nV/rtHz), flicker (pA at 1 Hz) | 66.3, 55.0 | 69.3, 48.7 | 63.0, 65.0 |
 
 The copy gains and the transconductance agree with the polarity bench's dc step at the same corners
 (`signoff sim signoff/rakiq.toml polarity --corner X`, extracted core): z copy 0.982, 0.980, 0.983, zc copy 0.982,
@@ -134,14 +134,14 @@ model is older than model/rakiq.va.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| transistor f0 (kHz), Q | 96.63, 0.958 | 84.06, 0.947 | 110.83, 0.980 |
-| model f0 (kHz), Q | 96.43, 0.970 | 84.06, 0.968 | 110.03, 0.990 |
-| f0_error_pct (limit 3) | 0.21 | 0.01 | 0.73 |
-| model all-pass phase at f0 (deg) | -192.6 | -190.8 | -193.3 |
-| ap_phase_error_deg (stretch limit 10) | 12.6 | 10.8 | 13.3 |
-| output noise, 1 kHz to 1 MHz, model and transistors (nA rms) | 2.89, 2.98 | 2.62, 2.73 | 3.25, 3.31 |
-| noise fit, rms error of the density | 5.1% | 5.1% | 5.3% |
-| ngspice time of the bench, one thread | 106 s | 112 s | 89 s |
+| transistor f0 (kHz), Q | 96.53, 0.958 | 83.97, 0.947 | 110.71, 0.979 |
+| model f0 (kHz), Q | 96.43, 0.969 | 84.06, 0.967 | 110.02, 0.989 |
+| f0_error_pct (limit 3) | 0.10 | 0.11 | 0.62 |
+| model all-pass phase at f0 (deg) | -192.6 | -190.8 | -193.2 |
+| ap_phase_error_deg (stretch limit 10) | 12.6 | 10.8 | 13.2 |
+| output noise, 1 kHz to 1 MHz, model and transistors (nA rms) | 2.90, 2.98 | 2.63, 2.73 | 3.25, 3.31 |
+| noise fit, rms error of the density | 5.3% | 5.3% | 5.5% |
+| ngspice time of the bench, one thread | 64 s | 65 s | 58 s |
 
 These are from the same sign-off run (model against the transistor filter with the extracted core). The model_f0
 row is met at every corner.
@@ -163,35 +163,35 @@ section comes from the model.
 
 | Amplitude (Ib) | tt BP THD (%) | tt LP THD (%) | tt SNDR (dB) | ss_cold BP THD (%) | ss_cold LP THD (%) | ss_cold SNDR (dB) | ff_hot BP THD (%) | ff_hot LP THD (%) | ff_hot SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.05 | 0.058 | 0.010 | 18.0 | 0.092 | 0.011 | 17.9 | 0.043 | 0.011 | 18.3 |
-| 0.08 | 0.093 | 0.016 | 22.1 | 0.148 | 0.017 | 22.0 | 0.068 | 0.017 | 22.4 |
-| 0.12 | 0.140 | 0.025 | 25.6 | 0.222 | 0.026 | 25.5 | 0.102 | 0.026 | 25.9 |
-| 0.20 | 0.236 | 0.042 | 30.0 | 0.373 | 0.044 | 29.9 | 0.168 | 0.044 | 30.4 |
-| 0.35 | 0.430 | 0.077 | 34.7 | 0.670 | 0.081 | 34.2 | 0.282 | 0.081 | 35.1 |
-| 0.50 | 0.663 | 0.123 | 36.9 | 1.003 | 0.128 | 35.8 | 0.387 | 0.127 | 37.9 |
-| 0.70 | 1.171 | 0.242 | 36.6 | 1.608 | 0.255 | 34.7 | 0.702 | 0.244 | 39.1 |
-| 0.85 | 2.606 | 0.904 | 31.3 | 2.715 | 0.987 | 31.0 | 2.826 | 0.861 | 30.7 |
-| 1.00 | 9.063 | 3.700 | 20.8 | 8.168 | 4.396 | 21.7 | 10.163 | 2.964 | 19.8 |
-| 1.20 | 15.098 | 8.770 | 16.4 | 14.185 | 9.434 | 17.0 | 15.205 | 8.149 | 16.4 |
-| 1.50 | 17.809 | 15.357 | 15.0 | 19.734 | 15.928 | 14.1 | 14.996 | 14.834 | 16.5 |
-| 2.00 | 18.954 | 22.279 | 14.4 | 20.441 | 22.738 | 13.8 | 16.922 | 21.839 | 15.4 |
+| 0.05 | 0.051 | 0.010 | 18.0 | 0.086 | 0.011 | 17.9 | 0.045 | 0.011 | 18.3 |
+| 0.08 | 0.082 | 0.016 | 22.1 | 0.137 | 0.017 | 22.0 | 0.071 | 0.017 | 22.4 |
+| 0.12 | 0.123 | 0.025 | 25.6 | 0.206 | 0.026 | 25.5 | 0.106 | 0.026 | 25.9 |
+| 0.20 | 0.208 | 0.042 | 30.1 | 0.346 | 0.044 | 29.9 | 0.174 | 0.044 | 30.4 |
+| 0.35 | 0.377 | 0.077 | 34.7 | 0.620 | 0.081 | 34.3 | 0.290 | 0.081 | 35.1 |
+| 0.50 | 0.580 | 0.122 | 37.2 | 0.926 | 0.128 | 36.1 | 0.384 | 0.127 | 37.9 |
+| 0.70 | 1.042 | 0.242 | 37.2 | 1.485 | 0.256 | 35.2 | 0.649 | 0.244 | 39.3 |
+| 0.85 | 2.631 | 0.905 | 31.3 | 2.654 | 0.989 | 31.2 | 2.972 | 0.862 | 30.3 |
+| 1.00 | 9.837 | 3.700 | 20.1 | 8.891 | 4.397 | 21.0 | 10.825 | 2.964 | 19.3 |
+| 1.20 | 16.133 | 8.771 | 15.8 | 15.174 | 9.434 | 16.4 | 15.101 | 8.149 | 16.4 |
+| 1.50 | 17.498 | 15.357 | 15.1 | 19.416 | 15.928 | 14.2 | 14.766 | 14.834 | 16.6 |
+| 2.00 | 18.632 | 22.280 | 14.6 | 20.144 | 22.739 | 13.9 | 16.660 | 21.840 | 15.6 |
 
 Ib is 650, 591.5 and 743.1 nA at tt, ss_cold and ff_hot.
 
 | Corner | Model noise (nA rms) | Model 1%-THD input (nA peak) | Model dynamic range (dB) | Transistors, dynamic_range bench |
 |---|---|---|---|---|
-| tt | 2.89 | 414.5 (0.64 Ib) | 40.12 | 40.93 dB, 462 nA, 2.98 nA rms |
-| ss_cold | 2.62 | 294.9 (0.50 Ib) | 37.87 | 39.25 dB, 355 nA, 2.73 nA rms |
-| ff_hot | 3.25 | 546.5 (0.74 Ib) | 41.68 | 41.69 dB, 549 nA, 3.31 nA rms |
+| tt | 2.90 | 444.3 (0.68 Ib) | 40.74 | 41.26 dB, 479 nA, 2.98 nA rms |
+| ss_cold | 2.63 | 312.4 (0.53 Ib) | 38.39 | 40.60 dB, 414 nA, 2.73 nA rms |
+| ff_hot | 3.25 | 549.7 (0.74 Ib) | 41.74 | 41.57 dB, 541 nA, 3.31 nA rms |
 
 The last column is the dynamic_range bench of `signoff run signoff/rakiq.toml` in CI, on the transistors with the
 extracted core. These records and the table above were made again by `make model_records` on the present netlist;
-the long spectrum below was not. At ff_hot the model's 1%-THD input is within 0.4% of the transistors' and its
-dynamic range within 0.01 dB, but at tt and ss_cold its band-pass second harmonic is higher, so its 1%-THD input is
-10% and 17% lower and its dynamic range 0.8 and 1.4 dB lower than the transistors'. The gap is not the follower's
-present sizes: the same records on the netlist before its common gate went on its own source give 39.91, 37.70 and
-41.51 dB against the transistors' 40.62, 38.85 and 41.52 dB. It was not traced further, so the model's dynamic
-range is a lower bound at tt and ss_cold.
+the long spectrum below was not. At ff_hot the model's 1%-THD input is 1.6% above the transistors' and its
+dynamic range 0.17 dB above, but at tt and ss_cold its band-pass second harmonic is higher, so its 1%-THD input is
+7% and 25% lower and its dynamic range 0.5 and 2.2 dB lower than the transistors'. Before the follower's band-pass
+bias the model read 40.12, 37.87 and 41.68 dB against the transistors' 40.93, 39.25 and 41.69 dB, so the bias
+raised the transistors' range at ss_cold by 1.35 dB and the model's by 0.52 dB. The gap was not traced further,
+so the model's dynamic range is a lower bound at tt and ss_cold.
 
 `make model_spectrum` runs `python3 -m rakiq_meas.records spectrum` at tt (benches/model_spectrum.sp): the model's
 band-pass at its f0 with a 0.46 Ib tone, ten periods to settle and 256 coherent periods at 128 samples a period with

@@ -130,11 +130,12 @@ corners (mean +- 3 sigma), so the largest departure from 1 is 9.3% against 15%.
 
 `make q_budget` runs all three and writes the tables to build/qbudget/tables.md; the tables here were copied from
 that file. They were made with the core's five-to-one loop, before the core's sensors were drawn as the layout's
-7.5 um fingers and before the follower's common gate went on its own source. On the present netlist the runs
+7.5 um fingers, before the follower's common gate went on its own source and before its band-pass bias. On the
+present netlist the runs
 complete, but the script stops with "device rakiq_ccfta.xms is not in the netlists", because it names each sensor
 as one device, so the tables were not made again. The model bench of the present sign-off run gives the
-transistor Q as 0.958, 0.947 and 0.980 at tt, ss_cold and ff_hot, and its 30-sample Q lies between 0.907 and
-1.022 over the three corners at 3 sigma. tests/test_q_budget.py checks the script against the ideal Q formula and known mismatch cases.
+transistor Q as 0.958, 0.947 and 0.979 at tt, ss_cold and ff_hot, and its 30-sample Q lies between 0.910 and
+1.019 over the three corners at 3 sigma. tests/test_q_budget.py checks the script against the ideal Q formula and known mismatch cases.
 
 ## Not covered
 
