@@ -104,11 +104,13 @@ first row, are from a former follower (common gate 1.375/0.15, damping triode 1.
 `make crossings` with the input sizes before that (1/0.15 and 3/0.6). The core's column at slow and cold with low
 capacitance is from the core with its loop scaled five to one
 (`signoff sim benches/crossings.toml core --corner ss_cold_cap_low -j 1 --samples 0`); the core's other
-figures are from the former four-to-one loop. These crossings have not been rerun since; the grid above covers the
-same supplies and temperatures with the present circuit.
+figures are from the former four-to-one loop. These crossings have not been rerun since, except the follower bench at slow and cold with low capacitance
+(below); the grid above covers the same supplies and temperatures with the present circuit.
 
 One figure missed at these crossings with the former follower: at slow and cold with low capacitance its ports
-peaked 0.61 dB at 1 MHz against 0.5 dB. It is listed on signoff/pending as crossing_slow_cap_low_follower.
+peaked 0.61 dB at 1 MHz against 0.5 dB. The present follower still misses there, with 0.58 dB on port 3 and 0.55 dB
+on port 1 (`signoff sim benches/crossings.toml follower --corner ss_cold_cap_low`, high-pass, extracted core), and
+it is listed on signoff/pending as crossing_slow_cap_low_follower.
 
 ## Follower at 1 MHz
 

@@ -39,8 +39,9 @@ without a servo. A common gate at 6 Ib did not fit the power row (F4 of the same
 | 101 to 111 | mute | off | off | off |
 
 A disabled port has its copy's gate and its source's gate pulled to the rails, so neither the copy nor the source
-draws current. The return source and the second source of port 1 are switched the same way, from the decoded
-band-pass state (port 1 on, port 3 off) and the all-pass state.
+draws current. Port 1's second source is switched the same way, on in the all-pass and in the decoded band-pass
+state (port 1 on, port 3 off). The return source is switched at its source by a pfet in series from vdd, off in
+that band-pass state, so its gate stays on pbias with the port sources' gates.
 
 ## Devices
 
@@ -58,6 +59,7 @@ band-pass state (port 1 on, port 3 off) and the all-pass state.
 | pfet mirror | diode and copy, low-voltage cascodes | pfet_01v8 60/0.5, cascodes 100/0.5 | Ib (2 Ib in band-pass) |
 | nfet mirror | diode and four copies, low-voltage cascodes | nfet_01v8_lvt 2/4, cascodes 40/1 | Ib each (diode and port 1 2 Ib in band-pass) |
 | port 3 | delay capacitor on the cascode source | MIM 26.3 by 26.3 (1.4 pF) | none |
+| bias | return source's switch, in series at its source | pfet_01v8 20/0.15 | Ib (none in band-pass) |
 | logic | switches, inverters, gates | minimum static CMOS | none |
 
 The follower draws 8.7 Ib in high-pass, all-pass and band-pass at code 10, without the DAC's Ib into its bias
