@@ -50,6 +50,48 @@ def analyse_oscillation(time, voltage, vdd, t0, f0):
     )
 
 
+# the room is read over the end of the record, once the oscillation's amplitude has settled. its halves must agree
+# on z's extremes, or the amplitude is still moving and the room is not decided
+ROOM_SETTLED_MV = 1.0
+ROOM_MIN_POINTS = 200
+
+
+@dataclass
+class SwingRoom:
+    room_mv: float
+    above_mv: float
+    below_mv: float
+    swing_mv: float
+    centre_mv: float
+    drift_mv: float
+    comp_rises: int
+
+
+def swing_room(time, z, reference, comparator, vdd, t0, window_s):
+    # how far z's swing passes the comparator's reference on its nearer side; negative when z never reaches it
+    if vdd <= 0 or window_s <= 0:
+        raise MeasureError("vdd and the window must be positive")
+    start = time[-1] - window_s
+    if start <= t0:
+        raise MeasureError(f"the {window_s:.6g} s window reaches back past test enable at {t0:.6g} s")
+    inside = time >= start
+    if np.count_nonzero(inside) < ROOM_MIN_POINTS:
+        raise MeasureError(f"{np.count_nonzero(inside)} points in the window, need {ROOM_MIN_POINTS}")
+    z_in, reference_in, time_in = z[inside], reference[inside], time[inside]
+    level = reference_in.mean()
+    middle = start + window_s / 2
+    halves = [z_in[time_in < middle], z_in[time_in >= middle]]
+    drift = 1e3 * max(abs(halves[0].max() - halves[1].max()), abs(halves[0].min() - halves[1].min()))
+    if drift > ROOM_SETTLED_MV:
+        raise MeasureError(f"z's extremes move {drift:.3g} mV between the window's halves, more than "
+                           f"{ROOM_SETTLED_MV:g} mV, so its swing has not settled")
+    above, below = 1e3 * (z_in.max() - level), 1e3 * (level - z_in.min())
+    rises = rising_edges(time, comparator, vdd / 2)
+    return SwingRoom(room_mv=float(min(above, below)), above_mv=float(above), below_mv=float(below),
+                     swing_mv=float(above + below), centre_mv=float((above - below) / 2), drift_mv=float(drift),
+                     comp_rises=int(np.count_nonzero(rises >= start)))
+
+
 WAIT_PERIODS = 64
 COUNTED_PERIODS = 8
 FIRST_COUNT_CYCLES = 4096

@@ -8,7 +8,7 @@ import numpy as np
 from rakiq_meas.data import (MeasureError, read_currents, read_loop, read_params, read_response, read_rows,
                              read_table)
 from rakiq_meas.gate import check_gate
-from rakiq_meas.oscillation import analyse_oscillation, check_counter, rising_edges
+from rakiq_meas.oscillation import analyse_oscillation, check_counter, rising_edges, swing_room
 from rakiq_meas.settling import settle_time
 from rakiq_meas.response import (TEMPLATES, bandpass_peak, check_functions, count_working,
                                  notch_depth_db, notch_frequency_near)
@@ -150,6 +150,17 @@ def _oscillation(run):
 
 def testmode(run):
     return _oscillation(run)[0]
+
+
+def testmode_room(run):
+    # read from z's waveform alone, so a comparator that never toggles still gives its room
+    params = read_params(run / "params.txt")
+    time, (comparator, z, reference) = read_table(run / "tran_room.txt", 4)
+    room = swing_room(time, z, reference, comparator, params.positive("vdd"), params.number("t0"),
+                      params.positive("window_s"))
+    return [("room_mv", room.room_mv), ("above_mv", room.above_mv), ("below_mv", room.below_mv),
+            ("swing_mv", room.swing_mv), ("centre_mv", room.centre_mv), ("drift_mv", room.drift_mv),
+            ("comp_rises", room.comp_rises)]
 
 
 def testmode_counter(run):
@@ -373,7 +384,7 @@ def follower(run):
 BENCHES = {bench.__name__: bench for bench in
            (functions, span, bandpass, thd, dynamic_range, power, testmode, loop, notch,
             temperature, core, compliance, powerup, testmode_quiet, testmode_samples, testmode_counter,
-            follower, clock_gate, function_distortion)}
+            follower, clock_gate, function_distortion, testmode_room)}
 
 
 def format_value(value):

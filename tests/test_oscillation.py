@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from rakiq_meas.data import MeasureError
-from rakiq_meas.oscillation import analyse_oscillation, rising_edges
+from rakiq_meas.oscillation import analyse_oscillation, rising_edges, swing_room
 
 VDD = 1.8
 T0 = 10e-6
@@ -81,3 +81,43 @@ def test_wrong_threshold_finds_nothing():
 def test_enable_outside_record():
     with pytest.raises(MeasureError, match="outside"):
         analyse_oscillation(*square([10e-6] * 30), VDD, 1.0, F0)
+
+
+def room_record(centre=-0.004, amplitude=0.02, level=0.94, growth=0.0, periods=25, f=1e5):
+    # a sine on z about level + centre, and a comparator that follows z against the level
+    time = np.arange(0, (periods + 1) / f, 1 / (f * 400))
+    envelope = amplitude * (1 + growth * time * f)
+    z = level + centre + envelope * np.sin(2 * np.pi * f * time)
+    reference = np.full_like(time, level)
+    comparator = np.where(z > level, VDD, 0.0)
+    return time, z, reference, comparator
+
+
+def test_room_is_the_nearer_side():
+    time, z, reference, comparator = room_record()
+    room = swing_room(time, z, reference, comparator, VDD, T0, 10e-5)
+    assert room.room_mv == pytest.approx(16.0, abs=0.01)
+    assert room.above_mv == pytest.approx(16.0, abs=0.01)
+    assert room.below_mv == pytest.approx(24.0, abs=0.01)
+    assert room.swing_mv == pytest.approx(40.0, abs=0.01)
+    assert room.centre_mv == pytest.approx(-4.0, abs=0.01)
+    assert room.comp_rises == 10
+
+
+def test_room_is_negative_when_z_never_reaches_the_reference():
+    time, z, reference, comparator = room_record(centre=0.025)
+    room = swing_room(time, z, reference, comparator, VDD, T0, 10e-5)
+    assert room.room_mv == pytest.approx(-5.0, abs=0.01)
+    assert room.comp_rises == 0
+
+
+def test_room_refuses_a_growing_swing():
+    time, z, reference, comparator = room_record(growth=0.01)
+    with pytest.raises(MeasureError, match="not settled"):
+        swing_room(time, z, reference, comparator, VDD, T0, 10e-5)
+
+
+def test_room_window_must_follow_enable():
+    time, z, reference, comparator = room_record()
+    with pytest.raises(MeasureError, match="past test enable"):
+        swing_room(time, z, reference, comparator, VDD, T0, time[-1] - T0 / 2)

@@ -22,6 +22,7 @@ INPUTS = {
     "testmode": ("testmode", ["ac_bp.txt", "tran_test.txt", "params.txt"]),
     "testmode_samples": ("testmode", ["ac_bp.txt", "tran_test.txt", "params.txt"]),
     "testmode_counter": ("testmode_counter", ["tran_test.txt", "params.txt"]),
+    "testmode_room": ("testmode_room", ["tran_room.txt", "params.txt"]),
     "loop": ("loop", ["loop_light.txt", "loop_heavy.txt", "params.txt"]),
     "notch": ("functions", ["ac_bp.txt", "ac_bs.txt"]),
 }
@@ -137,6 +138,15 @@ def test_testmode(monkeypatch, capsys):
     assert figures["osc_hz"] == pytest.approx(1 / 10.2e-6, rel=1e-5)
     assert figures["start_periods"] == pytest.approx(6.31, rel=2e-3)
     assert figures["freq_error_pct"] == pytest.approx(1.9608, abs=0.01)
+
+
+def test_testmode_room(monkeypatch, capsys):
+    figures = passes("testmode_room", CASES / "testmode_room", monkeypatch, capsys)
+    assert figures["room_mv"] == pytest.approx(16.0, abs=0.05)
+    assert figures["above_mv"] == pytest.approx(16.0, abs=0.05)
+    assert figures["below_mv"] == pytest.approx(24.0, abs=0.05)
+    assert figures["centre_mv"] == pytest.approx(-4.0, abs=0.05)
+    assert figures["comp_rises"] == 10
 
 
 def test_testmode_counter(monkeypatch, capsys):

@@ -161,6 +161,15 @@ def testmode():
                                             "done_s 7.5675e-04"])
 
 
+    # z oscillates 20 mV about 4 mV under vz at 100 kHz for 20 periods after enable at 10 us, 60 points a period,
+    # and the comparator follows z against vz
+    directory = HERE / "testmode_room"
+    time = np.arange(0, 210e-6, 1 / 6e6)
+    z = 0.936 + 0.02 * np.sin(2 * math.pi * 1e5 * (time - 10e-6)) * (time > 10e-6)
+    vz = np.full_like(time, 0.94)
+    comparator = np.where(z > vz, 1.8, 0.0)
+    write_table(directory / "tran_room.txt", ["time", "v(comp)", "v(z)", "v(vz)"], [time, comparator, z, vz])
+    write_lines(directory / "params.txt", ["vdd 1.8", "t0 1e-05", "window_s 1e-04"])
 
 
 def two_pole_loop(frequency, dc_gain, pole1, pole2):
