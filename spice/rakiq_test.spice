@@ -46,8 +46,8 @@ xmoffsecond second test_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 * negative-damping copy
 * k (Ip2 - In2) is formed at node u with a 0.25 Ib offset, which is exact because the z integrator holds If at 0
 * at dc. the pfet diode floors it at 0 and the q branch takes away what passes 0.75 Ib, so after the offset is
-* removed at f the copy adds k If for small If and clips at -0.25 and +0.5 Ib, and the oscillation settles
-* before the pair saturates and pulls the frequency
+* removed at f by the centring servo's sink the copy adds k If for small If and clips near -0.25 and +0.5 Ib, and
+* the oscillation settles before the pair saturates and pulls the frequency
 * the copies use the sensors' own 7.5/5 finger and every tbn copy one 1/4 unit. the kit's narrow-width effect
 * gives a wide device 5 to 15% more current per um than a narrow one, so copies of another width miss their ratio
 * the nfet copies sit under a cascode because with their drains on u they ran 5% over their ratio
@@ -82,7 +82,40 @@ xmqsinkb q tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.
 xmqsinkc q tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmqd q q vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes what passes the ceiling
 xmqo f q vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmqd
-xmcancel f tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, removes the 0.25 Ib offset, an error only shifts f
+
+* centring servo
+* the sink that removes the copy's 0.25 Ib offset at f is set by a loop that holds comp high for half of each
+* period, so z's swing is centred on the comparator's own threshold. that takes up the offset's error, the core's
+* dc errors at f, which move z's centre by up to 17 mV at 1.98 V, and the comparator's own offset
+* a charge pump driven by comp integrates the duty cycle on vp, and a pfet pair turns vp into the sink. the pair
+* refers vp to vss through a 128-to-1 width ratio, so vp is preset to vss in filter mode, where it loads neither vz
+* nor f, starts with the sink near zero and settles 0.1 to 0.25 V up within about ten periods
+xmpn pbn tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 0.25 Ib for the pfet bias
+xmpd pbn pbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet bias diode, 4 um2 in weak inversion
+xmsta stail pbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three copies of xmpd, 0.75 Ib tail, so the sink spans 0 to 0.75 Ib
+xmstb stail pbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmstc stail pbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsa vss vp stail vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 128 times xmsb, so the pair balances with vp 5 n UT above vss, room for the pump's sink
+xmsb ns vss stail vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate at vss, the reference side, its current is the sink
+xmns ns ns vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink mirror, its ratio error is taken up by the loop
+xmnsink f ns vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmns, the sink at f
+* the pump's up and down currents come from two matched stacks of four xmpd copies, about Ib/16 each, the down one
+* through an nfet mirror. both run all the time and are switched at their drains, so neither has a mirror that
+* must turn on or off each half period. Ib/16 on one capacitor unit gives vp a 70 mV ripple and a ten-period start
+xmpua pua pbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up stack, four in series for a quarter of xmpd's current
+xmpub pub pbn pua vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpuc puc pbn pub vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpud pu pbn puc vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpma pma pbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ down stack, matches the up stack
+xmpmb pmb pbn pma vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpmc pmc pbn pmb vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpmd nd pbn pmc vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnd nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ down mirror diode, 4 um2
+xmnc dn nd vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmnd, drain at vp stays above 70 mV
+xmsu vp comp pu vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, charges vp while comp is low
+xmsd vp comp dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, discharges vp while comp is high
+xmpre vp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, vp at vss in filter mode
+xcs vp vss sky130_fd_pr__cap_mim_m3_1 w=43.3 l=43.3 $ one unit of the filter's capacitors, 3.78 pF
 
 * frequency correction
 * the copy reaches f through the sensors' delay, which acts as extra capacitance on f and pulls the oscillation
@@ -117,4 +150,11 @@ cw_swp swp vss 2f
 cw_kp kp vss 2f
 cw_ctail ctail vss 2f
 cw_cd cd vss 2f
+cw_pbn pbn vss 2f
+cw_stail stail vss 2f
+cw_ns ns vss 2f
+cw_nd nd vss 2f
+cw_pu pu vss 2f
+cw_dn dn vss 2f
+cw_vp vp vss 2f
 .ends rakiq_test
