@@ -53,11 +53,12 @@ crossings: setup layout
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$corner.$$bench || exit 1; \
 	done; done
 
-# the functions and the test mode at codes 1, 10 and 31 at each end of supply and temperature with tt, ss and ff
-# transistors (doc/crossings.md), about 80 CPU minutes and 11 minutes on 8 cores
+# the functions, the test mode at codes 1, 10 and 31 and z's room past vz at codes 1 and 31 at each end of supply and
+# temperature with tt, ss and ff transistors (doc/crossings.md)
 GRID := $(foreach process,tt ss ff,$(foreach supply,1v62 1v98,$(foreach temp,0c 70c,$(process)_$(supply)_$(temp))))
 grid: setup layout
 	signoff sim -j $(shell nproc) benches/crossings.toml functions testmode testmode_code1 testmode_code31 \
+	  testmode_room_code1 testmode_room_code31 \
 	  --corner $(subst $(space),$(comma),$(GRID)) --out build/grid
 
 # the band-pass dynamic range at every crossing of doc/crossings.md, about 80 CPU minutes
@@ -139,7 +140,7 @@ q_budget: setup layout model
 	signoff sim -j 2 signoff/rakiq.toml bandpass --corner tt --out $(QBUDGET)/bandpass_tt
 	$(PYTHON) -m rakiq_meas.q_budget $(QBUDGET) $(QBUDGET)/bandpass_tt $(QBUDGET)/tables.md
 
-# datasheet runs, outside CI: about 17 minutes with two simulations at a time. each run's cpu time goes to
+# datasheet runs, outside CI: about 65 CPU minutes, two simulations at a time. each run's cpu time goes to
 # build/datasheet/cpu, beside the run folders, because signoff empties its own folder first
 DATASHEET := build/datasheet
 DATASHEET_RUNS := testmode.tt testmode.ss_cold testmode.ff_hot powerup.tt powerup.ss_cold powerup.ff_hot \

@@ -90,6 +90,8 @@ xmqo f q vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 * a charge pump driven by comp integrates the duty cycle on vp, and a pfet pair turns vp into the sink. the pair
 * refers vp to vss through a 128-to-1 width ratio, so vp is preset to vss in filter mode, where it loads neither vz
 * nor f, starts with the sink near zero and settles 0.1 to 0.25 V up within about ten periods
+* in filter mode pbn is pulled up to vdd by its diode and every pfet here is off, so the sink at f carries only
+* what leaks into stail
 xmpn pbn tbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 0.25 Ib for the pfet bias
 xmpd pbn pbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet bias diode, 4 um2 in weak inversion
 xmsta stail pbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three copies of xmpd, 0.75 Ib tail, so the sink spans 0 to 0.75 Ib

@@ -22,11 +22,11 @@ counter reads as a 12-bit code (doc/counter.md). It runs from 1.62 to 1.98 V ove
 ## Results
 
 Every figure below comes from `signoff run` on signoff/rakiq.toml and signoff/rakiq_ccfta.toml (`make signoff`, part
-of `make test`) on the present netlists, a run of 26 minutes on 8 cores with other simulations on the machine. In that run the CCFTA core is the capacitance-only extraction of its drawn layout and the follower, DAC
+of `make test`) on the present netlists, a run of 45 minutes on 8 cores with other simulations on the machine. In that run the CCFTA core is the capacitance-only extraction of its drawn layout and the follower, DAC
 and test block are schematics, which is why signoff's table reads "on the schematic" for the whole-filter rows. The
 corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low). A range gives the
 smallest and largest value over the three corners, and the mismatch rows give mean ± 3 sigma of 30 fixed-seed
-samples (10 for the test-mode row). Every transfer figure is referred to the electrode source's Norton current. The
+samples (10 for the test-mode rows). Every transfer figure is referred to the electrode source's Norton current. The
 model rows compare the Verilog-A model with the transistors (doc/model.md). The counter rows come from Icarus and the
 OpenROAD flow, and the testmode_counter row from the counter co-simulated with the transistors; those three benches
 run at one corner or at every corner as the rows say. The datasheet is [doc/datasheet.md](doc/datasheet.md).
@@ -43,8 +43,8 @@ run at one corner or at every corner as the rows say. The datasheet is [doc/data
 | Low-pass THD, 10 kHz at 0.3 Ib | ≤ 1% | 0.039 to 0.075% | met |
 | Band-pass dynamic range | ≥ 38 dB | 40.60 to 41.57 dB | met |
 | Filter-mode power, tt | ≤ 25 uW | 24.07 uW | met |
-| Test-mode start from test enable | ≤ 50 periods | 0.18 to 2.18 | met |
-| Test-mode frequency against band-pass f0 | ≤ 5% | 0.66 to 0.70% | met |
+| Test-mode start from test enable | ≤ 50 periods | 0.97 to 3.07 | met |
+| Test-mode frequency against band-pass f0 | ≤ 5% | 0.79 to 1.63% | met |
 | Follower phase margin, 50 pF source, codes 1, 10, 31 | ≥ 45 deg | 61.1 to 62.6 deg | met |
 | Model against transistors on band-pass f0 | ≤ 3% | 0.10 to 0.62% | met |
 | Counter testbench failures (Icarus) | 0 | 0 | met |
@@ -52,26 +52,29 @@ run at one corner or at every corner as the rows say. The datasheet is [doc/data
 | Counter setup slack, slow and fast Liberty, 5% derate, routed | ≥ 0 ns | 39.642 ns | met |
 | Counter hold slack, same | ≥ 0 ns | 0.173 ns | met |
 | Counter routing violations after detailed route | 0 | 0 | met |
-| Band-stop notch depth (stretch) | ≥ 30 dB | 29.1 to 40.4 dB without mismatch, 13.8 dB at 3 sigma of 30 samples at tt | missed |
+| Band-stop notch depth (stretch) | ≥ 30 dB | 29.1 to 40.3 dB without mismatch, 13.8 dB at 3 sigma of 30 samples at tt | missed |
 | All-pass phase at f0 from the model (stretch) | ≤ 10 deg | 10.8 to 13.2 deg | missed |
 
 Rows of the project's own:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Counter's code against the comparator's 8 periods, counter and transistors in one run | ±1 count | -0.04 to 0.93 counts (codes 823, 947, 718) | met |
+| Counter's code against the comparator's 8 periods, counter and transistors in one run | ±1 count | -0.31 to 0.51 counts (codes 839, 960, 735) | met |
 | Gated clock pulses missing, extra or cut short, real-edged 10 MHz clock | 0 | 0 of 40 | met |
 | Counter clock gate and tree root, filter-mode supply power | ≤ 0.5 uW | 0.096 to 0.352 uW | met |
-| Power-up settling, codes 1, 10, 31 | ≤ 2000 us | 725 to 910 us | met |
+| Power-up settling, codes 1, 10, 31 | ≤ 2000 us | 729 to 910 us | met |
 | f0 span over 0 to 70 C, PTAT reference, tt | ≤ 2% | 1.82% | met |
 | Core-alone second harmonic at 0.46 Ib | ≤ 0.65% | 0.18 to 0.63% | met |
-| Test-mode start from a 1 nA kick | ≤ 50 periods | 9.7 to 11.3 | met |
-| Test-mode frequency at code 1 and at code 31 | ≤ 5% | 0.33 to 0.61%, 1.73 to 2.47% | met |
-| Test-mode frequency, 10 samples at tt | ≤ 5% | 0.17 to 1.36% | met |
+| Test-mode start from a 1 nA kick | ≤ 50 periods | 1.5 to 2.0 | met |
+| Test-mode frequency at code 1 and at code 31 | ≤ 5% | 1.08 to 2.17%, 0.20 to 0.54% | met |
+| Test-mode frequency, 10 samples at tt | ≤ 5% | 0.79 to 2.36% | met |
 | vcm pin signal per ampere, code 31, 300 kHz | ≤ 100 Ohm | 1.07 to 1.27 Ohm | met |
 | Peak-gain change, iout from 0.2 to 1.4 V | ≤ 2% | 0.60 to 0.94% | met |
 | Functions meeting their template, ss at 1.62 V, 70 C, cap high | 5 | 5 | met |
-| Test-mode frequency at code 31, ss at 1.62 V, 70 C, cap high | ≤ 5% | 4.67% | met |
+| Test-mode frequency at code 31, ss at 1.62 V, 70 C, cap high | ≤ 5% | 2.79% | met |
+| Room by which z's test-mode swing passes vz, codes 1 and 31, at 1.62 and 1.98 V | ≥ 13 mV | 24.9 to 28.7 mV, 28.4 to 39.2 mV | met |
+| Same room, 10 samples at code 31, ss_cold | ≥ 13 mV | 22.4 to 30.6 mV | met |
+| Test-mode comparator's input offset, mean ± 3 sigma of 30 samples at tt | ±13 mV | -12.71 to +12.09 mV | met |
 | Band-pass dynamic range, ff at 1.98 V, 0 C, cap low | ≥ 38 dB | 38.39 dB | met |
 | Flipped-follower sensor margin, codes 1, 10, 31 | ≥ 45 deg | 48.6 to 52.1 deg | met |
 | Least drain room in the core | ≥ 120 mV | 190 mV | met |

@@ -114,8 +114,8 @@ The power-up states are set by assigning the flip-flops and the gate latch at ti
 level, with seeds 5501 and 8803. The release flip-flops are set released, because a zero there would clear the
 rest as test_en low does.
 
-The recorded case tests/cases/counter/comp_edges.txt holds the comparator's 93 rising edges after test_en from
-the testmode_counter bench at tt with the extracted core (98.04 kHz mean), and it is made by `make edges`, which
+The recorded case tests/cases/counter/comp_edges.txt holds the comparator's 91 rising edges after test_en from
+the testmode_counter bench at tt with the extracted core (95.66 kHz mean), and it is made by `make edges`, which
 runs `signoff sim signoff/rakiq.toml testmode_counter --corner tt` and `python -m rakiq_meas.edges`. The
 testbench replays them from the record's test_en time and checks the code against the periods that the counter
 sees, within one count.
@@ -181,14 +181,14 @@ requires done within 1 to 4 clock cycles of the 73rd, and compares the code with
 rises in clock cycles (row testmode_counter, within one count). It fails when a rise lies within 3 clock cycles of
 the first sample, because the counter may or may not see it.
 
-Figures from `signoff sim signoff/rakiq.toml testmode_counter --corner C`, extracted core, 4.1 to 5.1 minutes of
-CPU a corner.
+Figures from the testmode_counter bench in `signoff run` (the command `signoff sim signoff/rakiq.toml
+testmode_counter --corner C` runs one corner), extracted core.
 
 | Corner | Code | From the comparator's periods | done after test_en | done after the 73rd rise |
 |---|---|---|---|---|
-| tt | 816 | 816.36 | 736.1 us | 2.59 cycles |
-| ss_cold | 941 | 940.73 | 848.5 us | 3.00 cycles |
-| ff_hot | 713 | 713.23 | 643.1 us | 2.11 cycles |
+| tt | 839 | 839.13 | 760.4 us | 2.48 cycles |
+| ss_cold | 960 | 960.31 | 868.6 us | 2.66 cycles |
+| ff_hot | 735 | 734.49 | 675.5 us | 2.63 cycles |
 
 The clock_gate bench runs a real-edged clock (1 ns edges through 1 kOhm) through the cells that the flow placed on
 clk and test_en, on the kit's transistors: test_en's input buffer, the gate's latch and AND, and the tree's root

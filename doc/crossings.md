@@ -8,29 +8,30 @@ ss_cold corner itself.
 
 ## Supply and temperature with each process
 
-`make grid` runs the functions bench and the test mode at codes 1, 10 and 31 at each end of the supply and
-temperature ranges with typical, slow and fast transistors (slow with high capacitance and resistance, fast with
-low, the PTAT reference at 227.5 nA at 0 C and 285.8 nA at 70 C). Every crossing holds all five templates, and the
-test mode is within 5% of band-pass f0 at every code. The figures are from one run of `make grid` on the present
-netlist.
+`make grid` runs the functions bench, the test mode at codes 1, 10 and 31 and the room by which z's test-mode
+swing passes vz at codes 1 and 31 at each end of the supply and temperature ranges with typical, slow and fast
+transistors (slow with high capacitance and resistance, fast with low, the PTAT reference at 227.5 nA at 0 C and
+285.8 nA at 70 C). Every crossing holds all five templates, the test mode is within 5% of band-pass f0 at every
+code, and the room is at least 24.9 mV against the comparator's 12.7 mV offset at 3 sigma. The figures are from one
+run of `make grid` on the present netlist.
 
-| Crossing | Functions | High-pass, band-stop at 10 f0 | All-pass ripple | Notch | Band-pass f0, codes 1, 10, 31 | Test mode against f0, codes 1, 10, 31 | Start, codes 1, 10, 31 (periods) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.62 V, 0 C | 5 | +0.52, +0.19 dB | 0.97 dB | 26.4 dB | 10.19, 93.9, 268.2 kHz | +0.19, +0.47, +2.19% | 1.1, 1.2, 2.2 |
-| tt, 1.62 V, 70 C | 5 | +0.40, +0.09 dB | 0.69 dB | 36.1 dB | 10.19, 95.9, 284.2 kHz | +0.67, +1.46, +4.15% | 0.2, 2.1, 3.1 |
-| tt, 1.98 V, 0 C | 5 | +0.56, +0.26 dB | 1.02 dB | 40.1 dB | 10.53, 96.8, 275.5 kHz | +0.57, +0.27, +1.23% | 0.2, 0.2, 3.2 |
-| tt, 1.98 V, 70 C | 5 | +0.38, +0.09 dB | 0.74 dB | 29.8 dB | 10.49, 98.4, 289.5 kHz | +0.75, +1.04, +2.90% | 1.3, 2.2, 4.1 |
-| ss, 1.62 V, 0 C | 5 | +0.67, +0.34 dB | 0.87 dB | 26.4 dB | 9.11, 84.0, 239.3 kHz | +0.38, +0.70, +1.73% | 1.1, 1.2, 2.2 |
-| ss, 1.62 V, 70 C | 5 | +0.42, +0.10 dB | 0.55 dB | 41.2 dB | 9.11, 85.8, 253.9 kHz | +0.86, +1.78, +4.67% | 0.2, 1.2, 3.1 |
-| ss, 1.98 V, 0 C | 5 | +0.70, +0.39 dB | 0.94 dB | 33.5 dB | 9.44, 86.7, 246.3 kHz | +0.86, +0.57, +1.56% | 0.2, 0.2, 2.2 |
-| ss, 1.98 V, 70 C | 5 | +0.41, +0.11 dB | 0.61 dB | 25.7 dB | 9.40, 88.1, 258.9 kHz | +0.90, +1.29, +3.24% | 1.3, 2.2, 4.1 |
-| ff, 1.62 V, 0 C | 5 | +0.23, -0.10 dB | 1.07 dB | 26.2 dB | 11.47, 105.6, 302.3 kHz | +0.09, +0.13, +1.86% | 0.1, 1.2, 2.2 |
-| ff, 1.62 V, 70 C | 5 | +0.28, -0.02 dB | 0.91 dB | 29.1 dB | 11.49, 107.8, 320.2 kHz | +0.21, +1.05, +3.58% | 0.2, 2.2, 4.1 |
-| ff, 1.98 V, 0 C | 5 | +0.27, -0.02 dB | 1.13 dB | 33.8 dB | 11.85, 109.0, 310.3 kHz | +0.20, +0.08, +0.85% | 0.2, 0.2, 3.2 |
-| ff, 1.98 V, 70 C | 5 | +0.25, -0.03 dB | 0.92 dB | 29.1 dB | 11.82, 110.7, 326.1 kHz | +0.33, +0.66, +2.47% | 0.3, 2.2, 4.1 |
+| Crossing | Functions | High-pass, band-stop at 10 f0 | All-pass ripple | Notch | Band-pass f0, codes 1, 10, 31 | Test mode against f0, codes 1, 10, 31 | Start, codes 1, 10, 31 (periods) | z's room past vz, codes 1, 31 |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.62 V, 0 C | 5 | +0.52, +0.19 dB | 0.97 dB | 26.4 dB | 10.19, 93.9, 268.2 kHz | -1.53, -1.18, +0.53% | 1.0, 1.0, 2.7 | 25.5, 30.6 mV |
+| tt, 1.62 V, 70 C | 5 | +0.40, +0.09 dB | 0.69 dB | 36.1 dB | 10.19, 95.9, 284.2 kHz | -1.15, -0.40, +2.19% | 1.0, 1.9, 4.5 | 32.3, 36.4 mV |
+| tt, 1.98 V, 0 C | 5 | +0.56, +0.26 dB | 1.02 dB | 40.1 dB | 10.53, 96.8, 275.5 kHz | -2.11, -1.81, -0.56% | 2.2, 2.2, 3.4 | 25.7, 30.0 mV |
+| tt, 1.98 V, 70 C | 5 | +0.38, +0.09 dB | 0.74 dB | 29.8 dB | 10.49, 98.4, 289.5 kHz | -1.78, -1.10, +0.92% | 2.2, 3.0, 4.7 | 31.9, 35.4 mV |
+| ss, 1.62 V, 0 C | 5 | +0.67, +0.34 dB | 0.87 dB | 26.4 dB | 9.11, 84.0, 239.3 kHz | -1.08, -0.79, +0.20% | 1.0, 1.0, 2.7 | 24.9, 29.3 mV |
+| ss, 1.62 V, 70 C | 5 | +0.42, +0.10 dB | 0.55 dB | 41.2 dB | 9.11, 85.8, 253.9 kHz | -0.72, +0.08, +2.79% | 0.9, 2.9, 4.5 | 31.0, 34.1 mV |
+| ss, 1.98 V, 0 C | 5 | +0.70, +0.39 dB | 0.94 dB | 33.5 dB | 9.44, 86.7, 246.3 kHz | -1.59, -1.32, -0.08% | 2.2, 2.2, 2.1 | 25.1, 28.4 mV |
+| ss, 1.98 V, 70 C | 5 | +0.41, +0.11 dB | 0.61 dB | 25.7 dB | 9.40, 88.1, 258.9 kHz | -1.39, -0.71, +1.37% | 1.1, 3.0, 4.6 | 30.1, 32.8 mV |
+| ff, 1.62 V, 0 C | 5 | +0.23, -0.10 dB | 1.07 dB | 26.2 dB | 11.47, 105.6, 302.3 kHz | -2.02, -1.67, +0.10% | 1.1, 1.0, 3.7 | 25.9, 31.7 mV |
+| ff, 1.62 V, 70 C | 5 | +0.28, -0.02 dB | 0.91 dB | 29.1 dB | 11.49, 107.8, 320.2 kHz | -1.63, -0.91, +1.56% | 1.1, 0.9, 4.6 | 28.5, 39.2 mV |
+| ff, 1.98 V, 0 C | 5 | +0.27, -0.02 dB | 1.13 dB | 33.8 dB | 11.85, 109.0, 310.3 kHz | -2.75, -2.34, -1.06% | 2.2, 2.2, 3.4 | 26.1, 32.0 mV |
+| ff, 1.98 V, 70 C | 5 | +0.25, -0.03 dB | 0.92 dB | 29.1 dB | 11.82, 110.7, 326.1 kHz | -2.17, -1.63, +0.39% | 2.2, 3.1, 4.4 | 26.3, 38.4 mV |
 
-The test mode runs highest against f0 at code 31 and 70 C with 1.62 V: +4.15% with typical and +4.67% with slow
-transistors. The oscillation does not pass the follower, so these figures are the test block's and the core's own,
+The test mode runs highest against f0 at code 31 and 70 C with 1.62 V, +2.79% with slow transistors, and lowest at
+code 1 with fast transistors at 1.98 V and 0 C, -2.75%. The oscillation does not pass the follower, so these figures are the test block's and the core's own,
 and the project's row osc_frequency_code31_slow_hot holds the slow case at every sign-off run.
 
 The follower's amplifier pair drains into the common gate's gate, so its drain room is the pair's v_sg less the
@@ -40,9 +41,10 @@ scripts not kept), for the follower as built and for the follower before its com
 and lengthened (the design failures, follower losing its regulation when hot). Codes 1 and 31 are within 4 mV of
 code 10. The kit's skewed fs models (the nfet_01v8_lvt threshold higher and the pfet_01v8 threshold lower than
 typical) at 1.98 V and 70 C, a corner that no requirement names, give the least room of all. There the functions
-bench holds all five templates (high-pass -0.01 dB and band-stop -0.31 dB at 10 f0, all-pass ripple 0.50 dB) and
-the test mode reads +0.49% at code 10 and +3.09% at code 31 (`signoff sim benches/crossings.toml functions testmode
-testmode_code31 --corner fs_1v98_70c --samples 0`). A scratch run of the same deck with the former follower
+bench holds all five templates (high-pass -0.01 dB and band-stop -0.31 dB at 10 f0, all-pass ripple 0.50 dB;
+`signoff sim benches/crossings.toml functions --corner fs_1v98_70c --samples 0`, run before the test block's
+centring servo) and the test mode reads -1.32% at code 10 and +1.09% at code 31 (`signoff sim benches/crossings.toml
+testmode testmode_code31 --corner fs_1v98_70c --samples 0`). A scratch run of the same deck with the former follower
 passed one template of five there.
 
 As built, with the former follower in parentheses:

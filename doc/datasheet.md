@@ -71,7 +71,7 @@ close to code × 10 kHz at low codes and falls 9.7% below it at code 31, while Q
 | 3 | 30 | 30.3 | 26.6 | 34.6 | 0.948 | 0.938 | 0.964 |
 | 5 | 50 | 49.7 | 43.5 | 56.7 | 0.951 | 0.940 | 0.971 |
 | 10 | 100 | 96.5 | 84.0 | 110.7 | 0.958 | 0.947 | 0.979 |
-| 15 | 150 | 141.6 | 122.6 | 163.3 | 0.964 | 0.953 | 0.984 |
+| 15 | 150 | 141.6 | 122.6 | 163.2 | 0.964 | 0.953 | 0.984 |
 | 20 | 200 | 185.6 | 160.0 | 214.8 | 0.969 | 0.958 | 0.988 |
 | 25 | 250 | 228.6 | 196.5 | 265.7 | 0.972 | 0.961 | 0.990 |
 | 31 | 310 | 279.4 | 239.3 | 326.1 | 0.975 | 0.962 | 0.990 |
@@ -110,7 +110,7 @@ high-pass and all-pass, because its follower chain runs at 2 Ib with the current
 |---|---|---|---|
 | mute, code 10 | 101 | 0 | 20.48 |
 | code 0 | 001 | 0 | 0.46 |
-| test mode, code 10 | 001 | 1 | 26.28 |
+| test mode, code 10 | 001 | 1 | 27.77 |
 
 At code 0 the supply delivers 255 nA, of which 250 nA is the reference current. The test-mode figure is averaged
 over the same window, which opens 45 us after test_en rises.
@@ -225,27 +225,27 @@ from the start, and f and z within 2 mV of theirs. Code 1, with the smallest bia
 
 | Corner | iout, code 1 (us) | iout, code 10 (us) | iout, code 31 (us) | Every node, every code (us) |
 |---|---|---|---|---|
-| tt | 779 | 237 | 65 | 779 |
-| ss_cold | 910 | 213 | 68 | 910 |
-| ff_hot | 725 | 149 | 77 | 725 |
+| tt | 773 | 188 | 65 | 773 |
+| ss_cold | 910 | 230 | 74 | 910 |
+| ff_hot | 729 | 168 | 73 | 729 |
 
 At power-up the output current swings far beyond its settled value before the bias settles. The peak of iout
 against its settled value, from the same runs (powerup bench, `signoff run`, extracted core):
 
 | Corner | Code 1 | Code 10 | Code 31 |
 |---|---|---|---|
-| tt | 1.93 uA, 35.6 times | 8.41 uA, 15.5 times | 15.3 uA, 9.1 times |
-| ss_cold | 1.79 uA, 36.4 times | 8.18 uA, 16.6 times | 14.1 uA, 9.2 times |
-| ff_hot | 1.73 uA, 27.9 times | 8.33 uA, 13.5 times | 14.3 uA, 7.5 times |
+| tt | 1.73 uA, 31.9 times | 8.63 uA, 16.0 times | 15.3 uA, 9.1 times |
+| ss_cold | 1.83 uA, 37.1 times | 8.40 uA, 17.1 times | 14.1 uA, 9.2 times |
+| ff_hot | 1.79 uA, 28.9 times | 7.97 uA, 12.9 times | 14.4 uA, 7.5 times |
 
 A next stage that would saturate on such a swing must ignore iout for the settling times above. The output is
 not held off inside the macro.
 
 ### Runs
 
-The 22 runs of `make datasheet` took 38.0 CPU minutes, with two simulations at a time on a shared machine. The
-longest are the test-mode transients (235 to 305 s each), testmode_quiet (273 s), the power-up transients (142 to
-166 s) and the distortion sweep (324 s). The CPU time of every run is at the end of build/datasheet/tables.md.
+The 22 runs of `make datasheet` took 64.8 CPU minutes, with two simulations at a time on a machine running other
+simulations. The longest are the test-mode transients (481 to 531 s each), testmode_quiet (417 s), the power-up
+transients (283 to 354 s) and the distortion sweep (402 s). The CPU time of every run is at the end of build/datasheet/tables.md.
 
 | Bench | Corners | Deck |
 |---|---|---|
@@ -273,27 +273,37 @@ band-pass f0. The comparator's output (comp) goes to the counter, whose clock ru
 The counter waits 64 comparator periods, then counts 10 MHz cycles over 8 periods. The test copy reads the core's
 sensor nodes ahead of their gates' phase lead (tsn_drain and tsp_drain), as the zc copy does.
 
-The oscillation runs slightly above band-pass f0 at every code and corner (testmode, testmode_code1 and
-testmode_code31 benches in `signoff run`, extracted core):
+The comparator compares z with vz. A centring servo in the test block sets the sink that removes the test
+copy's offset at f so that comp is high for half of each period, which centres z's swing on the comparator's own
+threshold whatever the dc errors at f and the comparator's offset. It starts from its filter-mode state with the
+sink near zero and settles within about ten periods (a scratch transient at code 31, ff_hot).
+
+The oscillation runs 0.8 to 2.2% below band-pass f0 at codes 1 and 10 and 0.2 to 0.5% above it at code 31
+(testmode, testmode_code1 and testmode_code31 benches in `signoff run`, extracted core). z's swing passes vz on its
+nearer side by the room in the table (testmode_room_code1 and testmode_room_code31, `signoff run`), against the
+comparator's input offset of -12.71 to +12.09 mV at 3 sigma (comparator bench, 30 samples at tt):
 
 | Code | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 1 | band-pass f0, oscillation | 10.35, 10.41 kHz | 9.11, 9.15 kHz | 11.82, 11.86 kHz |
-| 1 | difference | +0.61% | +0.38% | +0.33% |
-| 10 | band-pass f0, oscillation | 96.53, 97.20 kHz | 83.97, 84.56 kHz | 110.71, 111.45 kHz |
-| 10 | difference | +0.70% | +0.70% | +0.66% |
-| 31 | band-pass f0, oscillation | 279.4, 286.0 kHz | 239.3, 243.5 kHz | 326.1, 334.2 kHz |
-| 31 | difference | +2.34% | +1.73% | +2.47% |
-| 10 | start from test_en, periods | 0.18 | 1.15 | 2.18 |
-| 10 | counter code, against the comparator's 8 periods | 823, -0.04 counts | 947, +0.93 counts | 718, +0.17 counts |
-| 10 | done after test_en | 747 us | 858 us | 653 us |
+| 1 | band-pass f0, oscillation | 10.35, 10.18 kHz | 9.11, 9.01 kHz | 11.82, 11.57 kHz |
+| 1 | difference | -1.67% | -1.08% | -2.17% |
+| 1 | z's room past vz at 1.62 and 1.98 V | 28.5, 28.7 mV | 24.9, 25.1 mV | 28.5, 26.3 mV |
+| 10 | band-pass f0, oscillation | 96.53, 95.34 kHz | 83.97, 83.30 kHz | 110.71, 108.91 kHz |
+| 10 | difference | -1.23% | -0.79% | -1.63% |
+| 31 | band-pass f0, oscillation | 279.4, 280.9 kHz | 239.3, 239.8 kHz | 326.1, 327.4 kHz |
+| 31 | difference | +0.54% | +0.20% | +0.39% |
+| 31 | z's room past vz at 1.62 and 1.98 V | 32.9, 32.0 mV | 29.3, 28.4 mV | 39.2, 38.4 mV |
+| 10 | start from test_en, periods | 1.02 | 0.97 | 3.07 |
+| 10 | counter code, against the comparator's 8 periods | 839, -0.13 counts | 960, -0.31 counts | 735, +0.51 counts |
+| 10 | done after test_en | 760 us | 869 us | 675 us |
 
-Started from the test-mode operating point with a 1 nA kick, the oscillation takes 9.7 to 11.3 periods to settle
-(testmode_quiet). With 10 mismatch samples at code 10 and tt the difference is 0.17 to 1.36% (testmode_samples in
-`signoff run`). `make testmode_offset` (its three commands, run side by side) repeats the code-10 samples at ss_cold and
-ff_hot, 0.23 to 1.86% and 0.02 to 0.99%, and runs 10 samples at code 31 and ss_cold, +0.60 to +3.32%, mean +1.82%
-and sigma 0.70%. In the counter bench, done rises 2 to 4 clock cycles after the 73rd comparator rise (2.92, 3.07
-and 2.38 cycles in testmode_counter).
+Started from the test-mode operating point with a 1 nA kick, the oscillation takes 1.5 to 2.0 periods to settle
+(testmode_quiet). With 10 mismatch samples at code 10 and tt the difference is 0.79 to 2.36% (testmode_samples in
+`signoff run`), and with 10 samples at code 31 and ss_cold z's room is 22.4 to 30.6 mV (testmode_room_mismatch).
+`make testmode_offset`, which repeats the code-10 samples at ss_cold and ff_hot and runs 10 samples at code 31 and
+ss_cold, has not been run on the present test block. Scratch runs of the testmode_room_code1 deck with the same ten draws at code 1 gave 15.9 to 28.7 mV at
+ss, 1.98 V, 0 C and 16.5 to 35.6 mV at ff, 1.98 V, 70 C, cap high. In the counter bench, done rises 2 to 4 clock
+cycles after the 73rd comparator rise (2.48, 2.66 and 2.63 cycles in testmode_counter).
 
 A tester trims the bias code against f0 as follows:
 1. Hold test_en low at power-up, or for at least one clock cycle (100 ns) before the first measurement.
@@ -387,7 +397,7 @@ follower, DAC and test block are not drawn yet, so their area is not given.
 | Input follower | rakiq_follower | nfet common gate at 2 Ib on its own source in a deep n-well, with 1 Ib returned at its drain, regulated to vcm by a pfet pair at 1.95 Ib whose gain of about 18 is flat to a few MHz, low-voltage cascode mirrors (pfet then nfet, so no port inverts), unit and doubled copies cancelled by matched pfet sources, gate switches, static CMOS decoding, 7 pF on iin through a triode nfet that tracks Ib, 1.4 pF of delay on port 3 (doc/follower.md) |
 | CCFTA core | rakiq_ccfta | translinear loop of an nfet_01v8_lvt and a pfet_01v8 diode fed by ib1, the pfet diode's gate and drain at vss, scaled five to one (nfet diode five times its follower, pfet follower five times its diode) so f0 holds with the PTAT reference; followers to f sensed by an nfet diode and a flipped-follower pfet near vdd; cascoded z and zc copies; nfet_01v8_lvt multi-tanh doublet on z against vz into f; vz from a two-diode replica; 3 pF from z to f; drawn in common centroid (layout/rakiq_ccfta.tcl) |
 | Bias DAC | rakiq_dac | iref into four nfet units, 31 switched units in binary groups into one pfet diode, self-cascoded pfet quarter units for each output (ib1 6, ib2 7, ibf 6, ibt 6 switched by test_en, ibr 2, iob 5, against 6 in the diode) |
-| Test block | rakiq_test | a copy of k (Ip2 - In2), k = 1.5 from the sensors' own 7.5/5 fingers and cascoded, clipped near 0.25 Ib, back into f; a pair adding 0.3 Ib2 of gm in test mode only; a two-stage comparator with an inverter output |
+| Test block | rakiq_test | a copy of k (Ip2 - In2), k = 1.5 from the sensors' own 7.5/5 fingers and cascoded, clipped near 0.25 Ib, back into f; a centring servo, a charge pump driven by comp on one 3.78 pF unit and a pfet pair, that sets the sink removing the copy's offset so that comp is high for half of each period; a pair adding 0.3 Ib2 of gm in test mode only; a two-stage comparator with an inverter output |
 
 ## Design notes
 

@@ -360,3 +360,30 @@ follower edited: the return source halved with 0.5 Ib sunk at the nfet diode gav
 every function, and the whole 2 Ib through the pfet mirror with Ib sunk at the nfet diode gave 38.09 dB for Ib more,
 25.2 uW at tt. With port 1 an exact copy the range would be about 39.8 dB there, so the core's own term is what is
 left. Figures after the change are in the corner crossings, band-pass range at each crossing.
+
+## Comparator's room against its own offset
+At code 1 and 1.98 V z's test-mode swing passed vz by 12.9 to 13.4 mV on its nearer side at tt, ss_cold and ff_hot
+(testmode_room_code1), against a comparator whose input offset reaches 12.7 mV at 3 sigma (comparator bench, 30
+samples at tt), so a part with an unlucky comparator would not toggle and its counter would time out. The ten fixed
+samples at code 31 and ss_cold passed by 21.2 to 29.0 mV, and 30 more drawn with another seed by 15.8 to 29.2 mV
+(`signoff sim ... testmode_room_code31 --corner ss_cold --samples 30 --seed 2`). The swing was 37.6 to 51.2 mV
+peak to peak at code 1 and its centre 1.8 to 11.2 mV under vz. The core's dc errors at f already hold z up to
+17 mV under vz in filter mode (ff, 1.98 V, code 1), the copy's clipping at -0.25 and +0.5 Ib adds dc of its own,
+and the fixed 0.25 Ib cancel at f took up neither.
+
+The cancel is now set by the centring servo: a charge pump driven by comp integrates the duty cycle on one 3.78 pF
+unit, and a pfet pair referred to vss turns that voltage into the sink at f, so comp is high for half of each
+period and the swing is centred on the comparator's own threshold. The pump's ripple adds a little negative
+damping, which widened the swing by 13 to 35%. The least room is now 24.9 mV at code 1 and 28.4 mV at code 31, and
+22.4 to 30.6 mV in the ten samples; the test mode runs 0.79 to 1.63% from band-pass f0 at code 10, and 2.79% at code
+31 at ss, 1.62 V, 70 C, where it read 4.67% (sign-off run). The swing is now centred on the comparator's threshold
+rather than on vz, so the room against vz is the half swing less that sample's comparator offset, and the rows hold
+it against the 3-sigma offset besides: the comparator's own margin is the half swing.
+
+Tried first, in scratch runs of the room benches' decks with the test block edited: the same loop with an nfet
+pair against vz and its capacitor preset to vz in filter mode, which moved band-pass f0 by -0.6% in filter mode
+through the capacitor on vz; a 0.27 pF capacitor floating between the pump node and vz, which left the duty cycle
+at 0.45 because the down mirror turned off slowly and z 4 to 8 mV low; a 1 pF floating one, which rippled vz and
+put the code-1 oscillation 3.8% above f0; the pump node preset to vss against vz or against tbn, which took 40 to
+70 periods to settle; and a symmetric -0.5 and +0.5 Ib clip with no loop, which read 5.53% at code 31 at ss, 1.62 V,
+70 C.

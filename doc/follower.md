@@ -125,11 +125,11 @@ capacitance gives the copy chain alone. Port 3 is the worst port in every row th
 | iin against vcm, mean and 3 sigma of 30 samples | -4.49 to +4.39 mV | | | 5 mV | input_level |
 | Functions meeting their template | 5 | 5 | 5 | 5 | functions |
 | All-pass ripple | 0.91 dB | 0.87 dB | 0.92 dB | 1.5 dB | functions |
-| High-pass and band-stop at 10 f0 | +0.49, +0.18 dB | +0.66, +0.34 dB | +0.25, -0.03 dB | within 1 dB | functions |
-| Band-stop notch depth | 40.4 dB | 35.9 dB | 29.1 dB | 30 dB, stretch | notch |
+| High-pass and band-stop at 10 f0 | +0.49, +0.19 dB | +0.67, +0.34 dB | +0.25, -0.03 dB | within 1 dB | functions |
+| Band-stop notch depth | 40.3 dB | 35.9 dB | 29.1 dB | 30 dB, stretch | notch |
 | Filter power, worst function | 24.07 uW | | | 25 uW | power |
 | Band-pass dynamic range | 41.3 dB | 40.6 dB | 41.6 dB | 38 dB | dynamic_range |
-| Power-up settling | 779 us | 910 us | 725 us | 2000 us | powerup |
+| Power-up settling | 773 us | 910 us | 729 us | 2000 us | powerup |
 
 The margins are the smallest over codes 1, 10 and 31. The follower bench runs in high-pass, where the chain stays
 at Ib, so the band-pass bias does not reach these rows; against the same bench on the netlist before it (`signoff
