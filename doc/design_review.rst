@@ -588,7 +588,7 @@ Supply and temperature crossings
      - Band-pass runs the follower's copy chain at 2 Ib.
      - dynamic_range_fast_cold; dynamic_range at every crossing.
    * - X3
-     - Code 1 at 1.98 V: z's swing passed vz by 12.9 mV, under the comparator's 12.7 mV 3-sigma offset.
+     - Code 1 at 1.98 V: z's swing passed vz by 12.9 mV, barely over the comparator's 12.7 mV 3-sigma offset.
      - high
      - A duty-cycle servo sets the offset sink at f, centring z on the comparator's threshold.
      - testmode_room rows, comparator_offset_3sigma; 24.9 mV least.
