@@ -314,15 +314,16 @@ A tester trims the bias code against f0 as follows:
 4. Reject the part if timeout is set (no oscillation) or overflow is set (the frequency fell below 4.88 kHz during
    the measurement).
 5. The test-mode frequency is 80 MHz / count with range low, and 20 MHz / count with range high. Divide it by one
-   plus the difference of the table above at that code (+0.7% at code 10, +2% at code 31) to estimate f0.
+   plus the difference of the table above at that code (about -1.2% at code 10 and +0.5% at code 31, at tt) to
+   estimate f0.
 6. f0 is not proportional to the code (at code 31 it is 7% under 3.1 times its code-10 value at tt). Measure at the
    estimated code and its neighbours, and keep the code whose corrected reading is nearest the target.
 7. Lower test_en between measurements and at the end. The counter clears at once and its clock stops, and the
    filter returns to the function that fsel selects.
 
 The error left after trim is half a code step (5% at code 10) plus the reading's error against f0, which the
-samples above put within 1.9% at code 10 and within 3.4% at code 31 and ss_cold, before the correction of
-step 5.
+samples above put within 2.4% at code 10 and tt (10 samples), before the correction of step 5. No run of the
+present test block gives that error at code 31 with mismatch.
 
 ## Counter
 
