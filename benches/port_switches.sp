@@ -24,8 +24,8 @@ foreach k 0 1 2 3 4
     * a switch is on when its gate, the port's enable, is high
     let enable = v(x{$k}.xdut.xfilter.xfollower.on_{$port})
     if enable > v(vdd)/2
-      let vgs = @m.x{$k}.xdut.xfilter.xfollower.xgate_on_{$port}.msky130_fd_pr__nfet_01v8[vgs]
-      let vth = @m.x{$k}.xdut.xfilter.xfollower.xgate_on_{$port}.msky130_fd_pr__nfet_01v8[vth]
+      let vgs = @m.x{$k}.xdut.xfilter.xfollower.xgate_on_{$port}.msky130_fd_pr__nfet_01v8_lvt[vgs]
+      let vth = @m.x{$k}.xdut.xfilter.xfollower.xgate_on_{$port}.msky130_fd_pr__nfet_01v8_lvt[vth]
       let drive = 1000*(vgs - vth)
       echo "fsel$k $port: v_gs $&vgs V, v_th $&vth V, v_gs less v_th $&drive mV"
       let least_f = min(least_f, drive)

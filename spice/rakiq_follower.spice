@@ -100,12 +100,16 @@ xsource_p3 p3 pgate_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd
 xdelay_p3 mid_p3 vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3 $ 1.4 pF, all-pass ripple and notch depth
 
 * port switches
-* the switches and the select logic below are minimum-size static cmos
-xgate_on_p1 ndiode on_p1 ngate_p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* each gate switch passes the nfet mirror's gate line to a copy's gate, with its own gate at vdd. the line stands
+* highest at code 31 in band-pass, where the chain runs at 2 Ib: 0.735 V at ss, 1.62 V, 0 C, where a regular-vt
+* switch sits under its threshold with its body effect. an lvt switch's v_th falls as it lengthens (74 mV of drive
+* there at l 0.15, 177 mV at 0.35, 207 mV at 0.5), and its gate adds to the line's capacitance, which lags the
+* ports, so it is as short as holds 160 mV. the source switches, the off switches and the logic are minimum size
+xgate_on_p1 ndiode on_p1 ngate_p1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 177 mV over v_th at ss, 1.62 V, 0 C, code 31
 xgate_off_p1 ngate_p1 off_p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource_on_p1 pbias on_p1 pgate_p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource_off_p1 pgate_p1 on_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgate_on_extra ndiode on_extra ngate_extra vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_on_extra ndiode on_extra ngate_extra vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 177 mV over v_th at ss, 1.62 V, 0 C, code 31
 xgate_off_extra ngate_extra off_extra vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the second unit's source is on in all-pass with its copy, and in band-pass alone, where it cancels the 2 Ib bias
 * of port 1's single copy
@@ -114,11 +118,11 @@ xsource_off_extra pgate_extra source_extra_on vdd vdd sky130_fd_pr__pfet_01v8 w=
 * the return source is switched at its source, so its gate stays on pbias with the port sources': a switch on its
 * gate added 0.002 deg to port 3's phase at 100 kHz in high-pass. the switch's drop takes about 0.2% off its current
 xreturn_switch return_source narrow vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a small drop
-xgate_on_p2 ndiode on_p2 ngate_p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_on_p2 ndiode on_p2 ngate_p2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 177 mV over v_th at ss, 1.62 V, 0 C, code 31
 xgate_off_p2 ngate_p2 off_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource_on_p2 pbias on_p2 pgate_p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource_off_p2 pgate_p2 on_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgate_on_p3 ndiode on_p3 ngate_p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate_on_p3 ndiode on_p3 ngate_p3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 177 mV over v_th at ss, 1.62 V, 0 C, code 31
 xgate_off_p3 ngate_p3 off_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource_on_p3 pbias on_p3 pgate_p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsource_off_p3 pgate_p3 on_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
