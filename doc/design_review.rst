@@ -59,7 +59,7 @@ layout and the other blocks are schematics, unless a row says otherwise.
      - high
      - The second follower's amplifier runs at 1.95 Ib with loads of 1/10 in strong inversion.
      - dynamic_range bench per-device listing: the amplifier's pair and loads carry about half of the output
-       noise at ff_hot. The row is met, 40.60 dB at ss_cold (doc/dynamic_range.md).
+       noise at ff_hot. The row is met, 40.57 dB at ss_cold (doc/dynamic_range.md).
    * - R7
      - The loop's own noise is high-passed and flat above f0; unfiltered sources and nfet_01v8 flicker take the
        range to 37.7 dB.
@@ -361,9 +361,9 @@ named there, with the extracted core.
      - Port copies and their diode at nfet_01v8_lvt 2/4, a phase lead on the core's zc copy for the all-pass's
        nominal ripple, and the functions bench on one chip a sample. Three enlargements and a trim mode were
        worked (doc/matching.md). The trim mode did not hold its review (T1 to T10) and was not built.
-     - signoff run: functions_mismatch 7, 5 and 9 of 10 at tt, ss_cold and ff_hot, missed and on
-       signoff/pending; 30-sample rows at tt, mean and 3 sigma: high-pass at f0/10 -16.1 dB (-30 dB), notch 13.8
-       dB (20 dB), all-pass ripple 1.90 dB (1.5 dB), low-pass -1.0008 to +0.96 dB, band-stop -1.37 to +1.60 dB,
+     - signoff run: functions_mismatch 6, 4 and 7 of 10 at tt, ss_cold and ff_hot, missed and on
+       signoff/pending; 30-sample rows at tt, mean and 3 sigma: high-pass at f0/10 -16.3 dB (-30 dB), notch 13.9
+       dB (20 dB), all-pass ripple 1.89 dB (1.5 dB), low-pass -1.0047 to +0.98 dB, band-stop -1.37 to +1.60 dB,
        all on signoff/pending.
    * - D2
      - The follower's pair (pfet 32/0.5) gives iin 2.7 mV sigma about vcm, 8.1 mV at 3 sigma against 5 mV.
@@ -551,12 +551,12 @@ functions_mismatch stays on signoff/pending with its figure.
      - medium
      - Design the lower ripple first, and take each template's sigma from the samples directly.
      - signoff run: nominal ripple 0.87 to 0.92 dB; 3 sigma from the 30 samples directly (ap_ripple_3sigma,
-       1.90 dB)
+       1.89 dB)
    * - T9
      - 3 ns more lag costs 0.41 dB of dynamic range at ss_cold, not 0.16 dB.
      - low
      - Take the figure from the dynamic_range bench.
-     - signoff run: 40.60 dB at ss_cold with the 2/4 copies, the zc lead, the follower's 1.95 Ib tail and its
+     - signoff run: 40.57 dB at ss_cold with the 2/4 copies, the zc lead, the follower's 1.95 Ib tail and its
        band-pass bias
    * - T10
      - Enlarged copies need about 15 times the current at constant lag, not 76, and DEM at 10 MHz draws about
@@ -592,3 +592,8 @@ Supply and temperature crossings
      - high
      - A duty-cycle servo sets the offset sink at f, centring z on the comparator's threshold.
      - testmode_room rows, comparator_offset_3sigma; 24.9 mV least.
+   * - X4
+     - Code 31, band-pass, ss_cold: port 1's gate switch sat 96 mV under its threshold on the 2 Ib gate line.
+     - high
+     - Gate switches are nfet_01v8_lvt 0.42/0.35.
+     - port_switch_drive; 177 mV at ss_cold.

@@ -22,7 +22,7 @@ counter reads as a 12-bit code (doc/counter.md). It runs from 1.62 to 1.98 V ove
 ## Results
 
 Every figure below comes from `signoff run` on signoff/rakiq.toml and signoff/rakiq_ccfta.toml (`make signoff`, part
-of `make test`) on the present netlists, a run of 45 minutes on 8 cores with other simulations on the machine. In that run the CCFTA core is the capacitance-only extraction of its drawn layout and the follower, DAC
+of `make test`) on the present netlists, a run of 65 minutes on 8 cores with other simulations on the machine. In that run the CCFTA core is the capacitance-only extraction of its drawn layout and the follower, DAC
 and test block are schematics, which is why signoff's table reads "on the schematic" for the whole-filter rows. The
 corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, cap high) and ff_hot (1.98 V, 70 C, cap low). A range gives the
 smallest and largest value over the three corners, and the mismatch rows give mean ± 3 sigma of 30 fixed-seed
@@ -35,60 +35,61 @@ run at one corner or at every corner as the rows say. The datasheet is [doc/data
 |---|---|---|---|
 | Functions meeting their template, tt | 5 | 5 | met |
 | Functions meeting their template, every corner | 5 | 5 | met |
-| Functions meeting their template, 10 mismatch samples at each corner | 5 in every sample | 7, 5 and 9 of 10 samples at tt, ss_cold, ff_hot | missed |
+| Functions meeting their template, 10 mismatch samples at each corner | 5 in every sample | 6, 4 and 7 of 10 samples at tt, ss_cold, ff_hot | missed |
 | Band-pass f0 at code 1 | ≤ 20 kHz | 9.11 to 11.82 kHz | met |
-| Band-pass f0 at code 31 | ≥ 200 kHz | 239.3 to 326.2 kHz | met |
-| Band-pass f0 at code 10, with mismatch | 75 to 125 kHz | 80.3 to 115.7 kHz | met |
-| Band-pass Q at code 10, with mismatch | 0.85 to 1.15 | 0.910 to 1.019 | met |
+| Band-pass f0 at code 31 | ≥ 200 kHz | 239.4 to 326.2 kHz | met |
+| Band-pass f0 at code 10, with mismatch | 75 to 125 kHz | 80.8 to 115.0 kHz | met |
+| Band-pass Q at code 10, with mismatch | 0.85 to 1.15 | 0.906 to 1.018 | met |
 | Low-pass THD, 10 kHz at 0.3 Ib | ≤ 1% | 0.039 to 0.075% | met |
-| Band-pass dynamic range | ≥ 38 dB | 40.60 to 41.57 dB | met |
+| Band-pass dynamic range | ≥ 38 dB | 40.57 to 41.57 dB | met |
 | Filter-mode power, tt | ≤ 25 uW | 24.07 uW | met |
 | Test-mode start from test enable | ≤ 50 periods | 0.97 to 3.07 | met |
 | Test-mode frequency against band-pass f0 | ≤ 5% | 0.79 to 1.63% | met |
 | Follower phase margin, 50 pF source, codes 1, 10, 31 | ≥ 45 deg | 61.1 to 62.6 deg | met |
-| Model against transistors on band-pass f0 | ≤ 3% | 0.10 to 0.62% | met |
+| Model against transistors on band-pass f0 | ≤ 3% | 0.10 to 0.63% | met |
 | Counter testbench failures (Icarus) | 0 | 0 | met |
 | Counter testbench checks | ≥ 20 | 483 | met |
 | Counter setup slack, slow and fast Liberty, 5% derate, routed | ≥ 0 ns | 39.642 ns | met |
 | Counter hold slack, same | ≥ 0 ns | 0.173 ns | met |
 | Counter routing violations after detailed route | 0 | 0 | met |
-| Band-stop notch depth (stretch) | ≥ 30 dB | 29.1 to 40.3 dB without mismatch, 13.8 dB at 3 sigma of 30 samples at tt | missed |
+| Band-stop notch depth (stretch) | ≥ 30 dB | 29.1 to 40.3 dB without mismatch, 13.9 dB at 3 sigma of 30 samples at tt | missed |
 | All-pass phase at f0 from the model (stretch) | ≤ 10 deg | 10.8 to 13.2 deg | missed |
 
 Rows of the project's own:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Counter's code against the comparator's 8 periods, counter and transistors in one run | ±1 count | -0.31 to 0.51 counts (codes 839, 960, 735) | met |
+| Counter's code against the comparator's 8 periods, counter and transistors in one run | ±1 count | -0.32 to 0.50 counts (codes 839, 960, 735) | met |
 | Gated clock pulses missing, extra or cut short, real-edged 10 MHz clock | 0 | 0 of 40 | met |
 | Counter clock gate and tree root, filter-mode supply power | ≤ 0.5 uW | 0.096 to 0.352 uW | met |
-| Power-up settling, codes 1, 10, 31 | ≤ 2000 us | 729 to 910 us | met |
+| Power-up settling, codes 1, 10, 31 | ≤ 2000 us | 728 to 910 us | met |
 | f0 span over 0 to 70 C, PTAT reference, tt | ≤ 2% | 1.82% | met |
 | Core-alone second harmonic at 0.46 Ib | ≤ 0.65% | 0.18 to 0.63% | met |
-| Test-mode start from a 1 nA kick | ≤ 50 periods | 1.5 to 2.0 | met |
-| Test-mode frequency at code 1 and at code 31 | ≤ 5% | 1.08 to 2.17%, 0.20 to 0.54% | met |
-| Test-mode frequency, 10 samples at tt | ≤ 5% | 0.79 to 2.36% | met |
+| Test-mode start from a 1 nA kick | ≤ 50 periods | 1.5 to 2.1 | met |
+| Test-mode frequency at code 1 and at code 31 | ≤ 5% | 1.07 to 2.17%, 0.18 to 0.54% | met |
+| Test-mode frequency, 10 samples at tt | ≤ 5% | 0.25 to 2.32% | met |
 | vcm pin signal per ampere, code 31, 300 kHz | ≤ 100 Ohm | 1.07 to 1.27 Ohm | met |
 | Peak-gain change, iout from 0.2 to 1.4 V | ≤ 2% | 0.60 to 0.94% | met |
 | Functions meeting their template, ss at 1.62 V, 70 C, cap high | 5 | 5 | met |
-| Test-mode frequency at code 31, ss at 1.62 V, 70 C, cap high | ≤ 5% | 2.79% | met |
+| Test-mode frequency at code 31, ss at 1.62 V, 70 C, cap high | ≤ 5% | 2.77% | met |
 | Room by which z's test-mode swing passes vz, codes 1 and 31, at 1.62 and 1.98 V | ≥ 13 mV | 24.9 to 28.7 mV, 28.4 to 39.2 mV | met |
-| Same room, 10 samples at code 31, ss_cold | ≥ 13 mV | 22.4 to 30.6 mV | met |
+| Same room, 10 samples at code 31, ss_cold | ≥ 13 mV | 18.6 to 33.1 mV | met |
 | Test-mode comparator's input offset, mean ± 3 sigma of 30 samples at tt | ±13 mV | -12.71 to +12.09 mV | met |
 | Band-pass dynamic range, ff at 1.98 V, 0 C, cap low | ≥ 38 dB | 38.39 dB | met |
 | Flipped-follower sensor margin, codes 1, 10, 31 | ≥ 45 deg | 48.6 to 52.1 deg | met |
 | Least drain room in the core | ≥ 120 mV | 190 mV | met |
 | z and zc copy gains | 0.9 to 1.1 | 0.980 to 0.983 | met |
 | Transconductance z to f | 5 to 20 uS | 10.7 to 11.2 uS | met |
+| Port gate switches' v_gs over v_th, code 31, each function | ≥ 160 mV | 177 to 679 mV | met |
 | Follower phase at 100 kHz | ≤ 3 deg | 6.9 to 8.3 deg | missed |
 | Follower gain at 100 kHz, at 1 MHz, copy chain at 1 MHz | ≤ 0.3, 0.5, 0.5 dB | 0.16, 0.40, 0.27 dB at most | met |
-| Follower port second harmonic, 50 pF and no source | ≤ 0.4%, 0.25% | 1.81%, 1.72% at most (port 3) | missed |
+| Follower port second harmonic, 50 pF and no source | ≤ 0.4%, 0.25% | 1.81%, 1.73% at most (port 3) | missed |
 | Follower margin, no source and 100 pF | ≥ 45 deg | 48.8 deg, 70.1 deg at least | met |
 | iin against vcm | ±5 mV | -0.39 to 0.63 mV | met |
 | iin against vcm, mean and 3 sigma of 30 samples at tt | ±5 mV | -4.49 to 4.39 mV | met |
-| Low-pass gain, high-pass at f0/10 and at 10 f0, mean and 3 sigma of 30 samples at tt | ±1 dB, ≤ -30 dB, ±1 dB | -1.0008 to 0.96, -16.1, -1.03 to 1.92 dB | missed |
-| Notch depth, band-stop at f0/10 and at 10 f0, same | ≥ 20 dB, ±1 dB, ±1 dB | 13.8, -1.37 to 1.12, -1.32 to 1.60 dB | missed |
-| All-pass ripple, same | ≤ 1.5 dB | 1.90 dB | missed |
+| Low-pass gain, high-pass at f0/10 and at 10 f0, mean and 3 sigma of 30 samples at tt | ±1 dB, ≤ -30 dB, ±1 dB | -1.0047 to 0.98, -16.3, -1.04 to 1.93 dB | missed |
+| Notch depth, band-stop at f0/10 and at 10 f0, same | ≥ 20 dB, ±1 dB, ±1 dB | 13.9, -1.37 to 1.12, -1.33 to 1.60 dB | missed |
+| All-pass ripple, same | ≤ 1.5 dB | 1.89 dB | missed |
 | rakiq_ccfta alone (signoff/rakiq_ccfta.toml): DRC, LVS, Rf at code 10 | 0 errors, match, 20 to 35 kOhm | clean, match, 23.0 to 24.3 kOhm | met |
 
 The rows that are missed, and the stretch rows, are on signoff/pending with their analysis and attempts

@@ -13,7 +13,8 @@ swing passes vz at codes 1 and 31 at each end of the supply and temperature rang
 transistors (slow with high capacitance and resistance, fast with low, the PTAT reference at 227.5 nA at 0 C and
 285.8 nA at 70 C). Every crossing holds all five templates, the test mode is within 5% of band-pass f0 at every
 code, and the room is at least 24.9 mV against the comparator's 12.7 mV offset at 3 sigma. The figures are from one
-run of `make grid` on the present netlist.
+run of `make grid` on the netlist before the port gate switches became nfet_01v8_lvt devices (the design
+failures, port switch under its threshold); it was not run again.
 
 | Crossing | Functions | High-pass, band-stop at 10 f0 | All-pass ripple | Notch | Band-pass f0, codes 1, 10, 31 | Test mode against f0, codes 1, 10, 31 | Start, codes 1, 10, 31 (periods) | z's room past vz, codes 1, 31 |
 |---|---|---|---|---|---|---|---|---|
@@ -62,7 +63,8 @@ The dynamic_range bench was run once at each crossing of supply and temperature,
 with the other capacitance, at fast transistors with high capacitance at 0 C, and with the fs models at 1.98 V and
 70 C (`make range_crossings`, which runs `signoff sim benches/crossings.toml dynamic_range` at those corners, code 10,
 extracted core; the as-built column is from one `signoff sim` of that bench at those corners with the functions
-bench beside it, the former column from the same bench on the netlist before the change). Before the
+bench beside it, on the netlist before the port gate switches became lvt devices, and the former column from the
+same bench on the netlist before the band-pass bias; neither was run again). Before the
 follower's band-pass bias (the design failures, band-pass range lost when cold) the same bench missed at four cold
 crossings; with it the range holds at every one. The least is 38.39 dB at ff, 1.98 V, 0 C with low capacitance,
 the corner that the row dynamic_range_fast_cold holds.
@@ -107,11 +109,13 @@ first row, are from a former follower (common gate 1.375/0.15, damping triode 1.
 capacitance is from the core with its loop scaled five to one
 (`signoff sim benches/crossings.toml core --corner ss_cold_cap_low -j 1 --samples 0`); the core's other
 figures are from the former four-to-one loop. These crossings have not been rerun since, except the follower bench at slow and cold with low capacitance
-(below); the grid above covers the same supplies and temperatures with the present circuit.
+(below); the grid above covers the same supplies and temperatures with the circuit before its port gate switches
+became lvt devices.
 
 One figure missed at these crossings with the former follower: at slow and cold with low capacitance its ports
 peaked 0.61 dB at 1 MHz against 0.5 dB. The present follower still misses there, with 0.58 dB on port 3 and 0.55 dB
-on port 1 (`signoff sim benches/crossings.toml follower --corner ss_cold_cap_low`, high-pass, extracted core), and
+on port 1 (`signoff sim benches/crossings.toml follower --corner ss_cold_cap_low`, high-pass, extracted core, run
+with the lvt port gate switches), and
 it is listed on signoff/pending as crossing_slow_cap_low_follower.
 
 ## Follower at 1 MHz

@@ -74,7 +74,7 @@ close to code × 10 kHz at low codes and falls 9.7% below it at code 31, while Q
 | 15 | 150 | 141.6 | 122.6 | 163.2 | 0.964 | 0.953 | 0.984 |
 | 20 | 200 | 185.6 | 160.0 | 214.8 | 0.969 | 0.958 | 0.988 |
 | 25 | 250 | 228.6 | 196.5 | 265.7 | 0.972 | 0.961 | 0.990 |
-| 31 | 310 | 279.4 | 239.3 | 326.1 | 0.975 | 0.962 | 0.990 |
+| 31 | 310 | 279.4 | 239.4 | 326.1 | 0.975 | 0.962 | 0.990 |
 
 ![Band-pass f0 and Q against code at tt, ss_cold and ff_hot, extracted core (tuning bench, make datasheet)](datasheet_tuning.png)
 
@@ -168,7 +168,7 @@ distortion rises steeply above 0.8 Ib.
 | Amplitude (Ib peak) | THD (%) | HD2 (%) | HD3 (%) | abs(Iout/Iin) |
 |---|---|---|---|---|
 | 0.10 | 0.019 | 0.019 | 0.00128 | 1.0016 |
-| 0.20 | 0.0385 | 0.0382 | 0.00545 | 1.0016 |
+| 0.20 | 0.0386 | 0.0382 | 0.00545 | 1.0016 |
 | 0.30 | 0.0595 | 0.0579 | 0.0136 | 1.0015 |
 | 0.45 | 0.0977 | 0.0898 | 0.038 | 1.0014 |
 | 0.60 | 0.157 | 0.128 | 0.0891 | 1.0011 |
@@ -225,27 +225,27 @@ from the start, and f and z within 2 mV of theirs. Code 1, with the smallest bia
 
 | Corner | iout, code 1 (us) | iout, code 10 (us) | iout, code 31 (us) | Every node, every code (us) |
 |---|---|---|---|---|
-| tt | 773 | 188 | 65 | 773 |
-| ss_cold | 910 | 230 | 74 | 910 |
-| ff_hot | 729 | 168 | 73 | 729 |
+| tt | 773 | 183 | 73 | 773 |
+| ss_cold | 910 | 129 | 75 | 910 |
+| ff_hot | 728 | 204 | 77 | 728 |
 
 At power-up the output current swings far beyond its settled value before the bias settles. The peak of iout
 against its settled value, from the same runs (powerup bench, `signoff run`, extracted core):
 
 | Corner | Code 1 | Code 10 | Code 31 |
 |---|---|---|---|
-| tt | 1.73 uA, 31.9 times | 8.63 uA, 16.0 times | 15.3 uA, 9.1 times |
-| ss_cold | 1.83 uA, 37.1 times | 8.40 uA, 17.1 times | 14.1 uA, 9.2 times |
-| ff_hot | 1.79 uA, 28.9 times | 7.97 uA, 12.9 times | 14.4 uA, 7.5 times |
+| tt | 1.93 uA, 35.7 times | 8.42 uA, 15.6 times | 15.2 uA, 9.1 times |
+| ss_cold | 1.78 uA, 36.2 times | 8.42 uA, 17.1 times | 14.1 uA, 9.2 times |
+| ff_hot | 1.64 uA, 26.4 times | 7.84 uA, 12.7 times | 14.3 uA, 7.4 times |
 
 A next stage that would saturate on such a swing must ignore iout for the settling times above. The output is
 not held off inside the macro.
 
 ### Runs
 
-The 22 runs of `make datasheet` took 64.8 CPU minutes, with two simulations at a time on a machine running other
-simulations. The longest are the test-mode transients (481 to 531 s each), testmode_quiet (417 s), the power-up
-transients (283 to 354 s) and the distortion sweep (402 s). The CPU time of every run is at the end of build/datasheet/tables.md.
+The 22 runs of `make datasheet` took 69.5 CPU minutes, with two simulations at a time on a machine running other
+simulations. The longest are the test-mode transients (524 to 636 s each), testmode_quiet (451 s), the power-up
+transients (236 to 288 s) and the distortion sweep (470 s). The CPU time of every run is at the end of build/datasheet/tables.md.
 
 | Bench | Corners | Deck |
 |---|---|---|
@@ -286,24 +286,25 @@ comparator's input offset of -12.71 to +12.09 mV at 3 sigma (comparator bench, 3
 | Code | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | 1 | band-pass f0, oscillation | 10.35, 10.18 kHz | 9.11, 9.01 kHz | 11.82, 11.57 kHz |
-| 1 | difference | -1.67% | -1.08% | -2.17% |
-| 1 | z's room past vz at 1.62 and 1.98 V | 28.5, 28.7 mV | 24.9, 25.1 mV | 28.5, 26.3 mV |
-| 10 | band-pass f0, oscillation | 96.53, 95.34 kHz | 83.97, 83.30 kHz | 110.71, 108.91 kHz |
-| 10 | difference | -1.23% | -0.79% | -1.63% |
-| 31 | band-pass f0, oscillation | 279.4, 280.9 kHz | 239.3, 239.8 kHz | 326.1, 327.4 kHz |
-| 31 | difference | +0.54% | +0.20% | +0.39% |
+| 1 | difference | -1.67% | -1.07% | -2.17% |
+| 1 | z's room past vz at 1.62 and 1.98 V | 28.5, 28.7 mV | 24.9, 25.1 mV | 28.5, 26.4 mV |
+| 10 | band-pass f0, oscillation | 96.53, 95.34 kHz | 83.97, 83.31 kHz | 110.71, 108.91 kHz |
+| 10 | difference | -1.22% | -0.79% | -1.63% |
+| 31 | band-pass f0, oscillation | 279.4, 281.0 kHz | 239.4, 239.8 kHz | 326.1, 327.4 kHz |
+| 31 | difference | +0.54% | +0.18% | +0.39% |
 | 31 | z's room past vz at 1.62 and 1.98 V | 32.9, 32.0 mV | 29.3, 28.4 mV | 39.2, 38.4 mV |
 | 10 | start from test_en, periods | 1.02 | 0.97 | 3.07 |
-| 10 | counter code, against the comparator's 8 periods | 839, -0.13 counts | 960, -0.31 counts | 735, +0.51 counts |
+| 10 | counter code, against the comparator's 8 periods | 839, -0.17 counts | 960, -0.32 counts | 735, +0.50 counts |
 | 10 | done after test_en | 760 us | 869 us | 675 us |
 
-Started from the test-mode operating point with a 1 nA kick, the oscillation takes 1.5 to 2.0 periods to settle
-(testmode_quiet). With 10 mismatch samples at code 10 and tt the difference is 0.79 to 2.36% (testmode_samples in
-`signoff run`), and with 10 samples at code 31 and ss_cold z's room is 22.4 to 30.6 mV (testmode_room_mismatch).
+Started from the test-mode operating point with a 1 nA kick, the oscillation takes 1.5 to 2.1 periods to settle
+(testmode_quiet). With 10 mismatch samples at code 10 and tt the difference is 0.25 to 2.32% (testmode_samples in
+`signoff run`), and with 10 samples at code 31 and ss_cold z's room is 18.6 to 33.1 mV (testmode_room_mismatch).
 `make testmode_offset`, which repeats the code-10 samples at ss_cold and ff_hot and runs 10 samples at code 31 and
-ss_cold, has not been run on the present test block. Scratch runs of the testmode_room_code1 deck with the same ten draws at code 1 gave 15.9 to 28.7 mV at
-ss, 1.98 V, 0 C and 16.5 to 35.6 mV at ff, 1.98 V, 70 C, cap high. In the counter bench, done rises 2 to 4 clock
-cycles after the 73rd comparator rise (2.48, 2.66 and 2.63 cycles in testmode_counter).
+ss_cold, has not been run on the present test block. Scratch runs of the testmode_room_code1 deck at code 1 with
+the ten draws that the netlist gave before its port gate switches became lvt devices gave 15.9 to 28.7 mV at ss,
+1.98 V, 0 C and 16.5 to 35.6 mV at ff, 1.98 V, 70 C, cap high. In the counter bench, done rises 2 to 4 clock
+cycles after the 73rd comparator rise (2.42, 2.62 and 2.72 cycles in testmode_counter).
 
 A tester trims the bias code against f0 as follows:
 1. Hold test_en low at power-up, or for at least one clock cycle (100 ns) before the first measurement.
@@ -367,7 +368,7 @@ OpenROAD's estimate for the routed counter in test mode at 100 kHz is 49.9 uW (d
 
 model/rakiq.va models the filter by its equations, with Rf, gm, the port and copy gains, the lags and the terminal
 parasitics taken at each corner from block runs (doc/model.md). Against the transistors the model's band-pass f0 is
-within 0.10%, 0.11% and 0.62% at tt, ss_cold and ff_hot (model bench in `signoff run`, row model_f0, 3%). The
+within 0.10%, 0.11% and 0.63% at tt, ss_cold and ff_hot (model bench in `signoff run`, row model_f0, 3%). The
 model's all-pass phase at f0 is 12.6, 10.8 and 13.2 deg from -180 deg, which misses the specification's 10 deg
 stretch row, as the transistors do (16.4 deg at tt on the netlist before the five-to-one loop). The model's records
 of THD and dynamic range against amplitude (`make model_records`, present netlist) and its long spectrum are in

@@ -49,7 +49,7 @@ bias), which takes port 1's second harmonic at 0.5 Ib from 0.64% to 0.24% there.
 
 In the sign-off run of the present circuit on the extracted core (`signoff run signoff/rakiq.toml`) the row is met:
 41.3 dB at tt, 40.6 dB at ss_cold and 41.6 dB at ff_hot, with 2.98, 2.73 and 3.31 nA rms of noise and the 1%-THD
-input at 479, 414 and 541 nA (0.74, 0.70 and 0.73 Ib). The project's row dynamic_range_fast_cold reads 38.39 dB
+input at 479, 413 and 541 nA (0.74, 0.70 and 0.73 Ib). The project's row dynamic_range_fast_cold reads 38.39 dB
 at ff, 1.98 V, 0 C with low capacitance, the least of every crossing (the corner crossings, band-pass range at
 each crossing).
 

@@ -375,7 +375,7 @@ The cancel is now set by the centring servo: a charge pump driven by comp integr
 unit, and a pfet pair referred to vss turns that voltage into the sink at f, so comp is high for half of each
 period and the swing is centred on the comparator's own threshold. The pump's ripple adds a little negative
 damping, which widened the swing by 13 to 35%. The least room is now 24.9 mV at code 1 and 28.4 mV at code 31, and
-22.4 to 30.6 mV in the ten samples; the test mode runs 0.79 to 1.63% from band-pass f0 at code 10, and 2.79% at code
+22.4 to 30.6 mV in the ten samples with the draws of that netlist; the test mode runs 0.79 to 1.63% from band-pass f0 at code 10, and 2.79% at code
 31 at ss, 1.62 V, 70 C, where it read 4.67% (sign-off run). The swing is now centred on the comparator's threshold
 rather than on vz, so the room against vz is the half swing less that sample's comparator offset, and the rows hold
 it against the 3-sigma offset besides: the comparator's own margin is the half swing.
@@ -387,3 +387,33 @@ at 0.45 because the down mirror turned off slowly and z 4 to 8 mV low; a 1 pF fl
 put the code-1 oscillation 3.8% above f0; the pump node preset to vss against vz or against tbn, which took 40 to
 70 periods to settle; and a symmetric -0.5 and +0.5 Ib clip with no loop, which read 5.53% at code 31 at ss, 1.62 V,
 70 C.
+
+## Port switch under its threshold
+Each port copy's gate reaches the nfet mirror's gate line through an nfet switch with its gate at vdd. The switches
+were regular-vt nfet_01v8 of 0.42/0.15. With the chain at 2 Ib in band-pass the line stands at 0.735 V at code 31,
+ss, 1.62 V, 0 C, so port 1's switch had 0.886 V of v_gs against a v_th of 0.982 V with its body effect (-96.4 mV
+of drive), and the switches that are on in the other functions had -3.6 mV (port_switches bench). Without mismatch
+the subthreshold conductance was enough, but the switch's v_th spreads by 53.4 mV sigma (300 draws of the bench at
+ss_cold), and a switch of high v_th leaves the copy's gate behind a large resistance, a pole in the band: in a
+scratch AC of the span bench at ss_cold, a 160 mV source in series with port 1's switch's gate took band-pass f0
+at code 31 from 239.3 to 202.5 kHz and its peak gain from 1.043 to 0.639; the test mode mutes the ports, so its
+oscillation does not depend on the switch. The band-pass rows at code 31 run without mismatch, and the code-31
+mismatch rows are test-mode rows, so no row saw it.
+
+The gate switches are now nfet_01v8_lvt of 0.42/0.35: 176.95 mV of drive at ss_cold, code 31, in band-pass, held
+by port_switch_drive at 160 mV, and 150.6 to 203.3 mV in 30 samples (`signoff sim signoff/rakiq.toml
+port_switches --corner ss_cold --samples 30`). The same 160 mV source leaves band-pass f0 and the peak gain at
+239.4 kHz and 1.043 (scratch AC, span bench, ss_cold). The lvt device's v_th falls as it lengthens: 0.42/0.15
+gave 73.6 mV of drive, 0.42/0.5 gave 207.0 mV and 2/1 gave 227.0 mV, but their gates load the line. With 2/1 port
+3's phase at 100 kHz lagged 0.18 deg more at ss_cold and its second harmonic rose 0.06%, and with 0.42/0.5 the lag
+grew 0.017 deg at tt and ff_hot (follower bench). The 0.42/0.35 switch moves port 3's phase by +0.008, -0.006 and
++0.009 deg at tt, ss_cold and ff_hot and its second harmonic by +0.001, +0.007 and +0.001%, and port 3's peak at
+1 MHz at ss, 0 C, 1.62 V, cap low from 0.5778 to 0.5782 dB. At ss_cold the second harmonic rises by the same
+0.007% on all three ports, so it is the line's own term rather than port 3's switch.
+
+The kit's nfet_01v8 draws its mismatch in its parameter line and nfet_01v8_lvt in its device line, so the change
+reordered the fixed draws of every sample: functions_mismatch went from 7, 5 and 9 to 6, 4 and 7 of 10, the ten
+room samples at code 31 from 22.4 to 30.6 mV to 18.6 to 33.1 mV, and the 3-sigma rows moved by up to 0.2 dB. With
+the former switches driven to 1.3 times the enable level by an ideal source, well on and with the former draws,
+the functions rows read as before the change (Matching, Enlargement), and the ten room samples 22.4 to 30.6 mV
+(`signoff sim signoff/rakiq.toml testmode_room_code31 --corner ss_cold --samples 10` on the same scratch copy).

@@ -43,6 +43,12 @@ draws current. Port 1's second source is switched the same way, on in the all-pa
 state (port 1 on, port 3 off). The return source is switched at its source by a pfet in series from vdd, off in
 that band-pass state, so its gate stays on pbias with the port sources' gates.
 
+An enabled copy's gate reaches the nfet mirror's gate line through a gate switch, an nfet_01v8_lvt of 0.42/0.35
+with its gate at vdd. The line stands highest at code 31 in band-pass, where the chain runs at 2 Ib, and there the
+switch keeps 177 mV of v_gs over its v_th with its body effect at ss_cold, 428 mV at tt and 679 mV at ff_hot
+(port_switches bench, row port_switch_drive at 160 mV, `signoff run`); a regular-vt switch sits under its
+threshold there. A longer lvt switch has more drive and puts more gate on the line, which lags the ports.
+
 ## Devices
 
 | Group | Devices | Size (W/L, um) | Current at code 10 |
@@ -60,7 +66,8 @@ that band-pass state, so its gate stays on pbias with the port sources' gates.
 | nfet mirror | diode and four copies, low-voltage cascodes | nfet_01v8_lvt 2/4, cascodes 40/1 | Ib each (diode and port 1 2 Ib in band-pass) |
 | port 3 | delay capacitor on the cascode source | MIM 26.3 by 26.3 (1.4 pF) | none |
 | bias | return source's switch, in series at its source | pfet_01v8 20/0.15 | Ib (none in band-pass) |
-| logic | switches, inverters, gates | minimum static CMOS | none |
+| logic | port gate switches | nfet_01v8_lvt 0.42/0.35 | none |
+| logic | source and off switches, inverters, gates | minimum static CMOS | none |
 
 The follower draws 8.7 Ib in high-pass, all-pass and band-pass at code 10, without the DAC's Ib into its bias
 diode.
@@ -113,10 +120,10 @@ capacitance gives the copy chain alone. Port 3 is the worst port in every row th
 | Largest gain error at 100 kHz | 0.16 dB | 0.16 dB | 0.15 dB | 0.3 dB | follower |
 | Largest gain error at 1 MHz | 0.36 dB | 0.40 dB | 0.28 dB | 0.5 dB | follower |
 | Copy chain and port 3's delay at 1 MHz, largest | 0.13 dB | 0.27 dB | 0.06 dB | 0.5 dB | follower |
-| Ports 1 and 2 second harmonic at 0.46 Ib, 50 pF | 0.59% | 0.60% | 0.54% | 0.4% | follower |
-| Port 3 second harmonic at 0.46 Ib, 50 pF | 1.69% | 1.81% | 1.49% | 0.4% | follower |
-| Ports 1 and 2 second harmonic, no source | 0.50% | 0.52% | 0.45% | 0.25% | follower |
-| Port 3 second harmonic, no source | 1.60% | 1.72% | 1.40% | 0.25% | follower |
+| Ports 1 and 2 second harmonic at 0.46 Ib, 50 pF | 0.59% | 0.61% | 0.54% | 0.4% | follower |
+| Port 3 second harmonic at 0.46 Ib, 50 pF | 1.70% | 1.81% | 1.49% | 0.4% | follower |
+| Ports 1 and 2 second harmonic, no source | 0.50% | 0.53% | 0.45% | 0.25% | follower |
+| Port 3 second harmonic, no source | 1.60% | 1.73% | 1.40% | 0.25% | follower |
 | Loop gain at 100 kHz, 50 pF, code 10 | 11.1 | 10.5 | 11.7 | | loop |
 | Phase margin, 50 pF, codes 1, 10, 31 | 61.1 deg | 62.0 deg | 62.6 deg | 45 deg | loop |
 | Phase margin, no source, codes 1, 10, 31 | 55.4 deg | 63.5 deg | 48.8 deg | 45 deg | loop |
@@ -129,19 +136,17 @@ capacitance gives the copy chain alone. Port 3 is the worst port in every row th
 | Band-stop notch depth | 40.3 dB | 35.9 dB | 29.1 dB | 30 dB, stretch | notch |
 | Filter power, worst function | 24.07 uW | | | 25 uW | power |
 | Band-pass dynamic range | 41.3 dB | 40.6 dB | 41.6 dB | 38 dB | dynamic_range |
-| Power-up settling | 773 us | 910 us | 729 us | 2000 us | powerup |
+| Power-up settling | 773 us | 910 us | 728 us | 2000 us | powerup |
 
 The margins are the smallest over codes 1, 10 and 31. The follower bench runs in high-pass, where the chain stays
-at Ib, so the band-pass bias does not reach these rows; against the same bench on the netlist before it (`signoff
-sim` of the follower bench at tt), port 3's phase at 100 kHz is 7.555 deg against 7.561 deg and its second harmonic
-1.695% and 1.600% against 1.702% and 1.607%, with the return source now switched at its source.
+at Ib, so the band-pass bias does not reach these rows.
 
 ## Open points
 
 The phase at 100 kHz misses by 2.6 degrees on ports 1 and 2, and by 5.3 degrees on port 3 with its delay, at
 ss_cold. The division against the 50 pF source sets about 3.4 degrees of it (rin of 1.92 kOhm on the model card at
 ss_cold before the band-pass bias, when its block runs had the chain at Ib), and the copy chain adds about 1.6
-degrees (tau2 of 43.5 ns on the present card). A loop gain of 18
+degrees (tau2 of 43.2 ns on the present card). A loop gain of 18
 needs about twice the product of the common gate's and the pair's transconductance, which the power row does not
 leave.
 

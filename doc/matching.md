@@ -28,11 +28,11 @@ Every template is to hold at about 4 sigma at its worst corner. The windows belo
 
 | Template | Window | Error in terms | 3 sigma, 2/2 copies | 3 sigma, as built |
 |---|---|---|---|---|
-| High-pass at f0/10 | -30 dB or less | e = a3 - a2 kzc/kz | -7.0 dB | -16.1 dB |
-| High-pass at 10 f0 | within 1 dB | m + a3 | -1.54 to +2.14 dB | -1.03 to +1.92 dB |
-| Notch depth | 20 dB or more | a3 - a1 kzc at f0 | 6.6 dB | 13.8 dB |
-| All-pass ripple | within 1.5 dB | m + 2(d + c) - a3 at f0, m + a3 at f0/10 and 10 f0 | 2.86 dB | 1.90 dB |
-| Low-pass gain | within 1 dB | m + a2 + kzc/kz - 1 | -1.71 to +1.52 dB | -1.0008 to +0.96 dB |
+| High-pass at f0/10 | -30 dB or less | e = a3 - a2 kzc/kz | -7.0 dB | -16.3 dB |
+| High-pass at 10 f0 | within 1 dB | m + a3 | -1.54 to +2.14 dB | -1.04 to +1.93 dB |
+| Notch depth | 20 dB or more | a3 - a1 kzc at f0 | 6.6 dB | 13.9 dB |
+| All-pass ripple | within 1.5 dB | m + 2(d + c) - a3 at f0, m + a3 at f0/10 and 10 f0 | 2.86 dB | 1.89 dB |
+| Low-pass gain | within 1 dB | m + a2 + kzc/kz - 1 | -1.71 to +1.52 dB | -1.0047 to +0.98 dB |
 | Band-stop at f0/10 and 10 f0 | within 1 dB | m + a3, m + a1 kzc | -1.85 to +1.83 dB | -1.37 to +1.60 dB |
 
 The zc copy's phase lead took the all-pass's nominal ripple from 1.16, 1.10 and 1.42 dB to 0.86, 0.90 and 0.89 dB at tt, ss_cold and ff_hot, which gives the all-pass most of its window for the copies' errors. With the follower's common gate on its own source it reads 0.91, 0.87 and 0.92 dB. The high-pass at f0/10 stays the worst template, because e is the difference of two unit copies.
@@ -58,9 +58,11 @@ Three enlargements of the follower's copies were run within the power row, each 
 
 The first row is the project's 30-sample run of its own rows. Attempt 2 drew 24.51 uW, all that the row leaves with 0.5 uW spare, and its all-pass reached 1.51 dB at ff_hot without mismatch, so the stronger inversion of attempt 1 does more for the copies than their current. Attempt 3 lengthens the mirror's line, which raises the port's second harmonic from 1.73 to 1.92% at tt and takes the range at ss_cold to 38.12 dB, while its better m shows only in the low-pass and band-stop passbands. Attempt 1 is kept. It meets every function without mismatch at tt, ss_cold and ff_hot (all-pass 1.16, 1.09 and 1.42 dB), with f0 and Q at ss_cold and ff_hot of 86.1 kHz, 0.999 and 113.4 kHz, 1.035.
 
-Attempt 1 was kept, with the amplifier pair and damping triode of the next section. With the core's zc lead, the test copy on the sensors' driven nodes, the follower's common gate on its own source and its band-pass bias added, the circuit as built passes all five templates in 7, 5 and 9 of 10 samples at tt, ss_cold and ff_hot (`signoff run`, functions bench, extracted core), against the 10 of 10 that the specification's mismatch row needs. The high-pass fails in 3, 5 and 1 samples (at f0/10 in 1, 1 and 1, at 10 f0 in 2, 4 and 0) and the band-stop in 0, 0 and 1. The high-pass at f0/10 is the worst template, at -16.1 dB at 3 sigma over 30 samples at tt against -30 dB, so the row stays open with this figure.
+Attempt 1 was kept, with the amplifier pair and damping triode of the next section. With the core's zc lead, the test copy on the sensors' driven nodes, the follower's common gate on its own source and its band-pass bias added, the circuit as built passes all five templates in 6, 4 and 7 of 10 samples at tt, ss_cold and ff_hot (`signoff run`, functions bench, extracted core), against the 10 of 10 that the specification's mismatch row needs. The high-pass fails in 4, 6 and 2 samples (at f0/10 in 2, 2 and 2, at 10 f0 in 2, 4 and 0), the band-stop in 0, 0 and 1 and the all-pass in 0, 1 and 1. The high-pass at f0/10 is the worst template, at -16.3 dB at 3 sigma over 30 samples at tt against -30 dB, so the row stays open with this figure.
 
 The samples are drawn in netlist order, and the follower sits before the core and the test block, so every device that the follower gains moves the draws after it. The band-pass bias added eleven devices to the follower's switches and logic; before them the same rows read 5, 3 and 6 of 10 and -17.4 dB, 5.5 dB of notch and 1.87 dB of all-pass ripple at 3 sigma. The follower as built with its band-pass switches held in the other functions' state, which keeps the present draws with the former bias, passes 7, 5 and 9 of 10 with the same failing samples and reads the same 3-sigma figures within 0.003 dB (`signoff sim signoff/rakiq.toml functions --samples 10` at the three corners and `--samples 30` at tt, on a scratch copy of the worktree, not kept), so the change in these figures comes from the draws. The band-pass bias reaches only the band-pass template, which fails in no sample.
+
+The kit's nfet_01v8 draws its mismatch in its parameter line and nfet_01v8_lvt in its device line, so changing the port gate switches from the one to the other reordered the draws of every sample, also of the blocks before the follower. Before that change the rows read 7, 5 and 9 of 10, and -1.0008 to +0.96 dB, -16.1 dB, -1.03 to +1.92 dB, 13.8 dB, -1.37 to +1.12 dB, -1.32 to +1.60 dB and 1.90 dB at 3 sigma. The former nfet_01v8 switches with their gates driven to 1.3 times the enable level by an ideal source, which keeps the former draws with the switches well on, pass 7, 5 and 9 of 10 with the same failing samples and read -1.0008 to +0.96, -16.05, -1.03 to +1.92, 13.77, -1.37 to +1.12, -1.32 to +1.60 and 1.90 dB (`signoff sim signoff/rakiq.toml functions --samples 10` at the three corners and `--samples 30` at tt, on a scratch copy of the worktree, not kept), so the change in these figures comes from the draws.
 
 ## Sizes
 

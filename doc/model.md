@@ -104,7 +104,7 @@ is the drawn core's extraction, the other blocks schematics):
 | h2 (uA/V^2) | 4.52 | -33.54 | 56.46 |
 | q2 (pA s/V^2) | 38.40 | 43.64 | 38.04 |
 | vs, vo (mV) | 71.9, 50.5 | 66.4, 46.8 | 81.7, 56.7 |
-| cf (pF), gf (nS) | 2.716, 63.5 | 2.229, 22.7 | 2.356, 45.8 |
+| cf (pF), gf (nS) | 2.716, 63.5 | 2.229, 22.7 | 2.356, 47.3 |
 | cz (pF), gz (nS) | -2.708, -0.150 | -2.921, 0.341 | -2.936, -0.578 |
 | czf (pF) | 7.239 | 7.941 | 7.007 |
 | cout (pF), gout (nS) | 0.225, 20.83 | 0.233, 21.18 | 0.225, 21.12 |
@@ -112,7 +112,7 @@ is the drawn core's extraction, the other blocks schematics):
 | iout_dc (uA), vout_dc (V) | 0.541, 0.589 | 0.492, 0.622 | 0.619, 0.549 |
 | rin (kOhm), lin (mH) | 1.771, 0.216 | 1.877, 0.219 | 1.695, 0.215 |
 | a1, a1x, a2, a3 | 1.0053, 2.0005, 1.0001, 0.9990 | 1.0053, 2.0001, 1.0001, 0.9986 | 1.0043, 2.0008, 1.0001, 0.9994 |
-| tau1, tau1x, tau2, tau3 (ns) | 29.2, 49.9, 38.5, 115.9 | 33.9, 55.3, 43.5, 129.5 | 26.2, 45.0, 33.9, 102.9 |
+| tau1, tau1x, tau2, tau3 (ns) | 29.3, 50.2, 38.6, 116.1 | 33.1, 55.1, 43.2, 129.3 | 26.4, 45.3, 34.0, 103.1 |
 | ibq (uA) | 0.650 | 0.592 | 0.743 |
 | noise pin, fstage, f, z, out (pA/rtHz) | 2.63, 0.91, 2.14, 0.55, 1.32 | 2.48, 0.84, 2.05, 0.56, 1.26 | 2.91, 1.02, 2.29, 0.51, 1.43 |
 | noise vin (nV/rtHz), flicker (pA at 1 Hz) | 66.3, 55.0 | 69.3, 48.7 | 63.0, 65.0 |
@@ -136,7 +136,7 @@ model is older than model/rakiq.va.
 |---|---|---|---|
 | transistor f0 (kHz), Q | 96.53, 0.958 | 83.97, 0.947 | 110.71, 0.979 |
 | model f0 (kHz), Q | 96.43, 0.969 | 84.06, 0.967 | 110.02, 0.989 |
-| f0_error_pct (limit 3) | 0.10 | 0.11 | 0.62 |
+| f0_error_pct (limit 3) | 0.10 | 0.11 | 0.63 |
 | model all-pass phase at f0 (deg) | -192.6 | -190.8 | -193.2 |
 | ap_phase_error_deg (stretch limit 10) | 12.6 | 10.8 | 13.2 |
 | output noise, 1 kHz to 1 MHz, model and transistors (nA rms) | 2.90, 2.98 | 2.63, 2.73 | 3.25, 3.31 |
@@ -181,7 +181,7 @@ Ib is 650, 591.5 and 743.1 nA at tt, ss_cold and ff_hot.
 | Corner | Model noise (nA rms) | Model 1%-THD input (nA peak) | Model dynamic range (dB) | Transistors, dynamic_range bench |
 |---|---|---|---|---|
 | tt | 2.90 | 444.3 (0.68 Ib) | 40.74 | 41.26 dB, 479 nA, 2.98 nA rms |
-| ss_cold | 2.63 | 312.4 (0.53 Ib) | 38.39 | 40.60 dB, 414 nA, 2.73 nA rms |
+| ss_cold | 2.63 | 312.4 (0.53 Ib) | 38.39 | 40.57 dB, 413 nA, 2.73 nA rms |
 | ff_hot | 3.25 | 549.7 (0.74 Ib) | 41.74 | 41.57 dB, 541 nA, 3.31 nA rms |
 
 The last column is the dynamic_range bench of `signoff run signoff/rakiq.toml` in CI, on the transistors with the

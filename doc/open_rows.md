@@ -15,7 +15,7 @@ attempt below has a figure for all three.
 |---|---|---|---|---|
 | follower_phase | 3 deg | 8.3 deg (port 3) | ss_cold | 5.3 deg, port 3's delay removed |
 | follower_hd2 | 0.4% | 1.81% (port 3) | ss_cold | 0.55%, port 3's delay removed |
-| follower_copy_hd2 | 0.25% | 1.72% (port 3) | ss_cold | 0.50%, port 3's delay removed |
+| follower_copy_hd2 | 0.25% | 1.73% (port 3) | ss_cold | 0.50%, port 3's delay removed |
 | f0_temperature_drift | 2% | 2.58% with four to one | tt | 1.59%, loop scaled five to one, kept; 1.82% in the sign-off run of the present circuit |
 
 The figures as built are from the sign-off run of the present circuit (`signoff run signoff/rakiq.toml`). The
@@ -31,7 +31,7 @@ The follower's port copies and their diode were then enlarged to 2/4 for the mat
 | follower_hd2 | 1.73% | 1.85% | 1.52% | 0.4% |
 | follower_copy_hd2 | 1.62% | 1.75% | 1.41% | 0.25% |
 
-The tt column is from the copies alone (attempt 1 of the enlargement), and the others from the follower bench on the circuit of that time, port 3 in every case. With the common gate since put on its own source and the tail at 1.95 Ib (the input follower, drain room), the sign-off run reads 7.56, 8.31 and 6.88 deg, 1.69, 1.81 and 1.49%, and 1.60, 1.72 and 1.40% at tt, ss_cold and ff_hot, with the band-pass bias and the return source switched at its source. Port copies at 2.4/2 with 1.2 Ib brought the second harmonic at tt to 1.14% with the source and 1.05% without, but drew 24.51 uW and broke the all-pass at ff_hot.
+The tt column is from the copies alone (attempt 1 of the enlargement), and the others from the follower bench on the circuit of that time, port 3 in every case. With the common gate since put on its own source and the tail at 1.95 Ib (the input follower, drain room), the sign-off run reads 7.56, 8.30 and 6.89 deg, 1.70, 1.81 and 1.49%, and 1.60, 1.73 and 1.40% at tt, ss_cold and ff_hot, with the band-pass bias, the return source switched at its source and the lvt port gate switches. Port copies at 2.4/2 with 1.2 Ib brought the second harmonic at tt to 1.14% with the source and 1.05% without, but drew 24.51 uW and broke the all-pass at ff_hot.
 
 ## follower_phase
 
@@ -40,7 +40,7 @@ ss_cold (the model section, parameters, `signoff sim signoff/rakiq.toml model --
 band-pass bias, when every function's chain ran at Ib as the follower bench's high-pass does, gives the follower
 an input impedance of rin = 1.92 kOhm with lin = 0.223 mH at 100 kHz. Against the 50 pF source the division lags
 atan(2 pi f Csrc rin) = atan(0.060) = 3.4 deg. The copies add 2 pi f tau, with tau1 = tau2 = 43.5 ns (1.6 deg) and
-tau3 = 129.7 ns (4.7 deg). The present card reads tau2 = 43.5 ns and tau3 = 129.5 ns, and port 1's tau1 = 33.9 ns
+tau3 = 129.7 ns (4.7 deg). The present card reads tau2 = 43.2 ns and tau3 = 129.3 ns, and port 1's tau1 = 33.1 ns
 with rin = 1.88 kOhm, since its block runs are in band-pass, where the chain runs at 2 Ib. The sums, 5.0 deg for ports 1 and 2 and 8.1 deg for port 3, come within 0.6 deg of the
 follower bench's 5.5 and 8.3 deg.
 
@@ -69,7 +69,7 @@ gain that the power row pays for, and port 3's delay is needed by the all-pass.
 The copies are class A. A gate line's lag goes as ibq over the current in its diode, ibq - I_pin, so a port that
 lags by tau carries tau (1 + I_pin/ibq) dI_pin/dt. At a peak of A = 0.46 Ib this is a second harmonic of
 2 pi f tau A / (2 ibq) = 0.23 (2 pi f tau). With the lags of the model card at ss_cold it gives 0.63% for ports 1
-and 2 (tau 43.5 ns) and 1.87% for port 3 (tau 129.5 ns), against 0.60% and 1.81% from the follower bench.
+and 2 (tau 43.2 ns) and 1.87% for port 3 (tau 129.3 ns), against 0.61% and 1.81% from the follower bench.
 The row's 0.4% therefore allows at most 28 ns, or 1.0 deg at 100 kHz, on any port. Port 3's delay adds 86 ns by
 itself, and of the 44 ns on ports 1 and 2 most is the pfet mirror's gate line (0.31% of the 0.43% with no source
 at tt, the input follower, open points). The division against the 50 pF source adds 0.08 to 0.09% on top, as the

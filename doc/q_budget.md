@@ -134,8 +134,8 @@ that file. They were made with the core's five-to-one loop, before the core's se
 present netlist the runs
 complete, but the script stops with "device rakiq_ccfta.xms is not in the netlists", because it names each sensor
 as one device, so the tables were not made again. The model bench of the present sign-off run gives the
-transistor Q as 0.958, 0.947 and 0.979 at tt, ss_cold and ff_hot, and its 30-sample Q lies between 0.910 and
-1.019 over the three corners at 3 sigma. tests/test_q_budget.py checks the script against the ideal Q formula and known mismatch cases.
+transistor Q as 0.958, 0.947 and 0.979 at tt, ss_cold and ff_hot, and its 30-sample Q lies between 0.906 and
+1.018 over the three corners at 3 sigma. tests/test_q_budget.py checks the script against the ideal Q formula and known mismatch cases.
 
 ## Not covered
 
